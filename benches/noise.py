@@ -20,7 +20,7 @@ SWEEP = "dec 20 10 1g"
 VCM = 0.9
 UNIT_SIDE_UM = 22.2107
 NEXT_STAGE_F = 2e-12
-EXTRA_PORTS = ("ota_in", "sn", "sp", "cmfb")
+EXTRA_PORTS = ("ota_in", "sn", "sp", "cmfb", "vbcm")
 BIAS_OUTPUTS = ("ib1", "ib2", "ib3", "ibt")
 # a fixture whose output sits further than this from vcm is railed, and its .noise means nothing
 OP_TOLERANCE_V = 0.1
@@ -48,7 +48,7 @@ rlow lo 0 1k noisy=0
 
 * bias tree
 iref vdd iref 10u
-xbias vdd 0 iref ib1 ib2 ib3 ibt vbcm bias
+xbias vdd 0 iref ib1 ib2 ib3 ibt bias
 {dumps}
 * unit capacitor at this corner
 vcu cutop 0 dc 0 ac 1
@@ -59,7 +59,7 @@ xi{k} {nodes} noise_integ{k}
 vnoise ota_in{k} sn{k} dc 0 ac 1
 rdcp sp{k} o{k}p 1g noisy=0
 rdcn sn{k} o{k}n 1g noisy=0
-ecm cmdc 0 vol='(v(o{k}p)+v(o{k}n))/2 - v(vcm) + v(vbcm)'
+ecm cmdc 0 vol='(v(o{k}p)+v(o{k}n))/2 - v(vcm) + v(vbcm{k})'
 rcm cmdc cmfb{k} 1g noisy=0
 {loads}
 .control
@@ -103,7 +103,7 @@ def port_nodes(integrator):
     The other integrators' outputs and the filter input sit on hold, a DC source at vcm. They are
     AC grounds for this OTA's noise; the charge equations carry the coupling between integrators.
     """
-    nodes = {"vdd": "vdd", "vss": "0", "vcm": "vcm", "vbcm": "vbcm", "ib": f"ib{integrator}",
+    nodes = {"vdd": "vdd", "vss": "0", "vcm": "vcm", "ib": f"ib{integrator}",
              "inp": "hold", "inn": "hold", "tp": f"t{integrator}p", "tn": f"t{integrator}n"}
     nodes.update(transfer_levels(integrator))
     for k in INTEGRATORS:

@@ -20,12 +20,12 @@ rp1b p1_b hi 1k
 rp2 p2 hi 1k
 rp2b p2_b 0 1k
 
-xbias vdd 0 iref ib1 ib2 ib3 ibt vbcm bias
+xbias vdd 0 iref ib1 ib2 ib3 ibt bias
 rib2 ib2 0 1k
 rib3 ib3 0 1k
 ribt ibt 0 1k
 
-xdut vddo 0 inp inn outp outn cmfb ib1 tp tn ota
+xdut vddo 0 inp inn outp outn cmfb vbcm ib1 tp tn ota
 xcm vdd 0 outp outn vcm vbcm cmfb p1 p1_b p2 p2_b cmfb
 
 ecm cmdc 0 vol='(v(outp)+v(outn))/2 - v(vcm) + v(vbcm)'

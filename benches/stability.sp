@@ -8,23 +8,29 @@ Loop gain and phase margin of each integrator's differential and common-mode loo
 * differential loop, in phase the common-mode loop; the two excitations and the voltage and
 * current injections are four AC runs.
 * Nodes on capacitors only get 1 Gohm DC paths, which set no loop above 1 Hz: each virtual
-* ground to its OTA output, and each cmfb node from ecm, which holds it at the DC level the
-* refresh would set, vbcm + (yp + yn)/2 - vcm. These resistors are fixture parts and noiseless
+* ground to vcm plus half its own output's differential level (edcp, edcn), and each cmfb node
+* from ecm, which holds it at the DC level the refresh would set, vbcm + (yp + yn)/2 - vcm.
+* The virtual grounds take no common mode from the outputs on purpose. A plain resistor from
+* each output closed the common mode through the input pair too, and the operating point then
+* fell into the state with every output at 0 V and the pair off. These resistors are fixture parts and noiseless
 * paths in spirit; they only fix the operating point.
 
-.subckt stage vdd vss vcm vbcm ibias xp xn yp yn br br_b gr gr_b rs rs_b p1 p1_b p2 p2_b ci=7.3824p cbr=4.02p cload=3p
-xota vdd vss vga vgb xp xn cmfb ibias tp tn ota
+.subckt stage vdd vss vcm ibias xp xn yp yn br br_b gr gr_b rs rs_b p1 p1_b p2 p2_b ci=7.3824p cbr=4.02p cload=3p
+xota vdd vss vga vgb xp xn cmfb vbcm ibias tp tn ota
 xcm vdd vss yp yn vcm vbcm cmfb p1 p1_b p2 p2_b cmfb
 ecm cmdc 0 vol='(v(yp)+v(yn))/2 - v(vcm) + v(vbcm)'
 rcm cmdc cmfb 1g
 
-* integrating capacitors, bottom plates on the outputs at 0.12
+* integrating capacitors; on each output 2% of CI for its bottom plate and 170 fF for the OTA's
+* own share (Miller and sense bottom plates, wiring), as integ1 and integ3 carry them
 cip yp vgb {ci}
 cin yn vga {ci}
-cbip yp vss {0.12*ci}
-cbin yn vss {0.12*ci}
-rdcp yp vgb 1g
-rdcn yn vga 1g
+cbip yp vss {0.02*ci+170f}
+cbin yn vss {0.02*ci+170f}
+edcp dcp 0 vol='v(vcm) + (v(yp)-v(yn))/2'
+edcn dcn 0 vol='v(vcm) - (v(yp)-v(yn))/2'
+rdcp dcp vgb 1g
+rdcn dcn vga 1g
 
 * reset switches across CI
 xrsp yp vgb rs rs_b vdd vss tg
@@ -55,69 +61,82 @@ rhi vh hi 1k
 rlo lo 0 1k
 
 iref0 vdd iref0 10u
-xbias0 vdd 0 iref0 ib1 ib2 ib3 ibt0 vbcm0 bias
+xbias0 vdd 0 iref0 ib1 ib2 ib3 ibt0 bias
 ribt0 ibt0 0 1k
 iref1 vdd iref1 10u
-xbias1 vdd 0 iref1 ib4 ib5 ib6 ibt1 vbcm1 bias
+xbias1 vdd 0 iref1 ib4 ib5 ib6 ibt1 bias
 ribt1 ibt1 0 1k
 iref2 vdd iref2 10u
-xbias2 vdd 0 iref2 ib7 ib8 ib9 ibt2 vbcm2 bias
+xbias2 vdd 0 iref2 ib7 ib8 ib9 ibt2 bias
 ribt2 ibt2 0 1k
 
 * integrator 1, transfer
-xi1t vdd 0 vcm vbcm0 ib1 xp_i1t xn_i1t yp_i1t yn_i1t hi lo lo hi lo hi lo hi hi lo stage ci=7.3824p cbr=4.02p cload=3p
+xi1t vdd 0 vcm ib1 xp_i1t xn_i1t yp_i1t yn_i1t hi lo lo hi lo hi lo hi hi lo stage ci=7.3824p cbr=4.02p cload=3p
 vpp_i1t xp_i1t yp_i1t dc 0 ac 0
 vpn_i1t xn_i1t yn_i1t dc 0 ac 0
 ipp_i1t 0 xp_i1t dc 0 ac 0
 ipn_i1t 0 xn_i1t dc 0 ac 0
 * integrator 1, hold
-xi1h vdd 0 vcm vbcm0 ib2 xp_i1h xn_i1h yp_i1h yn_i1h lo hi hi lo lo hi lo hi hi lo stage ci=7.3824p cbr=4.02p cload=3p
+xi1h vdd 0 vcm ib2 xp_i1h xn_i1h yp_i1h yn_i1h lo hi hi lo lo hi lo hi hi lo stage ci=7.3824p cbr=4.02p cload=3p
 vpp_i1h xp_i1h yp_i1h dc 0 ac 0
 vpn_i1h xn_i1h yn_i1h dc 0 ac 0
 ipp_i1h 0 xp_i1h dc 0 ac 0
 ipn_i1h 0 xn_i1h dc 0 ac 0
 * integrator 1, reset
-xi1r vdd 0 vcm vbcm0 ib3 xp_i1r xn_i1r yp_i1r yn_i1r hi lo lo hi hi lo lo hi hi lo stage ci=7.3824p cbr=4.02p cload=3p
+xi1r vdd 0 vcm ib3 xp_i1r xn_i1r yp_i1r yn_i1r hi lo lo hi hi lo lo hi hi lo stage ci=7.3824p cbr=4.02p cload=3p
 vpp_i1r xp_i1r yp_i1r dc 0 ac 0
 vpn_i1r xn_i1r yn_i1r dc 0 ac 0
 ipp_i1r 0 xp_i1r dc 0 ac 0
 ipn_i1r 0 xn_i1r dc 0 ac 0
 * integrator 2, transfer
-xi2t vdd 0 vcm vbcm1 ib4 xp_i2t xn_i2t yp_i2t yn_i2t hi lo lo hi lo hi lo hi hi lo stage ci=6.0456p cbr=1.12p cload=3p
+xi2t vdd 0 vcm ib4 xp_i2t xn_i2t yp_i2t yn_i2t hi lo lo hi lo hi lo hi hi lo stage ci=6.0456p cbr=1.12p cload=3p
 vpp_i2t xp_i2t yp_i2t dc 0 ac 0
 vpn_i2t xn_i2t yn_i2t dc 0 ac 0
 ipp_i2t 0 xp_i2t dc 0 ac 0
 ipn_i2t 0 xn_i2t dc 0 ac 0
 * integrator 2, hold
-xi2h vdd 0 vcm vbcm1 ib5 xp_i2h xn_i2h yp_i2h yn_i2h lo hi hi lo lo hi lo hi hi lo stage ci=6.0456p cbr=1.12p cload=3p
+xi2h vdd 0 vcm ib5 xp_i2h xn_i2h yp_i2h yn_i2h lo hi hi lo lo hi lo hi hi lo stage ci=6.0456p cbr=1.12p cload=3p
 vpp_i2h xp_i2h yp_i2h dc 0 ac 0
 vpn_i2h xn_i2h yn_i2h dc 0 ac 0
 ipp_i2h 0 xp_i2h dc 0 ac 0
 ipn_i2h 0 xn_i2h dc 0 ac 0
 * integrator 2, reset
-xi2r vdd 0 vcm vbcm1 ib6 xp_i2r xn_i2r yp_i2r yn_i2r hi lo lo hi hi lo lo hi hi lo stage ci=6.0456p cbr=1.12p cload=3p
+xi2r vdd 0 vcm ib6 xp_i2r xn_i2r yp_i2r yn_i2r hi lo lo hi hi lo lo hi hi lo stage ci=6.0456p cbr=1.12p cload=3p
 vpp_i2r xp_i2r yp_i2r dc 0 ac 0
 vpn_i2r xn_i2r yn_i2r dc 0 ac 0
 ipp_i2r 0 xp_i2r dc 0 ac 0
 ipn_i2r 0 xn_i2r dc 0 ac 0
 * integrator 3, transfer
-xi3t vdd 0 vcm vbcm2 ib7 xp_i3t xn_i3t yp_i3t yn_i3t hi lo lo hi lo hi lo hi hi lo stage ci=7.3824p cbr=2.02p cload=5p
+xi3t vdd 0 vcm ib7 xp_i3t xn_i3t yp_i3t yn_i3t hi lo lo hi lo hi lo hi hi lo stage ci=7.3824p cbr=2.02p cload=5p
 vpp_i3t xp_i3t yp_i3t dc 0 ac 0
 vpn_i3t xn_i3t yn_i3t dc 0 ac 0
 ipp_i3t 0 xp_i3t dc 0 ac 0
 ipn_i3t 0 xn_i3t dc 0 ac 0
 * integrator 3, hold
-xi3h vdd 0 vcm vbcm2 ib8 xp_i3h xn_i3h yp_i3h yn_i3h lo hi hi lo lo hi lo hi hi lo stage ci=7.3824p cbr=2.02p cload=5p
+xi3h vdd 0 vcm ib8 xp_i3h xn_i3h yp_i3h yn_i3h lo hi hi lo lo hi lo hi hi lo stage ci=7.3824p cbr=2.02p cload=5p
 vpp_i3h xp_i3h yp_i3h dc 0 ac 0
 vpn_i3h xn_i3h yn_i3h dc 0 ac 0
 ipp_i3h 0 xp_i3h dc 0 ac 0
 ipn_i3h 0 xn_i3h dc 0 ac 0
 * integrator 3, reset
-xi3r vdd 0 vcm vbcm2 ib9 xp_i3r xn_i3r yp_i3r yn_i3r hi lo lo hi hi lo lo hi hi lo stage ci=7.3824p cbr=2.02p cload=5p
+xi3r vdd 0 vcm ib9 xp_i3r xn_i3r yp_i3r yn_i3r hi lo lo hi hi lo lo hi hi lo stage ci=7.3824p cbr=2.02p cload=5p
 vpp_i3r xp_i3r yp_i3r dc 0 ac 0
 vpn_i3r xn_i3r yn_i3r dc 0 ac 0
 ipp_i3r 0 xp_i3r dc 0 ac 0
 ipn_i3r 0 xn_i3r dc 0 ac 0
+
+* Start the operating point on the working branch. Leakage of the frozen lvt switches competes
+* with the 1 Gohm paths, and without these hints the transient fallback of the operating point
+* found states with the outputs near 0.6 V and the tail in triode.
+.nodeset v(yp_i1t)=0.9 v(yn_i1t)=0.9 v(xii1t.vga)=0.9 v(xii1t.vgb)=0.9 v(xii1t.cmfb)=0.6
+.nodeset v(yp_i1h)=0.9 v(yn_i1h)=0.9 v(xii1h.vga)=0.9 v(xii1h.vgb)=0.9 v(xii1h.cmfb)=0.6
+.nodeset v(yp_i1r)=0.9 v(yn_i1r)=0.9 v(xii1r.vga)=0.9 v(xii1r.vgb)=0.9 v(xii1r.cmfb)=0.6
+.nodeset v(yp_i2t)=0.9 v(yn_i2t)=0.9 v(xii2t.vga)=0.9 v(xii2t.vgb)=0.9 v(xii2t.cmfb)=0.6
+.nodeset v(yp_i2h)=0.9 v(yn_i2h)=0.9 v(xii2h.vga)=0.9 v(xii2h.vgb)=0.9 v(xii2h.cmfb)=0.6
+.nodeset v(yp_i2r)=0.9 v(yn_i2r)=0.9 v(xii2r.vga)=0.9 v(xii2r.vgb)=0.9 v(xii2r.cmfb)=0.6
+.nodeset v(yp_i3t)=0.9 v(yn_i3t)=0.9 v(xii3t.vga)=0.9 v(xii3t.vgb)=0.9 v(xii3t.cmfb)=0.6
+.nodeset v(yp_i3h)=0.9 v(yn_i3h)=0.9 v(xii3h.vga)=0.9 v(xii3h.vgb)=0.9 v(xii3h.cmfb)=0.6
+.nodeset v(yp_i3r)=0.9 v(yn_i3r)=0.9 v(xii3r.vga)=0.9 v(xii3r.vgb)=0.9 v(xii3r.cmfb)=0.6
 
 .control
 op

@@ -11,7 +11,7 @@ from invox import measure, settle  # noqa: E402
 
 PERIOD = measure.PERIOD
 RAMP_END = 10e-6
-BIAS_NODES = ["v(xdut.vbcm)", "v(xdut.ib1)", "v(xdut.ib2)", "v(xdut.ib3)"]
+BIAS_NODES = ["v(xdut.x1.vbcm)", "v(xdut.x2.vbcm)", "v(xdut.x3.vbcm)", "v(xdut.ib1)", "v(xdut.ib2)", "v(xdut.ib3)"]
 
 
 def main():

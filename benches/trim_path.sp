@@ -58,20 +58,20 @@ rb1 b1src trim1 1k
 rb0 b0src trim0 1k
 
 * bias, trim DAC and the last OTA with its CMFB, wired as in ladder3 and integ3
-xbias vdd 0 iref ib1 ib2 ib3 ibt vbcm bias
+xbias vdd 0 iref ib1 ib2 ib3 ibt bias
 xtrim vdd 0 ibt trim4 trim3 trim2 trim1 trim0 tp tn trim_dac iu={iu}
-xota vdd 0 sn sp v3p v3n cmfb ib3 tp tn ota
+xota vdd 0 sn sp v3p v3n cmfb vbcm ib3 tp tn ota
 xcm vdd 0 v3p v3n vcm vbcm cmfb p1 p1_b p2 p2_b cmfb
 xrstp sp v3p rst rst_b vdd 0 tg wn=4 wp=8
 xrstn sn v3n rst rst_b vdd 0 tg wn=4 wp=8
 
 * the other two OTAs' bias inputs, at an OTA's diode voltage
-xdio1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4.25 l=2 ad={4.25*0.29} as={4.25*0.29} pd={2*(4.25+0.29)} ps={2*(4.25+0.29)}
-xdio2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4.25 l=2 ad={4.25*0.29} as={4.25*0.29} pd={2*(4.25+0.29)} ps={2*(4.25+0.29)}
+xdio1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=7 l=2 ad={7*0.29} as={7*0.29} pd={2*(7+0.29)} ps={2*(7+0.29)}
+xdio2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=7 l=2 ad={7*0.29} as={7*0.29} pd={2*(7+0.29)} ps={2*(7+0.29)}
 
 * integ3 loads in reset: output wiring and the next stage, summing-node wiring
-cpv3p v3p 0 180f
-cpv3n v3n 0 180f
+cpv3p v3p 0 320f
+cpv3n v3n 0 320f
 cnextp v3p 0 2p
 cnextn v3n 0 2p
 cpsp sp 0 15f

@@ -1,5 +1,5 @@
 * bias tree from iref
-.subckt bias vdd vss iref ib1 ib2 ib3 ibt vbcm
+.subckt bias vdd vss iref ib1 ib2 ib3 ibt
 
 * Every ratio is a count of equal fingers, 1 uA each (NMOS 1.3/4 under 4.54/2 lvt, PMOS
 * 6.24/4 under 16/2 lvt). The narrow-width and length errors are then the same on both
@@ -40,10 +40,4 @@ xpib3c ib3 pcas p3 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=3 ad={48*0.29} as
 * 5 uA to the trim DAC
 xpibt pt pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=31.2 l=4 nf=5 ad={31.2*0.29} as={31.2*0.29} pd={2*(31.2+0.29)} ps={2*(31.2+0.29)}
 xpibtc ibt pcas pt vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=5 ad={80*0.29} as={80*0.29} pd={2*(80+0.29)} ps={2*(80+0.29)}
-
-* vbcm: 2 uA into a replica of the OTA sink at its current density
-xprep pr pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.48 l=4 nf=2 ad={12.48*0.29} as={12.48*0.29} pd={2*(12.48+0.29)} ps={2*(12.48+0.29)}
-xprepc vbcm pcas pr vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
-xrep vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=1 ad={0.68*0.29} as={0.68*0.29} pd={2*(0.68+0.29)} ps={2*(0.68+0.29)}
-cw_vbcm vbcm vss 50f
 .ends bias

@@ -20,15 +20,4 @@ xs3p rbp outp p2 p2_b vdd vss tg wn=1 wp=2
 xs4p rtp cmfb p2 p2_b vdd vss tg wn=1 wp=2
 xs3n rbn outn p2 p2_b vdd vss tg wn=1 wp=2
 xs4n rtn cmfb p2 p2_b vdd vss tg wn=1 wp=2
-
-* bottom plates, 0.12 of 0.2 pF
-cbs_p outp vss 24f
-cbs_n outn vss 24f
-cbr_p rbp vss 24f
-cbr_n rbn vss 24f
-
-* wire estimates
-cw_cmfb cmfb vss 10f
-cw_rtp rtp vss 5f
-cw_rtn rtn vss 5f
 .ends cmfb

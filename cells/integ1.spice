@@ -1,9 +1,9 @@
 * integ1: V1 of the ladder, transfers on phase 1
 * sp/sn are the summing nodes that feed v1p/v1n; crossing a branch's inputs sets its sign
-.subckt integ1 vdd vss inp inn v1p v1n v2p v2n v3p v3n vcm vbcm ib p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b
+.subckt integ1 vdd vss inp inn v1p v1n v2p v2n v3p v3n vcm ib p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b
 
 * ota and cmfb
-xota vdd vss sn sp v1p v1n cmfb ib trimp trimn ota
+xota vdd vss sn sp v1p v1n cmfb vbcm ib trimp trimn ota
 xcm vdd vss v1p v1n vcm vbcm cmfb p1 p1_b p2 p2_b cmfb
 
 * integrating capacitors, 7 units plus 0.3824 pF; MIM top plate (first node) on the summing side throughout
@@ -77,6 +77,11 @@ cptopp top_p vss 20f
 cptopn top_n vss 20f
 cpsp sp vss 15f
 cpsn sn vss 15f
-cpv1p v1p vss 180f
-cpv1n v1n vss 180f
+* the OTA and CMFB carry none of their own, so their share sits here: Miller and sense
+* capacitor bottom plates (2%) and wiring on the outputs, wiring on tp, tn and cmfb
+cpv1p v1p vss 320f
+cpv1n v1n vss 320f
+cptp trimp vss 20f
+cptn trimn vss 20f
+cpcmfb cmfb vss 10f
 .ends integ1

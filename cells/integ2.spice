@@ -1,9 +1,9 @@
 * integ2: V2 (the inductor current) of the ladder, transfers on phase 2
 * sp/sn are the summing nodes that feed v2p/v2n; crossing a branch's inputs sets its sign
-.subckt integ2 vdd vss v1p v1n v2p v2n v3p v3n vcm vbcm ib p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b
+.subckt integ2 vdd vss v1p v1n v2p v2n v3p v3n vcm ib p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b
 
 * ota and cmfb; the cmfb sees its phases swapped so that they keep the same relation to the transfer
-xota vdd vss sn sp v2p v2n cmfb ib trimp trimn ota
+xota vdd vss sn sp v2p v2n cmfb vbcm ib trimp trimn ota
 xcm vdd vss v2p v2n vcm vbcm cmfb p2 p2_b p1 p1_b cmfb
 
 * integrating capacitors, 6 units plus 0.0456 pF; MIM top plate (first node) on the summing side throughout
@@ -47,16 +47,4 @@ xcv3p top_p bv3_p sky130_fd_pr__cap_mim_m3_1 w=22.2107 l=22.2107
 xv3sn bv3_n v3n p2 p2_b vdd vss tg wn=6 wp=12
 xv3zn bv3_n vcm p1 p1_b vdd vss tg wn=6 wp=12
 xcv3n top_n bv3_n sky130_fd_pr__cap_mim_m3_1 w=22.2107 l=22.2107
-
-* estimated parasitics: MIM bottom plates (2% of C) and wiring
-cpbv1p bv1_p vss 30f
-cpbv1n bv1_n vss 30f
-cpbv3p bv3_p vss 30f
-cpbv3n bv3_n vss 30f
-cptopp top_p vss 20f
-cptopn top_n vss 20f
-cpsp sp vss 15f
-cpsn sn vss 15f
-cpv2p v2p vss 150f
-cpv2n v2n vss 150f
 .ends integ2

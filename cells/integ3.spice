@@ -1,9 +1,9 @@
 * integ3: V3 of the ladder and the filter output, transfers on phase 1, carries the trim nodes
 * sp/sn are the summing nodes that feed v3p/v3n; crossing a branch's inputs sets its sign
-.subckt integ3 vdd vss v1p v1n v2p v2n v3p v3n vcm vbcm ib tp tn p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b
+.subckt integ3 vdd vss v1p v1n v2p v2n v3p v3n vcm ib tp tn p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b
 
 * ota and cmfb
-xota vdd vss sn sp v3p v3n cmfb ib tp tn ota
+xota vdd vss sn sp v3p v3n cmfb vbcm ib tp tn ota
 xcm vdd vss v3p v3n vcm vbcm cmfb p1 p1_b p2 p2_b cmfb
 
 * integrating capacitors, 7 units plus 0.3824 pF; MIM top plate (first node) on the summing side throughout
@@ -63,6 +63,11 @@ cptopp top_p vss 20f
 cptopn top_n vss 20f
 cpsp sp vss 15f
 cpsn sn vss 15f
-cpv3p v3p vss 180f
-cpv3n v3n vss 180f
+* the OTA and CMFB carry none of their own, so their share sits here: Miller and sense
+* capacitor bottom plates (2%) and wiring on the outputs, wiring on tp, tn and cmfb
+cpv3p v3p vss 320f
+cpv3n v3n vss 320f
+cptp tp vss 20f
+cptn tn vss 20f
+cpcmfb cmfb vss 10f
 .ends integ3

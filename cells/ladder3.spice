@@ -3,7 +3,7 @@
 
 * clocks, bias, trim
 xpg vdd vss clk p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b phase_gen
-xbias vdd vss iref ib1 ib2 ib3 ibt vbcm bias
+xbias vdd vss iref ib1 ib2 ib3 ibt bias
 xtrim vdd vss ibt trim4 trim3 trim2 trim1 trim0 tp tn trim_dac
 
 * integrator reset from rst_n, an inverter pair until the control logic exists
@@ -13,9 +13,9 @@ xrbn rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29
 xrbp rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * the ladder
-x1 vdd vss inp inn v1p v1n v2p v2n outp outn vcm vbcm ib1 p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b integ1
-x2 vdd vss v1p v1n v2p v2n outp outn vcm vbcm ib2 p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b integ2
-x3 vdd vss v1p v1n v2p v2n outp outn vcm vbcm ib3 tp tn p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b integ3
+x1 vdd vss inp inn v1p v1n v2p v2n outp outn vcm ib1 p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b integ1
+x2 vdd vss v1p v1n v2p v2n outp outn vcm ib2 p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b integ2
+x3 vdd vss v1p v1n v2p v2n outp outn vcm ib3 tp tn p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b integ3
 
 * wiring of the phase and reset nets across the three integrators
 cwp1 p1 vss 100f

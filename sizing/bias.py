@@ -4,12 +4,11 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from ota import STAGE2_A, Device, IBIAS_A, size as size_ota  # noqa: E402
+from ota import Device, IBIAS_A  # noqa: E402
 
 IREF_A = 10e-6
 PMOS_REF_A = 3e-6
 TRIM_A = 5e-6
-REPLICA_A = 2e-6
 CASCODE_BIAS_A = 1e-6
 FINGER_A = 1e-6
 
@@ -43,7 +42,6 @@ class Mirror:
 
 
 def size():
-    sink = next(device for device in size_ota() if device.name == "xsink")
     devices = [
         Mirror("xnref", "nfet_01v8", NMOS_FINGER, IREF_A, "iref diode, long for matching"),
         Mirror("xnrefc", "nfet_01v8_lvt", NMOS_CASCODE_FINGER, IREF_A,
@@ -56,15 +54,10 @@ def size():
                "lvt, so pgb stays near 0.8 V at ss, -40 C, 1.62 V"),
         Mirror("xprefc", "pfet_01v8_lvt", PMOS_CASCODE_FINGER, PMOS_REF_A, "cascode on pcas, weak inversion"),
     ]
-    outputs = [("ib", IBIAS_A, "each OTA's ibias"), ("ibt", TRIM_A, "trim DAC reference"),
-               ("rep", REPLICA_A, "vbcm replica branch")]
+    outputs = [("ib", IBIAS_A, "each OTA's ibias"), ("ibt", TRIM_A, "trim DAC reference")]
     for name, current, reason in outputs:
         devices.append(Mirror(f"xp{name}", "pfet_01v8_lvt", PMOS_FINGER, current, reason))
         devices.append(Mirror(f"xp{name}c", "pfet_01v8_lvt", PMOS_CASCODE_FINGER, current, "its cascode"))
-    ratio = REPLICA_A / STAGE2_A
-    devices.append(Device("xrep", "nfet_01v8", sink.l_um, REPLICA_A,
-                          f"vbcm: {ratio:.2g} of an OTA sink at its density, so the output sits at vcm",
-                          width=round(sink.width * ratio, 2)))
     return devices
 
 
@@ -73,7 +66,7 @@ def report(devices):
         print(device.line())
     print(f"xpcd    pfet_01v8_lvt  w={PCAS_DIODE[0]:6.2f} l={PCAS_DIODE[1]:4.2f}       "
           f"id={CASCODE_BIAS_A * 1e6:5.2f}u  pcas diode, narrow, so the bottom devices keep about 0.25 V of Vsd")
-    supply = PMOS_REF_A + CASCODE_BIAS_A + 3 * IBIAS_A + TRIM_A + REPLICA_A
+    supply = PMOS_REF_A + CASCODE_BIAS_A + 3 * IBIAS_A + TRIM_A
     print()
     print(f"from vdd {supply * 1e6:.1f} uA, with iref {(supply + IREF_A) * 1e6:.1f} uA")
 

@@ -20,6 +20,11 @@ STAGE2_A = 20e-6
 SENSE_RATIO = 5
 LOAD_RATIO = 1
 FOLD_RATIO = 2
+# The kit's model bins change at 7 um of width, so every device in a current ratio is 7 um or wider.
+BIN_FLOOR_UM = 7.0
+# The drivers sit at a lower Vsd than their replicas and the sinks at a higher Vds than the replica
+# diode, so the sinks are made this much narrower than the current ratio alone would give.
+SINK_TRIM = 0.95
 CC_F = 5.5e-12
 RESET_LOAD_F = 8.0e-12
 
@@ -74,10 +79,11 @@ def size():
     pair = Device("xin", "nfet_01v8", 2.0, TAIL_A / 2,
                   "w*l = 48 um2 for 0.8 mV of pair offset; weak inversion for gm/ID and low flicker",
                   width=24.0)
-    tail = Device("xtail", "nfet_01v8", 2.0, TAIL_A,
-                  "gm/ID 16 keeps Vdsat near 0.1 V at ss, -40 C, where the tail has about 0.17 V", gm_id=16)
     diode = Device("xbias", "nfet_01v8", 2.0, IBIAS_A,
-                   f"tail density, so the tail is {TAIL_A / IBIAS_A:.3g} times ibias", width=snap(tail.width * IBIAS_A / TAIL_A))
+                   "ibias diode at the width-bin floor, so the tail ratio keeps one bin", width=BIN_FLOOR_UM)
+    tail = Device("xtail", "nfet_01v8", 2.0, TAIL_A,
+                  f"{TAIL_A / IBIAS_A:.3g} times the diode; weak inversion keeps Vdsat under 0.1 V at ss, -40 C",
+                  width=round(diode.width * TAIL_A / IBIAS_A, 2))
     load = Device("xload", "pfet_01v8", 4.0, TAIL_A / 2,
                   "long regular device: w*l = 48 um2 and low gm/ID keep its offset share small", width=12.0)
     mirror = Device("xpg", "pfet_01v8", 4.0, TAIL_A / 2 / LOAD_RATIO,
@@ -88,17 +94,20 @@ def size():
                    f"1/{SENSE_RATIO} replica of the driver, 10 um wide because narrower lvt devices "
                    "lose 30% of their current to the narrow-width effect",
                    width=snap(drive.width / SENSE_RATIO))
-    fold = Device("xcmx", "nfet_01v8", 2.0, 2 * sense.current,
-                  "diode of the summed replica current, long", gm_id=14)
     fold_mirror = Device("xcmi", "nfet_01v8", 2.0, 2 * sense.current / FOLD_RATIO,
-                         f"1/{FOLD_RATIO} of the diode, into the load gate diode", width=snap(fold.width / FOLD_RATIO))
-    sink = Device("xsink", "nfet_01v8", 1.0, STAGE2_A,
-                  "gm/ID 12 for Vdsat near 0.14 V, so the output swings to 0.2 V", gm_id=12)
-    return [pair, tail, diode, load, mirror, drive, sense, fold, fold_mirror, sink]
+                         "into the load gate diode, at the width-bin floor", width=8.0)
+    fold = Device("xcmx", "nfet_01v8", 2.0, 2 * sense.current,
+                  f"diode of the summed replica current, {FOLD_RATIO} times xcmi; its gate is vbcm",
+                  width=fold_mirror.width * FOLD_RATIO)
+    ratio = STAGE2_A / fold.current * SINK_TRIM
+    sink = Device("xsink", "nfet_01v8", 2.0, STAGE2_A,
+                  f"{ratio:.3g} times the vbcm diode, so the CMFB reference is its own gate voltage",
+                  width=round(fold.width * ratio, 1))
+    return [pair, diode, tail, load, mirror, drive, sense, fold_mirror, fold, sink]
 
 
 def report(devices):
-    pair, tail, diode, load, mirror, drive, sense, fold, fold_mirror, sink = devices
+    pair, diode, tail, load, mirror, drive, sense, fold_mirror, fold, sink = devices
     for device in devices:
         print(device.line())
 

@@ -169,7 +169,7 @@ def test_fixture_cells():
         text, ports = bench.fixture_cell((ROOT / "cells" / f"integ{k}.spice").read_text(), k)
         assert f".subckt noise_integ{k} " in text and f".ends noise_integ{k}\n" in text
         assert "xota vdd vss ota_in sp " in text
-        assert ports[-4:] == list(bench.EXTRA_PORTS)
+        assert ports[-len(bench.EXTRA_PORTS):] == list(bench.EXTRA_PORTS)
         nodes = bench.port_nodes(k)
         assert all(port in nodes for port in ports)
         assert nodes[f"v{k}p"] == f"o{k}p"

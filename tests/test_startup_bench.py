@@ -7,12 +7,15 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-NAMES = ["v(vcm)", "v(outp)", "v(outn)", "v(xdut.vbcm)", "v(xdut.ib1)", "v(xdut.ib2)", "v(xdut.ib3)"]
+NAMES = ["v(vcm)", "v(outp)", "v(outn)", "v(xdut.x1.vbcm)", "v(xdut.x2.vbcm)", "v(xdut.x3.vbcm)", "v(xdut.ib1)",
+         "v(xdut.ib2)", "v(xdut.ib3)"]
 
 
 def write(folder, common, differential, names=NAMES):
     time = np.arange(0, 1.2e-3 + 25e-9, 50e-9)
-    columns = {"v(vcm)": 0.9 + 0 * time, "v(xdut.vbcm)": 0.74 + 0 * time}
+    columns = {"v(vcm)": 0.9 + 0 * time}
+    for integrator in (1, 2, 3):
+        columns[f"v(xdut.x{integrator}.vbcm)"] = 0.74 + 0 * time
     for node in ("ib1", "ib2", "ib3"):
         columns[f"v(xdut.{node})"] = 0.65 + 0 * time
     columns["v(outp)"] = 0.9 + common(time) + differential(time) / 2

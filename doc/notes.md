@@ -28,9 +28,14 @@ self-cascodes at 0.35 um gave outputs 2 to 4% high and moved ibt by 0.17% per 50
 about 40 uV at the output at a full-scale code. They were replaced by true cascodes on their own gate
 bias, and ibt now moves 0.026% per 50 mV.
 
-**OTA current over its budget.** With the corrected bias each OTA gets its full 3 uA and draws 69.8 uA
+**OTA current over its budget.** With the corrected bias each OTA gets its full 3 uA and drew 69.8 uA
 at tt and 74.8 uA at ss_cold, over the 70 uA project row. It passed before only because the bias tree
-delivered 2.4 to 2.8 uA. The second stage needs resizing; the row stays pending until then.
+delivered 2.4 to 2.8 uA. The cause was again width binning. The replica mirror into the load gate
+diode (7.45 um against 3.7 um) sat in two width bins, and at ss_cold it passed 0.41 of the replica
+current instead of 0.5, so the replicas and with them the drivers ran 21% high (25.8 uA a driver). The
+tail ratio (11.3 um against 4.25 um) added 7%. Every device of a current ratio is now 7 um or wider
+and of one length, and the OTA draws 57.1 to 60.1 uA over the three corners (`signoff sim
+signoff/ladder.toml ota`, schematic).
 
 **Output common mode off vcm.** The start-up bench found the output common mode settling at 0.918 V
 against 0.8995 V at tt, so the start-up row (10 mV band) never closed. The common-mode bench then gave
@@ -48,20 +53,53 @@ against 0.8995 V at tt, so the start-up row (10 mV band) never closed. The commo
    weights, which are single devices of 2^k fingers, to 0.93 to 1.2 of a step at ss and ff.
 3. Mismatch of the small replica, about 6.7 mV sigma by hand, lands on all three outputs.
 
-Two further attempts did not land. A slow correction amplifier in the CMFB (comparing cmfb with vbcm
+Two further attempts did not land, and a third one did. A slow correction amplifier in the CMFB (comparing cmfb with vbcm
 and driving two extra sinks) held the common mode within 1.1 mV at tt in the transient, but the
 stability deck's DC operating point no longer converged, even with .nodeset, and the deck fell back to
 a transient operating point with 31 degrees. Rebuilding every OTA and bias ratio from repeated
 identical instances brought the corners within about 8 mV but cut pm_diff at tt to 60.05 degrees and
-broke the ota bench's probe of the tail device. Both were withdrawn; the next attempt is a correction
-loop whose DC path the fixtures can hold.
+broke the ota bench's probe of the tail device. Both were withdrawn.
 
-**Bottom-plate estimates differ between cells.** The integrators carry 2% of each MIM capacitor on
+The third attempt removes the global replica. Each OTA's own replica diode, the one that sums the
+drivers' replica currents (xcmx), is now the CMFB's reference vbcm. It carries 2/5 of one driver's
+current, and the sinks are 2.375 times its width at the same length, so the sinks need the diode's own
+gate voltage whatever the corner. The plain ratio would be 2.5. The narrower sink offsets the drivers'
+lower Vsd (0.9 V against about 1.2 V for the replicas) and the sinks' higher Vds (0.9 V against the
+diode's 0.6 V), which left the outputs 2.7 to 4.7 mV low at 2.5. Both ratios sit in one width bin, and
+the sinks and the diode went to l = 2 to halve the channel-length modulation (the drivers stay at
+l = 1, because at l = 2 their gate capacitance cut pm_diff at ff_hot to 60.9 degrees). With gear
+integration the common-mode bench gives 1.65, 1.83 and 2.01 mV as its worst sample at ss_cold, tt and
+ff_hot, and start-up meets its row at every corner (44.6, 380.6 and 21.2 us at ss_cold, tt and ff_hot,
+`signoff sim signoff/ladder.toml startup`). The bias cell lost its replica branch (2 uA and three
+devices). The sinks' gate capacitance (0.65 pF each) now loads the CMFB node beside the 0.2 pF sense
+capacitors, which lowers the common-mode loop's crossover to 0.7 to 1.1 MHz with 116 to 126 degrees of
+margin.
+
+**Common-mode figures ring under the trapezoidal rule.** With the new sinks the common-mode bench
+printed samples that jumped by up to 5 mV from one period to the next, and each integrator's common
+mode alternated between two levels from period to period (ff_hot, integrator 1: -6.1, -6.5, -2.3 and
+-3.4 mV at the same point of successive periods). The same deck with gear integration gives a smooth
+waveform that repeats to 0.05 mV each period, so the jumps are the integration ringing and not the
+circuit. With the trapezoidal rule the row read 4.51 mV at ff_hot, against 2.01 mV with gear.
+
+**Bottom-plate estimates differ between cells.** The integrators carried 2% of each MIM capacitor on
 its bottom-plate node, while the OTA's Miller capacitors, the CMFB capacitors and the stability
-fixture's integrating capacitors carry 12%. The kit's metal3 area capacitance is 12.4 aF/um2 to the
+fixture's integrating capacitors carried 12%. The kit's metal3 area capacitance is 12.4 aF/um2 to the
 substrate and 86 aF/um2 over metal2, which is 0.6% and 4.3% of the MIM's 2 fF/um2, so 2% is the
-likelier figure and 12% loads the OTA outputs pessimistically in the stability runs. The estimates
-stay as they are until the drawn core gives extracted values.
+likelier figure and 12% loaded the OTA outputs pessimistically in the stability runs. The OTA and the
+CMFB are drawn inside integ2 now, where LVS refuses estimated elements, so they carry none. Their share
+(Miller and sense bottom plates at 2% and wiring, 170 fF an output, 20 fF on tp and tn, 10 fF on cmfb)
+sits in integ1 and integ3 and in the stability fixture, until the extraction of the drawn core gives
+the real figures.
+
+**Stability fixture fell into a latched state.** After the OTA change the stability deck's operating
+point failed at tt and ff_hot, and ngspice's transient fallback settled with every output at 0 V (or
+0.59 V) and the input pair off. Each virtual ground had its 1 Gohm DC path to its own output, which
+closes the common mode positively through the input pair, and the leakage of the frozen low-threshold
+switches (a fraction of a nA) outweighs 1 Gohm. The virtual grounds now take vcm plus half their
+output's differential level, and the deck sets nodesets on the outputs, virtual grounds and cmfb nodes.
+The operating point then converges by gmin stepping at every corner, and pm_diff at ff, 1.98 V,
+-40 C is 78.0 degrees (it was 59.95 with the 12% bottom plates and the old OTA).
 
 ## Benches and measurements
 
