@@ -7,7 +7,7 @@ TABLE_CORNERS := tt_27 ss_-40 ss_85 ff_85 ff_-40
 TABLES := $(foreach c,$(TABLE_CORNERS),$(foreach d,$(DEVICES),build/tables/$(c)/$(d).csv))
 DELAYS := $(foreach c,$(TABLE_CORNERS),build/tables/$(c)/delay.csv)
 
-.PHONY: all setup tables response rate test clean
+.PHONY: all setup tables response rate test clean gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: tables
@@ -43,6 +43,17 @@ build/tables/%/delay.csv: tables/delay.py
 build/tables/%.csv: tables/gmid.py tables/gmid.sp.in
 	@mkdir -p $(dir $@)
 	$(PYTHON) tables/gmid.py $(notdir $*) $(subst _, ,$(patsubst %/,%,$(dir $*))) $@
+
+# the drawn core: Magic's resistor generator, then the floorplan script
+gds: build/gds/integ2.gds
+
+build/magic/res_high_po_0p69.gds: layout/devices.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl $(dir $@) > $(dir $@)devices.log 2>&1
+	test -f $@
+
+build/gds/integ2.gds: layout/integ2.py build/magic/res_high_po_0p69.gds | setup
+	$(PYTHON) layout/integ2.py $@
 
 clean:
 	rm -rf build

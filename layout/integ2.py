@@ -75,7 +75,7 @@ def label(cell, layer, text, x, y):
 SD = 0.29  # contacted source/drain length, as the schematics' ad/as assume
 
 
-def mos(cell, x0, y0, model, w, l, strips, gates, head="top", bar=True):
+def mos(cell, x0, y0, model, w, l, strips, gates, head="top", bar=True, metal=True):
     """Fingers side by side: vertical gates over a horizontal diffusion from (x0, y0), w tall.
     strips holds the source/drain nets left to right, gates the gate nets. Returns the centres of the
     strips and gates and the metal1 box of each gate contact."""
@@ -94,8 +94,9 @@ def mos(cell, x0, y0, model, w, l, strips, gates, head="top", bar=True):
     for x in centres:
         cuts(cell, "licon", 0.17, 0.17, x - 0.085, y0 + 0.06, x + 0.085, y0 + w - 0.06)
         rect(cell, "li", x - 0.085, y0 - 0.03, x + 0.085, y0 + w + 0.03)
-        cuts(cell, "mcon", 0.17, 0.19, x - 0.085, y0 + 0.06, x + 0.085, y0 + w - 0.06)
-        rect(cell, "met1", x - 0.13, y0, x + 0.13, y0 + w)
+        if metal:
+            cuts(cell, "mcon", 0.17, 0.19, x - 0.085, y0 + 0.06, x + 0.085, y0 + w - 0.06)
+            rect(cell, "met1", x - 0.13, y0, x + 0.13, y0 + w)
 
     # gates, contacted on one side: a shared poly bar, or a head on each finger
     gate_x = [x0 + SD + n * pitch + l / 2 for n in range(count)]
@@ -152,29 +153,42 @@ def tap_ring(cell, x0, y0, x1, y1, kind):
         rect(cell, implant, bx0 - 0.125, by0 - 0.125, bx1 + 0.125, by1 + 0.125)
 
 
-def via1_column(cell, x, y0, y1):
-    """Via1 cuts up a metal1 strip at x, with a metal2 strip 0.26 wide over them."""
-    cuts(cell, "via", 0.15, 0.17, x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085)
-    rect(cell, "met2", x - 0.13, y0, x + 0.13, y1)
+def strip_metal(cell, x, y0, y1):
+    """Metal1 over part of a source/drain strip, with its mcon."""
+    cuts(cell, "mcon", 0.17, 0.19, x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06)
+    rect(cell, "met1", x - 0.13, y0, x + 0.13, y1)
 
 
 def tg(cell, x, y, gap, wn, wp):
     """Transmission gate: the NMOS at y with its gate below, the PMOS gap above it with its gate on top.
-    Terminal a is the left strip of each, b the right. Returns the metal2 lines and gate contacts."""
-    n = mos(cell, x, y, "nfet_01v8_lvt", wn, 0.15, ["a", "b"], ["ck"], head="bottom")
+    Terminal a is the left strip of each and leaves to the left, b the right strip and leaves to the
+    right, and each strip carries metal1 on one half only, so the two terminals face each other on
+    li alone (3.1 fF between them for the reset size when both ran the full height side by side)."""
+    n = mos(cell, x, y, "nfet_01v8_lvt", wn, 0.15, ["a", "b"], ["ck"], head="bottom", metal=False)
     yp = y + wn + gap
-    p = mos(cell, x, yp, "pfet_01v8_lvt", wp, 0.35, ["a", "b"], ["ck_b"], head="top")
+    p = mos(cell, x, yp, "pfet_01v8_lvt", wp, 0.35, ["a", "b"], ["ck_b"], head="top", metal=False)
     xa, xbn, xbp = n["strips"][0][0], n["strips"][1][0], p["strips"][1][0]
-    via1_column(cell, xa, y, y + wn)
-    via1_column(cell, xa, yp, yp + wp)
-    rect(cell, "met2", xa - 0.13, y, xa + 0.13, yp + wp)
-    via1_column(cell, xbn, y, y + wn)
-    via1_column(cell, xbp, yp, yp + wp)
-    jog = y + wn + 0.6
-    rect(cell, "met2", xbn - 0.13, y, xbn + 0.13, jog + 0.13)
-    rect(cell, "met2", xbn - 0.13, jog - 0.13, xbp + 0.13, jog + 0.13)
-    rect(cell, "met2", xbp - 0.13, jog - 0.13, xbp + 0.13, yp + wp)
-    return {"a": xa, "bn": xbn, "bp": xbp, "ck": n["heads"][0], "ck_b": p["heads"][0], "y0": y, "y1": yp + wp, "x1": p["x1"]}
+    xl, xr = xa - 0.75, xbp + 0.7
+    stub = 0.32
+
+    # a: upper half of the NMOS strip and lower half of the PMOS strip, joined in the gap on the left
+    strip_metal(cell, xa, y + wn / 2, y + wn)
+    rect(cell, "met1", xl - 0.16, y + wn - stub, xa + 0.13, y + wn)
+    strip_metal(cell, xa, yp, yp + wp / 2)
+    rect(cell, "met1", xl - 0.16, yp, xa + 0.13, yp + stub)
+    for yv in (y + wn - stub / 2, yp + stub / 2):
+        cuts(cell, "via", 0.15, 0.17, xl - 0.075, yv - 0.075, xl + 0.075, yv + 0.075)
+    rect(cell, "met2", xl - 0.16, y + wn - stub, xl + 0.16, yp + stub)
+
+    # b: lower half of the NMOS strip and upper half of the PMOS strip, joined on the right
+    strip_metal(cell, xbn, y, y + wn / 2)
+    rect(cell, "met1", xbn - 0.13, y, xr + 0.16, y + stub)
+    strip_metal(cell, xbp, yp + wp / 2, yp + wp)
+    rect(cell, "met1", xbp - 0.13, yp + wp - stub, xr + 0.16, yp + wp)
+    for yv in (y + stub / 2, yp + wp - stub / 2):
+        cuts(cell, "via", 0.15, 0.17, xr - 0.075, yv - 0.075, xr + 0.075, yv + 0.075)
+    rect(cell, "met2", xr - 0.16, y, xr + 0.16, yp + wp)
+    return {"a": xl, "b": xr, "ck": n["heads"][0], "ck_b": p["heads"][0], "y0": y, "y1": yp + wp, "x1": xr + 0.16, "x0": xl - 0.16}
 
 
 RIM = 0.2  # metal3 beyond the capm, over the 0.14 that the kit asks
@@ -387,17 +401,17 @@ def array(cell):
 BANK_GAP = 6.0  # NMOS top to PMOS bottom: the tap rings and the metal3 tracks of a bank
 
 
-def bank(cell, x_list, y0, sizes):
+def bank(cell, x_list, y0, sizes, gap=BANK_GAP):
     """Transmission gates in a row, NMOS at y0 in one p-tap ring, PMOS above in one n-well with its
     n-tap ring. Returns the gates' terminals and the height of the gap's metal3 tracks."""
     tall_n = max(wn for wn, _ in sizes)
     tall_p = max(wp for _, wp in sizes)
-    yp = y0 + tall_n + BANK_GAP
+    yp = y0 + tall_n + gap
     gates = []
     for x, (wn, wp) in zip(x_list, sizes):
         # every PMOS starts at the same height, so a gate of narrower devices leaves more gap
         gates.append(tg(cell, x, y0, yp - y0 - wn, wn, wp))
-    left, right = x_list[0] - 1.6, max(g["x1"] for g in gates) + 1.6
+    left, right = min(g["x0"] for g in gates) - 1.6, max(g["x1"] for g in gates) + 1.6
     tap_ring(cell, left, y0 - 1.5, right, y0 + tall_n + 1.0, "p")
     well = (left - 0.4, yp - 1.7, right + 0.4, yp + tall_p + 1.9)
     rect(cell, "nwell", *well)
@@ -407,7 +421,7 @@ def bank(cell, x_list, y0, sizes):
 
 def tg_pin(cell, gate, terminal, y):
     """Via2 from a gate's a or b line up to a metal3 track at y, above the jog of b."""
-    x = gate["a"] if terminal == "a" else gate["bp"]
+    x = gate[terminal]
     rect(cell, "met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
     cuts(cell, "via2", 0.2, 0.2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     rect(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
@@ -600,7 +614,7 @@ def ota(cell, y0):
     cap = 52.4
     extent = {}
     for sign, p, n in ((-1, "p", "tp"), (1, "n", "tn")):
-        x_res = sign * (right_n + 2.5)
+        x_res = sign * (right_n + 5.5)
         x_cap = x_res - 4.0 - cap if sign < 0 else x_res + 4.0
         y_cap = y0 - 3.0
         made = mim(cell, x_cap, y_cap, cap, pads=[("e" if sign < 0 else "w", 0.0, SMALL)])
@@ -615,9 +629,10 @@ def ota(cell, y0):
         xs = [x for d in list(nmos.values()) + list(pmos.values()) for x, n in d["strips"] if n == net]
         xs += [jumpers[net]] if net in jumpers else []
         if net in ("tp", "tn"):
-            xs += [-right_n - 2.5 if net == "tp" else right_n + 2.5]
+            xs += [-right_n - 5.5 if net == "tp" else right_n + 5.5]
         if not net.startswith("out"):
             bus(cell, y, min(xs) - 0.3, max(xs) + 0.3)
+    line_ends = {}
     for net, y in list(lines.items()):
         xs = [(d["heads"][0][0] + d["heads"][0][2]) / 2 for name, d in nmos.items() if name != "pair"
               and dict((k, g) for k, _, _, _, _, g in NMOS_ROW)[name][0] == net]
@@ -625,9 +640,302 @@ def ota(cell, y0):
         if net == "sn":
             xs = [(heads[0][0] + heads[0][2]) / 2, (heads[3][0] + heads[3][2]) / 2]
         bus(cell, y, min(xs) - 0.3, max(xs) + 0.3)
+        line_ends[net] = [(x, y) for x in xs]
     for net, y in above.items():
         xs = [(d["heads"][0][0] + d["heads"][0][2]) / 2 for name, d in pmos.items()
               if dict((k, g) for k, _, _, _, _, g in PMOS_ROW)[name][0] == net] + [jumpers[net]]
         bus(cell, y, min(xs) - 0.3, max(xs) + 0.3)
     return {"nmos": nmos, "pmos": pmos, "buses": buses, "lines": lines, "above": above, "ring_n": ring_n, "ring_p": ring_p,
-            "caps": extent, "sp": (sp_x, heads[1][1] - 0.5), "sn": (sn_x, lines["sn"])}
+            "caps": extent, "sp": (sp_x, heads[1][1] - 0.5), "sn": (sn_x, lines["sn"]), "line_ends": line_ends}
+
+
+# Floorplan: the array at the centre, the summing-node switches and the OTA above it, the branch
+# switches and the CMFB below it on the driven side, and the phase, bias and supply lines at the sides
+
+Y_FRACTION = 89.0
+Y_JOIN = {"top_p": 97.0, "top_n": 100.2}
+TOP_BUS_N = {"p1e": 103.0, "rst": 104.0, "p2e": 105.0}
+Y_TOP_BANK = 108.0
+TOP_TRACKS = {"s": 115.5, "top": 116.5, "v2": 117.5, "vcm": 118.5}
+TOP_BUS_P = {"p1e_b": 135.5, "rst_b": 136.5, "p2e_b": 137.5}
+Y_CM_OUT = 138.75
+Y_OTA = 144.0
+BOTTOM_BUS_P = {"p1_b": -105.5, "p2_b": -106.5}
+Y_BOTTOM_BANK = -135.9
+BOTTOM_GAP = 8.0
+BOTTOM_TRACKS = {"vcm": -128.5, "b1": -127.5, "b3": -126.5, "v1": -125.5, "v3": -124.5, "cmfb": -123.5, "vbcm": -122.5}
+BOTTOM_BUS_N = {"p1": -139.0, "p2": -140.0}
+Y_CMFB_CAP = -154.0
+Y_EDGE = {"p1e": -160.0, "rst": -161.0, "p2e": -162.0, "p1e_b": -163.0, "rst_b": -164.0, "p2e_b": -165.0}
+X_EDGE = {"vcm": 97.0, "p1e": 99.0, "rst": 100.0, "p2e": 101.0, "p1e_b": 102.0, "rst_b": 103.0, "p2e_b": 104.0, "cm": 106.0}
+X_VDD = 110.0
+Y_VDD = 197.0
+SIDE = {-1: "p", 1: "n"}
+TG_MIRROR = 0.88  # a gate at x mirrors to one at -x - TG_MIRROR
+
+
+def via_at(cell, bottom, top, x, y, size=0.6):
+    vias(cell, bottom, top, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def wire(cell, layer, points, width=0.5):
+    line(cell, layer, points, width)
+
+
+def integ2(cell):
+    lab = lambda layer, text, x, y: label(cell, layer, text, x, y)
+    ends = array(cell)
+    x1, x2 = corner(1, 0)[0], corner(2, 0)[0]
+    trunk = {-1: tab_x(1), 1: -tab_x(1)}                   # v2p, v2n trunks under the outer columns
+    tops = {"top_p": (-PITCH * 2 - 1.2, PITCH * 2 - 1.2), "top_n": (-PITCH * 2 + 1.2, PITCH * 2 + 1.2)}
+
+    # fractions of CI2, either side of the summing nodes above the array
+    for sign in (-1, 1):
+        x = -9.0 if sign < 0 else 9.0 - FRACTION
+        made = mim(cell, x, Y_FRACTION, FRACTION, pads=[("e" if sign < 0 else "w", 0.0, SMALL)], tab="n", tab_at=x + FRACTION / 2)
+        pad = made["pads"]["e" if sign < 0 else "w"]
+        rect(cell, "met4", min(pad[0], sign * 1.2), pad[1], max(pad[2], sign * 1.2), pad[3])
+        landing = made["landing"]
+        cx, cy = (landing[0] + landing[2]) / 2, (landing[1] + landing[3]) / 2
+        via_at(cell, "met1", "met2", cx, cy)
+        via_at(cell, "met1", "met2", trunk[sign], cy)
+        wire(cell, "met1", [(cx, cy), (trunk[sign], cy)], 0.6)
+
+    # branch top plates: each side's two verticals meet on metal5 above the array
+    for net, (x_left, x_right) in tops.items():
+        y = Y_JOIN[net]
+        for x in (x_left, x_right):
+            rect(cell, "met4", x - 0.3, ends["top"] - 1, x + 0.3, y + 0.8)
+            vias(cell, "met4", "met5", x - 0.8, y - 0.8, x + 0.8, y + 0.8)
+        rect(cell, "met5", x_left - 0.8, y - 0.8, x_right + 0.8, y + 0.8)
+
+    # summing-node switches above the array, the n side mirroring the p side
+    top_banks = {}
+    for sign in (-1, 1):
+        side = SIDE[sign]
+        xs = [-20.0, -14.0, -8.0]
+        if sign > 0:
+            xs = sorted(-x - TG_MIRROR for x in xs)
+        sizes = [(6, 12), (4, 8), (6, 12)] if sign < 0 else [(6, 12), (4, 8), (6, 12)][::-1]
+        made = bank(cell, xs, Y_TOP_BANK, sizes)
+        gates = made["gates"] if sign < 0 else made["gates"][::-1]
+        xtc, xrst, xtg = gates                              # outer to inner
+        top_banks[sign] = made
+        tracks = TOP_TRACKS
+        inner, outer = ("b", "a") if sign < 0 else ("a", "b")
+        pins = {"s": [tg_pin(cell, xtg, inner, tracks["s"]), tg_pin(cell, xrst, inner, tracks["s"])],
+                "top": [tg_pin(cell, xtg, outer, tracks["top"]), tg_pin(cell, xtc, inner, tracks["top"])],
+                "v2": [tg_pin(cell, xrst, outer, tracks["v2"])],
+                "vcm": [tg_pin(cell, xtc, outer, tracks["vcm"])]}
+        x_top = tops["top_p"][0] if sign < 0 else tops["top_n"][1]
+        reach = {"s": [sign * 1.2], "top": [x_top], "v2": [trunk[sign]], "vcm": [sign * X_EDGE["vcm"]]}
+        for net, y in tracks.items():
+            xs_net = pins[net] + reach[net]
+            wire(cell, "met3", [(min(xs_net), y), (max(xs_net), y)])
+        via_at(cell, "met3", "met4", sign * 1.2, tracks["s"])
+        via_at(cell, "met3", "met4", x_top, tracks["top"])
+        rect(cell, "met4", x_top - 0.3, Y_JOIN["top_p" if sign < 0 else "top_n"], x_top + 0.3, tracks["top"] + 0.3)
+        via_at(cell, "met2", "met3", trunk[sign], tracks["v2"])
+        via_at(cell, "met2", "met3", sign * X_EDGE["vcm"], tracks["vcm"])
+        for gate, ck, ck_b in ((xtc, "p1e", "p1e_b"), (xrst, "rst", "rst_b"), (xtg, "p2e", "p2e_b")):
+            x = gate_drop(cell, gate, "ck", TOP_BUS_N[ck])
+            wire(cell, "met3", [(x, TOP_BUS_N[ck]), (sign * X_EDGE[ck], TOP_BUS_N[ck])])
+            via_at(cell, "met2", "met3", sign * X_EDGE[ck], TOP_BUS_N[ck])
+            x = gate_drop(cell, gate, "ck_b", TOP_BUS_P[ck_b])
+            wire(cell, "met3", [(x, TOP_BUS_P[ck_b]), (sign * X_EDGE[ck_b], TOP_BUS_P[ck_b])])
+            via_at(cell, "met2", "met3", sign * X_EDGE[ck_b], TOP_BUS_P[ck_b])
+
+    # v2p and v2n trunks up from the array to the Miller capacitors' bottom plates
+    amp = ota(cell, Y_OTA)
+    for sign in (-1, 1):
+        plate = amp["caps"][SIDE[sign]]
+        x = trunk[sign]
+        rect(cell, "met3", x - 1.0, plate[1] - 1.4, x + 1.0, plate[1] + 0.1)
+        vias(cell, "met2", "met3", x - 1.0, plate[1] - 1.4, x + 1.0, plate[1] - 0.4)
+        rect(cell, "met2", x - 0.4, ends["top"] - 1, x + 0.4, plate[1] - 1.0)
+        lab("met2", "v2" + SIDE[sign], x, Y_JOIN["top_n"] + 2.0)
+
+    # summing nodes up the centre to the OTA's inputs
+    rect(cell, "met4", -1.5, ends["top"] - 1, -0.9, amp["sp"][1])
+    rect(cell, "met4", 0.9, ends["top"] - 1, 1.5, amp["sn"][1])
+
+    # branch switches and the CMFB below the array: one bank, the n half mirroring the p half
+    left = [("xv1sp", -46.0, (6, 12), ("b1", "v1"), ("p2", "p2_b")), ("xv1zp", -41.0, (6, 12), ("b1", "vcm"), ("p1", "p1_b")),
+            ("xv3sp", -36.0, (6, 12), ("b3", "v3"), ("p2", "p2_b")), ("xv3zp", -31.0, (6, 12), ("b3", "vcm"), ("p1", "p1_b")),
+            ("xs1p", -19.0, (1, 2), ("b1", "vcm"), ("p2", "p2_b")), ("xs3p", -14.0, (1, 2), ("b1", "v3"), ("p1", "p1_b")),
+            ("xs2p", -9.0, (1, 2), ("b3", "vbcm"), ("p2", "p2_b")), ("xs4p", -4.0, (1, 2), ("b3", "cmfb"), ("p1", "p1_b"))]
+    specs = left + [(name[:-1] + "n", -x - TG_MIRROR, size, pins, phases) for name, x, size, pins, phases in reversed(left)]
+    made = bank(cell, [x for _, x, _, _, _ in specs], Y_BOTTOM_BANK, [size for _, _, size, _, _ in specs], BOTTOM_GAP)
+    gates = dict(zip([name for name, *_ in specs], made["gates"]))
+    pins = {}
+    for name, x, size, (first, second), (ck, ck_b) in specs:
+        gate = gates[name]
+        near, far = ("a", "b") if x < 0 else ("b", "a")
+        # each half's track names: b1 is bv1 or rb, b3 is bv3 or rt, v1 and v3 the inputs, v3 also the output
+        half = "p" if x < 0 else "n"
+        region = "branch" if abs(x) > 25 else "cmfb"
+        for terminal, key in ((near, first), (far, second)):
+            pins.setdefault((half, region, key), []).append(tg_pin(cell, gate, terminal, BOTTOM_TRACKS[key]))
+        xd = gate_drop(cell, gate, "ck", BOTTOM_BUS_N[ck])
+        xu = gate_drop(cell, gate, "ck_b", BOTTOM_BUS_P[ck_b])
+    for bus_net, y in list(BOTTOM_BUS_N.items()) + list(BOTTOM_BUS_P.items()):
+        wire(cell, "met3", [(made["left"], y), (made["right"], y)])
+        lab("met3", bus_net, made["left"] + 0.5, y)
+
+    # tracks of the bottom bank, with the lines that reach them from above, below and the sides
+    feeds = {}
+    for sign in (-1, 1):
+        half = SIDE[sign]
+        other = SIDE[-sign]
+        x = lambda value: -sign * value
+        feeds[half, "branch", "b1"] = [x(-24.21)]                    # bv1 straight down from the array
+        feeds[half, "branch", "b3"] = [x(-27.0)]                     # bv3 from the other half of the array
+        feeds[half, "branch", "v1"] = [x(-50.0)]                     # inputs from the bottom edge
+        feeds[half, "branch", "v3"] = [x(-38.5)]
+        feeds[half, "cmfb", "b1"] = [x(-16.0)]                       # rb down to its capacitor
+        feeds[half, "cmfb", "b3"] = [x(-11.0)]                       # rt down to its capacitor
+        feeds[half, "cmfb", "v3"] = [x(-6.0)]                        # v2 from above, down to its capacitor
+        feeds[half, "cmfb", "cmfb"] = [0.0]
+    for (half, region, key), xs in pins.items():
+        if key in ("vcm", "cmfb", "vbcm"):
+            continue
+        xs = xs + feeds[half, region, key]
+        wire(cell, "met3", [(min(xs), BOTTOM_TRACKS[key]), (max(xs), BOTTOM_TRACKS[key])])
+        for xf in feeds[half, region, key]:
+            via_at(cell, "met2", "met3", xf, BOTTOM_TRACKS[key])
+    for key, xs in (("vcm", [-X_EDGE["vcm"], X_EDGE["vcm"]]), ("cmfb", [0.0, X_EDGE["cm"]]), ("vbcm", [-X_EDGE["cm"]])):
+        xs = xs + [x for (h, r, k), found in pins.items() if k == key for x in found]
+        wire(cell, "met3", [(min(xs), BOTTOM_TRACKS[key]), (max(xs), BOTTOM_TRACKS[key])])
+    for x in (-X_EDGE["vcm"], X_EDGE["vcm"]):
+        via_at(cell, "met2", "met3", x, BOTTOM_TRACKS["vcm"])
+    via_at(cell, "met2", "met3", X_EDGE["cm"], BOTTOM_TRACKS["cmfb"])
+    via_at(cell, "met2", "met3", -X_EDGE["cm"], BOTTOM_TRACKS["vbcm"])
+    via_at(cell, "met2", "met3", 0.0, BOTTOM_TRACKS["cmfb"])
+
+    bottom = ends["bottom"]
+    for sign in (-1, 1):
+        x = lambda value: -sign * value
+        # bv1 continues down; bv3 of this half comes across from the other half's column on metal1
+        rect(cell, "met2", x(-24.21) - 0.4, bottom - 10.4, x(-24.21) + 0.4, BOTTOM_TRACKS["b1"])
+        y_cross = bottom - 8 if sign > 0 else bottom - 10
+        wire(cell, "met1", [(x(18.21), y_cross), (x(-27.0), y_cross)], 0.8)
+        via_at(cell, "met1", "met2", x(18.21), y_cross, 0.8)
+        via_at(cell, "met1", "met2", x(-27.0), y_cross, 0.8)
+        rect(cell, "met2", x(-27.0) - 0.4, y_cross, x(-27.0) + 0.4, BOTTOM_TRACKS["b3"])
+        # the output from its metal1 join down to the CMFB
+        y_join = bottom - 2 if sign < 0 else bottom - 4
+        via_at(cell, "met1", "met2", x(-6.0), y_join, 0.8)
+        rect(cell, "met2", x(-6.0) - 0.3, Y_CMFB_CAP + 10.2, x(-6.0) + 0.3, y_join)
+        # inputs from the bottom edge
+        for key, name in (("v1", "v1"), ("v3", "v3")):
+            xf = feeds[SIDE[sign], "branch", key][0]
+            net = {("v1", -1): "v1n", ("v1", 1): "v1p", ("v3", -1): "v3p", ("v3", 1): "v3n"}[key, sign]
+            rect(cell, "met2", xf - 0.3, Y_EDGE["p1e"] + 1.5, xf + 0.3, BOTTOM_TRACKS[key])
+            lab("met2", net, xf, Y_EDGE["p1e"] + 2.0)
+
+    # CMFB capacitors under the bank: the sense capacitors either side of the axis, the refresh ones outside
+    y_stack = BOTTOM_BUS_N["p2"] - 1.5
+    via_at(cell, "met2", "met4", 0.0, y_stack)
+    rect(cell, "met2", -0.3, y_stack, 0.3, BOTTOM_TRACKS["cmfb"])
+    for sign in (-1, 1):
+        x = lambda value: -sign * value
+        x_sense = -12.0 if sign < 0 else 2.0
+        sense = mim(cell, x_sense, Y_CMFB_CAP, 10.0, pads=[("n", x(3.5), SMALL)], tab="n", tab_at=x(-6.0))
+        pad = sense["pads"]["n"]
+        wire(cell, "met4", [(0.0, y_stack), ((pad[0] + pad[2]) / 2, y_stack), ((pad[0] + pad[2]) / 2, pad[1])], SMALL)
+        x_refresh = -24.0 if sign < 0 else 14.0
+        refresh = mim(cell, x_refresh, Y_CMFB_CAP, 10.0, pads=[("n", x(-18.0) - (x_refresh + 5.0), SMALL)], tab="n", tab_at=x(-16.0))
+        pad = refresh["pads"]["n"]
+        rect(cell, "met2", x(-16.0) - 0.3, Y_CMFB_CAP + 10.2, x(-16.0) + 0.3, BOTTOM_TRACKS["b1"])
+        rect(cell, "met2", x(-11.0) - 0.3, y_stack, x(-11.0) + 0.3, BOTTOM_TRACKS["b3"])
+        via_at(cell, "met2", "met4", x(-11.0), y_stack)
+        wire(cell, "met4", [(x(-11.0), y_stack), (x(-18.0), y_stack), (x(-18.0), pad[1])], SMALL)
+
+
+    # side columns: vcm, the summing-node switches' phases from the bottom edge, and the CMFB's two lines
+    amp_lines = amp["lines"]
+    for sign in (-1, 1):
+        x = lambda value: sign * value
+        rect(cell, "met2", x(X_EDGE["vcm"]) - 0.3, BOTTOM_TRACKS["vcm"] - 0.3, x(X_EDGE["vcm"]) + 0.3, TOP_TRACKS["vcm"] + 0.3)
+        for net, y_edge in Y_EDGE.items():
+            y_bus = TOP_BUS_N.get(net, TOP_BUS_P.get(net))
+            rect(cell, "met2", x(X_EDGE[net]) - 0.25, y_edge - 0.25, x(X_EDGE[net]) + 0.25, y_bus + 0.3)
+            via_at(cell, "met2", "met3", x(X_EDGE[net]), y_edge)
+    lab("met2", "vcm", -X_EDGE["vcm"], 0.0)
+    for net, y_edge in Y_EDGE.items():
+        wire(cell, "met3", [(-X_EDGE[net], y_edge), (X_EDGE[net], y_edge)])
+        lab("met3", net, 0.0, y_edge)
+    # vbcm leaves the OTA to the left and cmfb to the right, between the resistor and the NMOS ring
+    for sign, net in ((-1, "vbcm"), (1, "cmfb")):
+        x_out = sign * (amp["ring_n"][2] + 2.8)
+        heads = [x for x, n in amp["line_ends"][net]]
+        wire(cell, "met3", [(max(heads) if sign > 0 else min(heads), amp_lines[net]), (x_out, amp_lines[net])])
+        via_at(cell, "met2", "met3", x_out, amp_lines[net])
+        rect(cell, "met2", x_out - 0.3, Y_CM_OUT, x_out + 0.3, amp_lines[net])
+        via_at(cell, "met2", "met3", x_out, Y_CM_OUT)
+        wire(cell, "met3", [(x_out, Y_CM_OUT), (sign * X_EDGE["cm"], Y_CM_OUT)])
+        via_at(cell, "met2", "met3", sign * X_EDGE["cm"], Y_CM_OUT)
+        y_track = BOTTOM_TRACKS[net]
+        rect(cell, "met2", sign * X_EDGE["cm"] - 0.3, y_track, sign * X_EDGE["cm"] + 0.3, Y_CM_OUT)
+    lab("met3", "ib", (amp["nmos"]["bias"]["heads"][0][0] + amp["nmos"]["bias"]["heads"][0][2]) / 2, amp_lines["ibias"])
+
+    # vss: the array's dummy ring ties the rings of the banks and the OTA
+    ring = -CORNER + RIM + 3.2
+    lab("met3", "vss", 0.0, ring + 1.0)
+    for sign in (-1, 1):
+        x = lambda value: sign * value
+        xr = x(-31.5)
+        via_at(cell, "met1", "met2", xr, amp["ring_n"][1] + 0.145, 0.4)
+        rect(cell, "met2", xr - 0.3, ring + 1.0, xr + 0.3, amp["ring_n"][1] + 0.3)
+        via_at(cell, "met2", "met3", xr, ring + 1.0)
+        tb = top_banks[sign]
+        xb = tb["left"] + 0.145 if sign < 0 else tb["right"] - 0.145
+        via_at(cell, "met1", "met2", xb, tb["bottom"] + 0.145, 0.4)
+        rect(cell, "met2", xb - 0.3, ring + 1.0, xb + 0.3, tb["bottom"] + 0.3)
+        via_at(cell, "met2", "met3", xb, ring + 1.0)
+        bb = made
+        xb = bb["left"] + 0.145 if sign < 0 else bb["right"] - 0.145
+        y_ring = Y_BOTTOM_BANK + 3.0
+        via_at(cell, "met1", "met2", xb, y_ring, 0.4)
+        rect(cell, "met2", xb - 0.3, y_ring, xb + 0.3, -ring - 1.0)
+        via_at(cell, "met2", "met3", xb, -ring - 1.0)
+
+    # vdd: metal4 rails at the sides and over the top, tied to every n-tap ring
+    for sign in (-1, 1):
+        rect(cell, "met4", sign * X_VDD - 1.0, BOTTOM_BUS_P["p2_b"] - 6.0, sign * X_VDD + 1.0, Y_VDD + 1.0)
+        tb = top_banks[sign]
+        xb = tb["left"] + 0.145 if sign < 0 else tb["right"] - 0.145
+        y = 126.0
+        via_at(cell, "met1", "met3", xb, y, 0.5)
+        wire(cell, "met3", [(xb, y), (sign * X_VDD, y)])
+        via_at(cell, "met3", "met4", sign * X_VDD, y)
+        bb = made
+        xb = bb["left"] + 0.145 if sign < 0 else bb["right"] - 0.145
+        # on the n-tap ring's top edge, clear of the vss strap up its side
+        xb += -sign * 0.86
+        y = bb["top"] - 0.4 - 0.145
+        via_at(cell, "met1", "met3", xb, y, 0.5)
+        wire(cell, "met3", [(xb, y), (sign * X_VDD, y)])
+        via_at(cell, "met3", "met4", sign * X_VDD, y)
+    rect(cell, "met4", -X_VDD - 1.0, Y_VDD - 1.0, X_VDD + 1.0, Y_VDD + 1.0)
+    top_edge = amp["ring_p"][3] - 0.145
+    via_at(cell, "met1", "met4", 0.0, top_edge, 0.5)
+    rect(cell, "met4", -0.3, top_edge, 0.3, Y_VDD)
+    lab("met4", "vdd", -X_VDD, 0.0)
+
+    return {"amp": amp, "top_banks": top_banks, "ends": ends, "bottom_bank": made}
+
+
+def main():
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "integ2.gds"
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("integ2")
+    integ2(cell)
+    for made in _generated.values():
+        library.add(made)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+
+
+if __name__ == "__main__":
+    main()
