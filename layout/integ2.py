@@ -159,11 +159,22 @@ def strip_metal(cell, x, y0, y1):
     rect(cell, "met1", x - 0.13, y0, x + 0.13, y1)
 
 
-def tg(cell, x, y, gap, wn, wp):
+def tg(cell, x, y, gap, wn, wp, flip=False):
     """Transmission gate: the NMOS at y with its gate below, the PMOS gap above it with its gate on top.
     Terminal a is the left strip of each and leaves to the left, b the right strip and leaves to the
     right, and each strip carries metal1 on one half only, so the two terminals face each other on
     li alone (3.1 fF between them for the reset size when both ran the full height side by side)."""
+    if flip:
+        # drawn as usual into a scratch cell, then mirrored about its own centre line
+        scratch = gdstk.Cell("scratch")
+        made = tg(scratch, x, y, gap, wn, wp)
+        axis = x + TG_CENTRE
+        for polygon in scratch.polygons:
+            cell.add(polygon.copy().mirror((axis, 0), (axis, 1)))
+        flipped = lambda value: 2 * axis - value
+        box = lambda b: (flipped(b[2]), b[1], flipped(b[0]), b[3])
+        return dict(made, a=flipped(made["a"]), b=flipped(made["b"]), ck=box(made["ck"]), ck_b=box(made["ck_b"]),
+                    x0=flipped(made["x1"]), x1=flipped(made["x0"]))
     n = mos(cell, x, y, "nfet_01v8_lvt", wn, 0.15, ["a", "b"], ["ck"], head="bottom", metal=False)
     yp = y + wn + gap
     p = mos(cell, x, yp, "pfet_01v8_lvt", wp, 0.35, ["a", "b"], ["ck_b"], head="top", metal=False)
@@ -189,6 +200,9 @@ def tg(cell, x, y, gap, wn, wp):
         cuts(cell, "via", 0.15, 0.17, xr - 0.075, yv - 0.075, xr + 0.075, yv + 0.075)
     rect(cell, "met2", xr - 0.16, y, xr + 0.16, yp + wp)
     return {"a": xl, "b": xr, "ck": n["heads"][0], "ck_b": p["heads"][0], "y0": y, "y1": yp + wp, "x1": xr + 0.16, "x0": xl - 0.16}
+
+
+TG_CENTRE = 0.44  # a gate drawn at x spans x - 0.765 to x + 1.645
 
 
 RIM = 0.2  # metal3 beyond the capm, over the 0.14 that the kit asks
@@ -401,16 +415,17 @@ def array(cell):
 BANK_GAP = 6.0  # NMOS top to PMOS bottom: the tap rings and the metal3 tracks of a bank
 
 
-def bank(cell, x_list, y0, sizes, gap=BANK_GAP):
+def bank(cell, x_list, y0, sizes, gap=BANK_GAP, flips=None):
     """Transmission gates in a row, NMOS at y0 in one p-tap ring, PMOS above in one n-well with its
     n-tap ring. Returns the gates' terminals and the height of the gap's metal3 tracks."""
     tall_n = max(wn for wn, _ in sizes)
     tall_p = max(wp for _, wp in sizes)
     yp = y0 + tall_n + gap
     gates = []
-    for x, (wn, wp) in zip(x_list, sizes):
+    flips = flips or [False] * len(x_list)
+    for x, (wn, wp), flip in zip(x_list, sizes, flips):
         # every PMOS starts at the same height, so a gate of narrower devices leaves more gap
-        gates.append(tg(cell, x, y0, yp - y0 - wn, wn, wp))
+        gates.append(tg(cell, x, y0, yp - y0 - wn, wn, wp, flip))
     left, right = min(g["x0"] for g in gates) - 1.6, max(g["x1"] for g in gates) + 1.6
     tap_ring(cell, left, y0 - 1.5, right, y0 + tall_n + 1.0, "p")
     well = (left - 0.4, yp - 1.7, right + 0.4, yp + tall_p + 1.9)
@@ -484,7 +499,7 @@ def resistor(cell, x, y_centre, y_top, pad, sign):
     """The nulling resistor, vertical at x: its top head to the metal3 bus at y_top, its bottom head on
     metal4 around the outside of the Miller capacitor's plate to the capacitor's top-plate pad."""
     cell.add(gdstk.Reference(generated("res_high_po_0p69"), (x, y_centre)))
-    vias(cell, "met1", "met3", x - 0.295, y_top - 0.5, x + 0.295, y_top + 0.5)
+    vias(cell, "met1", "met3", x - 0.295, y_top - 0.4, x + 0.295, y_top + 0.4)
     y_low = y_centre - RES_HEAD
     vias(cell, "met1", "met4", x - 0.295, y_low - 0.5, x + 0.295, y_low + 0.5)
     x_out = pad[0] - 1.5 if sign > 0 else pad[2] + 1.5
@@ -495,14 +510,18 @@ def resistor(cell, x, y_centre, y_top, pad, sign):
 
 # NMOS row of the OTA, left to right: (name, model, finger width, length, strips, gates); the second
 # half mirrors the first. Every finger is 7 um or more, so each device stays in the width bin of its
-# schematic and its ratios hold at ss and ff.
+# schematic and its ratios hold at ss and ff. The input pair is a common centroid of two islands, each
+# with tp at one end and tn at the other, between dummies; the loads and the pg diode have a dummy on
+# each side, since a split below 7 um would move them to another bin.
 NMOS_ROW = [
     ("sink_p", "nfet_01v8", 9.5, 2, ["outp", "vss", "outp", "vss", "outp"], ["cmfb"] * 4),
     ("cmx_a", "nfet_01v8", 8, 2, ["vss", "vbcm"], ["vbcm"]),
     ("bias", "nfet_01v8", 7, 2, ["vss", "ibias"], ["ibias"]),
     ("tail_a", "nfet_01v8", 9.335, 2, ["vss", "tail"], ["ibias"]),
     ("dummy_a", "nfet_01v8", 12, 2, ["vss", "vss"], ["vss"]),
-    ("pair", "nfet_01v8", 12, 2, ["tp", "tail", "tn", "tail", "tp"], ["sn", "sp", "sp", "sn"]),
+    ("pair_a", "nfet_01v8", 12, 2, ["tp", "tail", "tn"], ["sn", "sp"]),
+    ("dummy_m", "nfet_01v8", 12, 2, ["vss", "vss"], ["vss"]),
+    ("pair_b", "nfet_01v8", 12, 2, ["tn", "tail", "tp"], ["sp", "sn"]),
     ("dummy_b", "nfet_01v8", 12, 2, ["vss", "vss"], ["vss"]),
     ("tail_b", "nfet_01v8", 9.335, 2, ["tail", "vss"], ["ibias"]),
     ("cmi", "nfet_01v8", 8, 2, ["pg", "vss"], ["vbcm"]),
@@ -514,7 +533,9 @@ PMOS_ROW = [
     ("cms_p", "pfet_01v8_lvt", 10, 1, ["vdd", "vbcm"], ["tp"]),
     ("dummy_c", "pfet_01v8", 12, 4, ["vdd", "vdd"], ["vdd"]),
     ("load_p", "pfet_01v8", 12, 4, ["vdd", "tp"], ["pg"]),
+    ("dummy_e", "pfet_01v8", 12, 4, ["vdd", "vdd"], ["vdd"]),
     ("pg", "pfet_01v8", 12, 4, ["vdd", "pg"], ["pg"]),
+    ("dummy_f", "pfet_01v8", 12, 4, ["vdd", "vdd"], ["vdd"]),
     ("load_n", "pfet_01v8", 12, 4, ["tn", "vdd"], ["pg"]),
     ("dummy_d", "pfet_01v8", 12, 4, ["vdd", "vdd"], ["vdd"]),
     ("cms_n", "pfet_01v8_lvt", 10, 1, ["vbcm", "vdd"], ["tn"]),
@@ -532,7 +553,7 @@ def row(cell, specs, y0, head, space=1.2):
     x = -(sum(widths) + space * (len(specs) - 1)) / 2
     placed = {}
     for (name, model, w, l, strips, gates), width in zip(specs, widths):
-        placed[name] = mos(cell, x, y0, model, w, l, strips, gates, head=head, bar=name != "pair")
+        placed[name] = mos(cell, x, y0, model, w, l, strips, gates, head=head, bar=not name.startswith("pair"))
         x += width + space
     return placed
 
@@ -540,8 +561,8 @@ def row(cell, specs, y0, head, space=1.2):
 def ota(cell, y0):
     """The OTA above y0: gate lines, the NMOS row, the buses between the rows, the PMOS row with the gate
     lines above it, and the Miller capacitors and resistors on either side."""
-    lines = {"sn": y0 + 1.0, "ibias": y0 + 2.0, "vbcm": y0 + 3.0, "cmfb": y0 + 4.0}
-    yn = y0 + 7.0
+    lines = {"cmfb": y0 + 0.5, "vbcm": y0 + 1.5, "ibias": y0 + 2.5, "sn": y0 + 4.5}
+    yn = y0 + 8.0
     nmos = row(cell, NMOS_ROW, yn, "bottom")
     tall_n = max(w for _, _, w, *_ in NMOS_ROW)
     left_n = min(d["x0"] for d in nmos.values()) - 2.0
@@ -549,7 +570,7 @@ def ota(cell, y0):
     ring_n = (left_n, yn - 2.5, right_n, yn + tall_n + 1.0)
     tap_ring(cell, *ring_n, "p")
 
-    buses = {name: ring_n[3] + 1.0 + k for k, name in enumerate(["tail", "tp", "tn", "outp", "outn", "vbcm", "pg"])}
+    buses = {name: ring_n[3] + 1.0 + k for k, name in enumerate(["outp", "tp", "tail", "tn", "outn", "vbcm", "pg"])}
     yp = ring_n[3] + 1.0 + len(buses) + 2.6
     pmos = row(cell, PMOS_ROW, yp, "top")
     tall_p = max(w for _, _, w, *_ in PMOS_ROW)
@@ -579,20 +600,28 @@ def ota(cell, y0):
         if net == "vss":
             box = device["heads"][0]
             rect(cell, "met1", box[0], ring_n[1], box[2], box[3])
-        elif name != "pair":
+        elif not name.startswith("pair"):
             head_drop(cell, device["heads"][0], lines[net])
     # diodes: their drains down to their gate lines too
     for name, net in (("bias", "ibias"), ("cmx_a", "vbcm"), ("cmx_b", "vbcm")):
         x = next(x for x, n in nmos[name]["strips"] if n == net)
         riser(cell, x, yn + 0.3, lines[net], lines[net])
-    # input pair: the inner fingers (sp) joined on metal1, the outer ones (sn) dropped to their line
-    heads = nmos["pair"]["heads"]
-    rect(cell, "met1", heads[1][0], heads[1][1], heads[2][2], heads[2][3])
+    # input pair: the inner fingers (sp) joined on metal2 over the middle dummy, the outer ones (sn)
+    # dropped to their line
+    sp_heads = [nmos["pair_a"]["heads"][1], nmos["pair_b"]["heads"][0]]
+    sn_heads = [nmos["pair_a"]["heads"][0], nmos["pair_b"]["heads"][1]]
+    y_head = (sp_heads[0][1] + sp_heads[0][3]) / 2
+    for box in sp_heads:
+        x = (box[0] + box[2]) / 2
+        cuts(cell, "via", 0.15, 0.17, x - 0.075, y_head - 0.075, x + 0.075, y_head + 0.075)
+    x_a, x_b = [(box[0] + box[2]) / 2 for box in sp_heads]
+    rect(cell, "met2", x_a - 0.185, y_head - 0.185, x_b + 0.185, y_head + 0.185)
     sp_x, sn_x = -1.2, 1.2
-    vias(cell, "met1", "met4", sp_x - 0.3, heads[1][1] - 0.5, sp_x + 0.3, heads[1][3])
-    for box in (heads[0], heads[3]):
+    vias(cell, "met2", "met4", sp_x - 0.3, y_head - 0.3, sp_x + 0.3, y_head + 0.3)
+    for box in sn_heads:
         head_drop(cell, box, lines["sn"])
     vias(cell, "met3", "met4", sn_x - 0.3, lines["sn"] - 0.3, sn_x + 0.3, lines["sn"] + 0.3)
+    heads = sn_heads[:1] + sp_heads + sn_heads[1:]
 
     # PMOS gates up to their lines, the dummies to the ring
     for name, device in pmos.items():
@@ -604,7 +633,7 @@ def ota(cell, y0):
             head_drop(cell, box, above[net])
     # gate lines above the PMOS row meet their buses through metal4 between the devices
     jumpers = {"tp": (pmos["drv_p"]["x1"] + pmos["cms_p"]["x0"]) / 2, "tn": (pmos["cms_n"]["x1"] + pmos["drv_n"]["x0"]) / 2,
-               "pg": (pmos["load_p"]["x1"] + pmos["pg"]["x0"]) / 2}
+               "pg": (pmos["dummy_e"]["x1"] + pmos["pg"]["x0"]) / 2}
     for net, x in jumpers.items():
         vias(cell, "met3", "met4", x - 0.3, buses[net] - 0.3, x + 0.3, buses[net] + 0.3)
         vias(cell, "met3", "met4", x - 0.3, above[net] - 0.3, x + 0.3, above[net] + 0.3)
@@ -646,7 +675,7 @@ def ota(cell, y0):
               if dict((k, g) for k, _, _, _, _, g in PMOS_ROW)[name][0] == net] + [jumpers[net]]
         bus(cell, y, min(xs) - 0.3, max(xs) + 0.3)
     return {"nmos": nmos, "pmos": pmos, "buses": buses, "lines": lines, "above": above, "ring_n": ring_n, "ring_p": ring_p,
-            "caps": extent, "sp": (sp_x, heads[1][1] - 0.5), "sn": (sn_x, lines["sn"]), "line_ends": line_ends}
+            "caps": extent, "sp": (sp_x, y_head), "sn": (sn_x, lines["sn"]), "line_ends": line_ends}
 
 
 # Floorplan: the array at the centre, the summing-node switches and the OTA above it, the branch
@@ -658,8 +687,8 @@ TOP_BUS_N = {"p1e": 103.0, "rst": 104.0, "p2e": 105.0}
 Y_TOP_BANK = 108.0
 TOP_TRACKS = {"s": 115.5, "top": 116.5, "v2": 117.5, "vcm": 118.5}
 TOP_BUS_P = {"p1e_b": 135.5, "rst_b": 136.5, "p2e_b": 137.5}
-Y_CM_OUT = 138.75
-Y_OTA = 144.0
+Y_CM_OUT = {"cmfb": 139.5, "vbcm": 138.5}
+Y_OTA = 145.0
 BOTTOM_BUS_P = {"p1_b": -105.5, "p2_b": -106.5}
 Y_BOTTOM_BANK = -135.9
 BOTTOM_GAP = 8.0
@@ -667,11 +696,12 @@ BOTTOM_TRACKS = {"vcm": -128.5, "b1": -127.5, "b3": -126.5, "v1": -125.5, "v3": 
 BOTTOM_BUS_N = {"p1": -139.0, "p2": -140.0}
 Y_CMFB_CAP = -154.0
 Y_EDGE = {"p1e": -160.0, "rst": -161.0, "p2e": -162.0, "p1e_b": -163.0, "rst_b": -164.0, "p2e_b": -165.0}
-X_EDGE = {"vcm": 97.0, "p1e": 99.0, "rst": 100.0, "p2e": 101.0, "p1e_b": 102.0, "rst_b": 103.0, "p2e_b": 104.0, "cm": 106.0}
+X_EDGE = {"vcm": 97.0, "p1e": 99.0, "rst": 100.0, "p2e": 101.0, "p1e_b": 102.0, "rst_b": 103.0, "p2e_b": 104.0,
+          "cmfb": 106.0, "vbcm": 107.0}
 X_VDD = 110.0
 Y_VDD = 197.0
 SIDE = {-1: "p", 1: "n"}
-TG_MIRROR = 0.88  # a gate at x mirrors to one at -x - TG_MIRROR
+TG_MIRROR = 2 * TG_CENTRE  # a gate at x mirrors to one at -x - TG_MIRROR
 
 
 def via_at(cell, bottom, top, x, y, size=0.6):
@@ -717,12 +747,12 @@ def integ2(cell):
         if sign > 0:
             xs = sorted(-x - TG_MIRROR for x in xs)
         sizes = [(6, 12), (4, 8), (6, 12)] if sign < 0 else [(6, 12), (4, 8), (6, 12)][::-1]
-        made = bank(cell, xs, Y_TOP_BANK, sizes)
+        made = bank(cell, xs, Y_TOP_BANK, sizes, flips=[sign > 0] * 3)
         gates = made["gates"] if sign < 0 else made["gates"][::-1]
         xtc, xrst, xtg = gates                              # outer to inner
         top_banks[sign] = made
         tracks = TOP_TRACKS
-        inner, outer = ("b", "a") if sign < 0 else ("a", "b")
+        inner, outer = "b", "a"
         pins = {"s": [tg_pin(cell, xtg, inner, tracks["s"]), tg_pin(cell, xrst, inner, tracks["s"])],
                 "top": [tg_pin(cell, xtg, outer, tracks["top"]), tg_pin(cell, xtc, inner, tracks["top"])],
                 "v2": [tg_pin(cell, xrst, outer, tracks["v2"])],
@@ -765,12 +795,13 @@ def integ2(cell):
             ("xs1p", -19.0, (1, 2), ("b1", "vcm"), ("p2", "p2_b")), ("xs3p", -14.0, (1, 2), ("b1", "v3"), ("p1", "p1_b")),
             ("xs2p", -9.0, (1, 2), ("b3", "vbcm"), ("p2", "p2_b")), ("xs4p", -4.0, (1, 2), ("b3", "cmfb"), ("p1", "p1_b"))]
     specs = left + [(name[:-1] + "n", -x - TG_MIRROR, size, pins, phases) for name, x, size, pins, phases in reversed(left)]
-    made = bank(cell, [x for _, x, _, _, _ in specs], Y_BOTTOM_BANK, [size for _, _, size, _, _ in specs], BOTTOM_GAP)
+    made = bank(cell, [x for _, x, _, _, _ in specs], Y_BOTTOM_BANK, [size for _, _, size, _, _ in specs], BOTTOM_GAP,
+                [x > 0 for _, x, _, _, _ in specs])
     gates = dict(zip([name for name, *_ in specs], made["gates"]))
     pins = {}
     for name, x, size, (first, second), (ck, ck_b) in specs:
         gate = gates[name]
-        near, far = ("a", "b") if x < 0 else ("b", "a")
+        near, far = "a", "b"
         # each half's track names: b1 is bv1 or rb, b3 is bv3 or rt, v1 and v3 the inputs, v3 also the output
         half = "p" if x < 0 else "n"
         region = "branch" if abs(x) > 25 else "cmfb"
@@ -803,13 +834,12 @@ def integ2(cell):
         wire(cell, "met3", [(min(xs), BOTTOM_TRACKS[key]), (max(xs), BOTTOM_TRACKS[key])])
         for xf in feeds[half, region, key]:
             via_at(cell, "met2", "met3", xf, BOTTOM_TRACKS[key])
-    for key, xs in (("vcm", [-X_EDGE["vcm"], X_EDGE["vcm"]]), ("cmfb", [0.0, X_EDGE["cm"]]), ("vbcm", [-X_EDGE["cm"]])):
+    for key, xs in (("vcm", [-X_EDGE["vcm"], X_EDGE["vcm"]]), ("cmfb", [-X_EDGE["cmfb"], X_EDGE["cmfb"]]),
+                    ("vbcm", [-X_EDGE["vbcm"], X_EDGE["vbcm"]])):
         xs = xs + [x for (h, r, k), found in pins.items() if k == key for x in found]
         wire(cell, "met3", [(min(xs), BOTTOM_TRACKS[key]), (max(xs), BOTTOM_TRACKS[key])])
     for x in (-X_EDGE["vcm"], X_EDGE["vcm"]):
         via_at(cell, "met2", "met3", x, BOTTOM_TRACKS["vcm"])
-    via_at(cell, "met2", "met3", X_EDGE["cm"], BOTTOM_TRACKS["cmfb"])
-    via_at(cell, "met2", "met3", -X_EDGE["cm"], BOTTOM_TRACKS["vbcm"])
     via_at(cell, "met2", "met3", 0.0, BOTTOM_TRACKS["cmfb"])
 
     bottom = ends["bottom"]
@@ -865,18 +895,19 @@ def integ2(cell):
     for net, y_edge in Y_EDGE.items():
         wire(cell, "met3", [(-X_EDGE[net], y_edge), (X_EDGE[net], y_edge)])
         lab("met3", net, 0.0, y_edge)
-    # vbcm leaves the OTA to the left and cmfb to the right, between the resistor and the NMOS ring
-    for sign, net in ((-1, "vbcm"), (1, "cmfb")):
-        x_out = sign * (amp["ring_n"][2] + 2.8)
-        heads = [x for x, n in amp["line_ends"][net]]
-        wire(cell, "met3", [(max(heads) if sign > 0 else min(heads), amp_lines[net]), (x_out, amp_lines[net])])
-        via_at(cell, "met2", "met3", x_out, amp_lines[net])
-        rect(cell, "met2", x_out - 0.3, Y_CM_OUT, x_out + 0.3, amp_lines[net])
-        via_at(cell, "met2", "met3", x_out, Y_CM_OUT)
-        wire(cell, "met3", [(x_out, Y_CM_OUT), (sign * X_EDGE["cm"], Y_CM_OUT)])
-        via_at(cell, "met2", "met3", sign * X_EDGE["cm"], Y_CM_OUT)
-        y_track = BOTTOM_TRACKS[net]
-        rect(cell, "met2", sign * X_EDGE["cm"] - 0.3, y_track, sign * X_EDGE["cm"] + 0.3, Y_CM_OUT)
+    # the CMFB's two lines leave the OTA on both sides, so that each sees both outputs alike
+    for net, offset in (("cmfb", 2.3), ("vbcm", 3.3)):
+        for sign in (-1, 1):
+            x_out = sign * (amp["ring_n"][2] + offset)
+            heads = [x for x, n in amp["line_ends"][net]]
+            wire(cell, "met3", [(max(heads) if sign > 0 else min(heads), amp_lines[net]), (x_out, amp_lines[net])])
+            via_at(cell, "met2", "met3", x_out, amp_lines[net])
+            rect(cell, "met2", x_out - 0.3, Y_CM_OUT[net], x_out + 0.3, amp_lines[net])
+            via_at(cell, "met2", "met3", x_out, Y_CM_OUT[net])
+            wire(cell, "met3", [(x_out, Y_CM_OUT[net]), (sign * X_EDGE[net], Y_CM_OUT[net])])
+            via_at(cell, "met2", "met3", sign * X_EDGE[net], Y_CM_OUT[net])
+            rect(cell, "met2", sign * X_EDGE[net] - 0.3, BOTTOM_TRACKS[net], sign * X_EDGE[net] + 0.3, Y_CM_OUT[net])
+            via_at(cell, "met2", "met3", sign * X_EDGE[net], BOTTOM_TRACKS[net])
     lab("met3", "ib", (amp["nmos"]["bias"]["heads"][0][0] + amp["nmos"]["bias"]["heads"][0][2]) / 2, amp_lines["ibias"])
 
     # vss: the array's dummy ring ties the rings of the banks and the OTA
