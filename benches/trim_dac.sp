@@ -38,11 +38,22 @@ let step_max = vecmax(steps)
 let mid = diff[16]
 let full_scale = diff[31]
 let sink_vds = v(xdut.a4)[31]
+
+* each step against the mean step, and the net current into tp and tn that the last OTA's
+* loads would have to carry
+let mean_step = (diff[31] - diff[0]) / 31
+let dnl = abs(steps / mean_step - 1) * 100
+let dnl_worst = vecmax(dnl)
+let common = abs(i(vtn) + i(vtp)) / 1n
+let common_worst = vecmax(common)
+
 echo "trim_step_min_na = $&step_min"
 echo "trim_step_max_na = $&step_max"
 echo "trim_mid_na = $&mid"
 echo "trim_full_scale_na = $&full_scale"
 echo "trim_sink_vds_v = $&sink_vds"
+echo "trim_dnl_pct = $&dnl_worst"
+echo "trim_cm_na = $&common_worst"
 
 * +50 mV on vdd at codes 0 and 31, first with tp and tn held, then with them following.
 * Each sweep makes a new plot, so the results are carried in shell variables.

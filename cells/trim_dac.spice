@@ -19,13 +19,35 @@ xpb1 vbc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={
 xcd vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 cvbc vbc vss 5f
 
-* Unit sinks are 1/16: long for matching, gm/ID about 13 (sizing/trim_dac.py).
-* Cascodes are 1/1 per unit of weight, in weak inversion for headroom. Switches
-* are 1/0.5 in triode or near it, with leakage far below a unit.
+* Unit sinks are 1/16: long for matching, gm/ID about 13 (sizing/trim_dac.py). Bit k is
+* 2^k separate unit instances, never one device of 2^k fingers, because the kit scales its
+* corner threshold shift with total device width and that spread the weights by up to 20%
+* at ss and ff.
+* Cascodes are one device a bit, 4/1 per unit of weight, so every bit runs at one density.
+* Their own width-binned shift only moves the sinks' Vds, and at 4 um a unit it holds every
+* weight within 0.01% at tt, ss_cold and ff_hot (1 um a unit gave 0.12% at ss_cold, and a
+* cascode per unit would cost 26 more devices for no better ratio). The wide cascodes also
+* sit deeper in weak inversion, which lifts the sinks' Vds to about 0.25 V at ss_cold.
+* Switches are 1/0.5 in triode or near it, with leakage far below a unit.
 
-* bit 4: 16 unit sinks as 1 um fingers of one device, cascode, steering pair
-xs4 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=16 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
-xc4 c4 vbc a4 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+* bit 4: 16 unit sinks, cascode, steering pair
+xs4_0 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs4_1 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs4_2 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs4_3 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs4_4 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs4_5 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs4_6 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs4_7 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs4_8 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs4_9 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs4_10 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs4_11 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs4_12 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs4_13 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs4_14 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs4_15 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xc4 c4 vbc a4 vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
 xbn4 tb4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xbp4 tb4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xdn4 td4 tb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
@@ -33,9 +55,16 @@ xdp4 td4 tb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} 
 xwp4 tp td4 c4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xwn4 tn tb4 c4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
-* bit 3: 8 unit fingers, cascode, steering pair
-xs3 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=8 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-xc3 c3 vbc a3 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+* bit 3: 8 unit sinks, cascode, steering pair
+xs3_0 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs3_1 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs3_2 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs3_3 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs3_4 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs3_5 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs3_6 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs3_7 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xc3 c3 vbc a3 vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
 xbn3 tb3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xbp3 tb3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xdn3 td3 tb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
@@ -43,9 +72,12 @@ xdp3 td3 tb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} 
 xwp3 tp td3 c3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xwn3 tn tb3 c3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
-* bit 2: 4 unit fingers, cascode, steering pair
-xs2 a2 ibt vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 nf=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xc2 c2 vbc a2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* bit 2: 4 unit sinks, cascode, steering pair
+xs2_0 a2 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs2_1 a2 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs2_2 a2 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs2_3 a2 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xc2 c2 vbc a2 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 xbn2 tb2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xbp2 tb2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xdn2 td2 tb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
@@ -53,9 +85,10 @@ xdp2 td2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} 
 xwp2 tp td2 c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xwn2 tn tb2 c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
-* bit 1: 2 unit fingers, cascode, steering pair
-xs1 a1 ibt vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xc1 c1 vbc a1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* bit 1: 2 unit sinks, cascode, steering pair
+xs1_0 a1 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs1_1 a1 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xc1 c1 vbc a1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 xbn1 tb1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xbp1 tb1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xdn1 td1 tb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
@@ -64,8 +97,8 @@ xwp1 tp td1 c1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd=
 xwn1 tn tb1 c1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * bit 0: 1 unit sink, cascode, steering pair
-xs0 a0 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xc0 c0 vbc a0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xs0_0 a0 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xc0 c0 vbc a0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xbn0 tb0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xbp0 tb0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xdn0 td0 tb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
@@ -75,8 +108,9 @@ xwn0 tn tb0 c0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd=
 
 * dummy unit, always to tn, so that code 16 is balanced
 xsd ad ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xcdm cd vbc ad vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xcdm cd vbc ad vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xwd tn vdd cd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+
 * Common-mode return. The sinks always take 32 Iu from tp and tn together, which would
 * otherwise come from the last OTA's loads and lift its output common mode by about 20 mV.
 * Two cascoded 16 Iu PMOS sources give it back, mirrored from a 4 Iu reference in the
@@ -89,9 +123,13 @@ xqc pcr vbc qa vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2
 xqd pcr pcr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 cpcr pcr vss 5f
 
-* return reference: 4 Iu through one 1/4 finger and its cascode
-xrs ra ibt vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 nf=4 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xrsc rg vbc ra vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* return reference: 4 unit sinks and a cascode of the bits' density, so the 32 Iu returned
+* track the 32 units sunk at every corner (one 4-finger device was 4 to 5% off at ss and ff)
+xrs0 ra ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xrs1 ra ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xrs2 ra ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xrs3 ra ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xrsc rg vbc ra vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 xrb rm rg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xrbc rg pcr rm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 crg rg vss 5f

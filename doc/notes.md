@@ -63,6 +63,29 @@ substrate and 86 aF/um2 over metal2, which is 0.6% and 4.3% of the MIM's 2 fF/um
 likelier figure and 12% loads the OTA outputs pessimistically in the stability runs. The estimates
 stay as they are until the drawn core gives extracted values.
 
+**Trim DAC weights at the corners.** Each binary weight was one device of 2^k fingers of 1 um. The
+kit scales a device's corner threshold shift with its total width (by 0.965 + 0.245/w, with w in um,
+so 1.21 at 1 um and 0.98 at 16 um), and the weights moved apart at ss and ff. The step ran from 124 to
+160 nA at ss_cold and from 113 to 142 nA at ff_hot, and the worst step was 21% off the mean. Every bit
+is now 2^k separate instances of the 1/16 unit sink, and the common-mode return's 4 Iu reference is
+four unit instances as well. Without that last change the sinks and the return would have left 103 nA
+at ss_cold and -90 nA at ff_hot on the last OTA's loads.
+
+We kept one cascode a bit. At the old 1 um per unit of weight, the cascodes' own width-dependent shift
+moved the sinks' Vds by 10 mV between bit 0 and bit 4 at ss_cold, and because the sinks sat only about
+0.2 V above ground, near the edge of saturation, bit 4 came out 0.12% heavy. A cascode per unit brings
+that to 0.015% but costs 26 more MOSFETs. The cascodes are now 4 um per unit of weight instead. That
+dilutes the shift four times, and the wider cascode's lower Vgs lifts the sinks' Vds to 0.25 to 0.29 V,
+so every weight is within 0.01% at tt, ss_cold and ff_hot. The worst step is now 0.022% off the mean
+and the net current left on tp and tn is at most 1.8 nA (11.3 nA before), and two project rows
+(trim_dnl and trim_cm) hold both. The absolute step still follows the corner (125 nA at ss_cold, 135 at
+tt, 143 at ff_hot) because the reference diode is one device of 73 fingers. That is a gain error of
+the whole DAC, which the production trim measures, not a weight error.
+
+The cell grew from 71 to 100 MOSFETs and the whole filter from 364 to 393. On the 2 ms passband deck
+at tt, ngspice took the same 144,000 iterations and 7.5% more time (122 s against 131 s, with the
+matrix load at 83.8 s against 90.4 s, in one pair of runs side by side).
+
 ## Benches and measurements
 
 **Transient CPU rate.** The first whole-filter transient took 290 s per simulated millisecond at a
@@ -115,6 +138,10 @@ computed. The deck now averages v(vdd) times the supply current.
 **THD of a missing tone.** A DFT leaves about 1e-17 where there is no fundamental, so a test of
 "fundamental at most 0" never fired. The guard is now relative to the signal's peak. The flicker-corner
 helper returned 0 when the sweep showed no 1/f region; it now raises.
+
+**Decks outside signoff.** A copy of the trim_dac deck run with plain ngspice gave weights of 2, 3.2
+and 10 units for bits 1 to 3. Without signoff's start-up file (`set ngbehavior=hsa`) the kit's scale
+option is not applied and w=1 means 1 m. Scratch runs must use the same start-up file.
 
 **Set-up on another interpreter.** Set-up installed numpy and pytest as Debian packages, which serve
 only /usr/bin/python3. Where another `python3` comes first on PATH (a pyenv interpreter with numpy and
