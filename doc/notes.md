@@ -120,9 +120,10 @@ and the net current left on tp and tn is at most 1.8 nA (11.3 nA before), and tw
 tt, 143 at ff_hot) because the reference diode is one device of 73 fingers. That is a gain error of
 the whole DAC, which the production trim measures, not a weight error.
 
-The cell grew from 71 to 100 MOSFETs and the whole filter from 364 to 393. On the 2 ms passband deck
-at tt, ngspice took the same 144,000 iterations and 7.5% more time (122 s against 131 s, with the
-matrix load at 83.8 s against 90.4 s, in one pair of runs side by side).
+The cell grew from 71 to 100 MOSFETs, so the whole filter has 390 with the final OTA. On the 2 ms
+passband deck at tt, with the OTA before its final version, ngspice took the same 144,000 iterations
+and 7.5% more time (122 s against 131 s, with the matrix load at 83.8 s against 90.4 s, in one pair
+of runs side by side).
 
 ## Benches and measurements
 
