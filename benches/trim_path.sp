@@ -2,7 +2,7 @@ trim_path: trim code 0 to 31 through the bias cell, trim DAC and last OTA, and t
 * The OTA sits as in integ3 under reset: each output is tied back to the opposite input
 * through the reset switches, so the differential output is its input-referred offset.
 * That offset reaches the filter output with a gain of 1.0 (gain below).
-.param iu=68.4n bump=0.05
+.param iu=62n bump=0.05
 .param period=7.8125u slot={6*period} lead={16*period} tr=10n
 .param tstop={lead + 32*slot}
 

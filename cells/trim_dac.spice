@@ -1,9 +1,9 @@
 * binary-weighted differential trim current, cascoded sinks steered to tp or tn
 
 * Iu is the unit current. The reference diode is scaled by 5 uA / Iu, so changing iu
-* rescales every bit at the same unit density. 68.4 nA gives 1.5 mV a code at the filter
-* output with the last OTA's gm1 of 91 uS (sizing/trim_dac.py).
-.subckt trim_dac vdd vss ibt t4 t3 t2 t1 t0 tp tn iu=68.4n
+* rescales every bit at the same unit density. 62 nA gives 1.5 mV a code at the filter
+* output with the last OTA's gm1 of 83 uS (sizing/trim_dac.py).
+.subckt trim_dac vdd vss ibt t4 t3 t2 t1 t0 tp tn iu=62n
 
 * reference: the bias cell sources 5 uA into this diode (unit density, 1/16 per unit)
 .param wref={5u/iu} fingers={max(1, floor(5u/iu+0.5))}

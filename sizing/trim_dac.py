@@ -10,9 +10,9 @@ from invox.tables import Table  # noqa: E402
 
 REFERENCE = 5e-6
 STEP = 1.5e-3          # output trim step
-# gm1 of the OTA at tt with 3 uA of ibias: 91 uS at the pair's operating point, and
-# 2 Iu over the step that benches/trim_path.sp measures gives the same
-GM_FIRST_STAGE = 91.2e-6
+# gm1 of the OTA at tt with 3 uA of ibias, from 2 Iu over the step that benches/trim_path.sp
+# measures (1.65 mV at 68.4 nA)
+GM_FIRST_STAGE = 82.9e-6
 UNIT_WIDTH, UNIT_LENGTH = 1.0, 16.0
 BITS = 5
 # the kit scales its corner threshold shift with total device width, so every ratio is a count
