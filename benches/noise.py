@@ -114,9 +114,58 @@ def port_nodes(integrator):
     return nodes
 
 
+# A MOSFET of the kit as a line of a subcircuit: name, drain, gate, source, bulk and model
+FET = re.compile(r"^(x\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(sky130_fd_pr__[np]fet_01v8\S*)(.*)$",
+                 re.M | re.I)
+INPUT_MODEL = "sky130_fd_pr__nfet_01v8"
+# nets of the CMFB inside a flat extraction, whose switches count with the OTA
+CMFB_PREFIX = "xcm_"
+
+
+def cell_text(integrator, netlist_text, cells_dir=ROOT / "cells", schematic=False):
+    """integ{k} as simulated: the drawn core from the sign-off netlist, the others from cells/.
+
+    integ2 is drawn, so the extracted run must find it in the netlist and never reads its cell file.
+    The schematic run reads every integrator from cells/ and refuses a netlist that holds one.
+    """
+    name = f"integ{integrator}"
+    found = re.findall(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", netlist_text, re.M | re.I | re.S)
+    if schematic:
+        if found:
+            raise BenchError(f"{name} is in the sign-off netlist, but this run is on the schematic")
+        return (cells_dir / f"{name}.spice").read_text()
+    if integrator == 2:
+        if len(found) != 1:
+            raise BenchError(f"{name} must come from the sign-off netlist once, found {len(found)}")
+        return found[0] + "\n"
+    if found:
+        raise BenchError(f"{name} is in the sign-off netlist, which only the drawn core may be")
+    return (cells_dir / f"{name}.spice").read_text()
+
+
+def device_groups(text):
+    """For a flat cell, each MOSFET's group: True for the OTA and CMFB, False for the integrator's switches.
+
+    The switches are the short low-threshold devices. Those whose channel touches a net of the CMFB
+    are its own switches and count with the OTA, as they do in the hierarchical cells.
+    """
+    groups = {}
+    for name, drain, _, source, _, model, parameters in FET.findall(text):
+        length = re.search(r"\bl\s*=\s*\{?([0-9.]+)", parameters, re.I)
+        if not length:
+            raise BenchError(f"{name}: no length")
+        short_lvt = model.lower().endswith("_lvt") and float(length.group(1)) < 0.5
+        in_cmfb = any(net.lower().startswith(CMFB_PREFIX) for net in (drain, source))
+        groups[name.lower()] = not short_lvt or in_cmfb
+    return groups
+
+
 def fixture_cell(text, integrator):
     """The integrator cell, renamed, with its OTA's non-inverting input, summing nodes and CMFB node
-    brought out as ports. Returns the text and the port list.
+    brought out as ports. Returns the text, the port list, and for a flat cell the device groups.
+
+    A schematic cell has an OTA instance, whose first input is rewired. A flat extraction has none,
+    so the input devices are found by their gate on the summing node sn.
     """
     name = f"integ{integrator}"
     header = re.compile(rf"^\.subckt\s+{name}\s+(.+)$", re.M | re.I)
@@ -130,18 +179,29 @@ def fixture_cell(text, integrator):
     if taken:
         raise BenchError(f"{name}: ports {taken} already exist")
 
-    # xota vdd vss inp inn ..., with inp on sn
-    ota = re.compile(r"^(xota\s+vdd\s+vss\s+)sn(\s+sp\s)", re.M | re.I)
-    text, count = ota.subn(r"\1ota_in\2", text)
-    if count != 1:
-        raise BenchError(f"{name}: OTA line 'xota vdd vss sn sp ...' not found exactly once")
+    groups = None
+    if re.search(r"^xota\s", text, re.M | re.I):
+        # xota vdd vss inp inn ..., with inp on sn
+        ota = re.compile(r"^(xota\s+vdd\s+vss\s+)sn(\s+sp\s)", re.M | re.I)
+        text, count = ota.subn(r"\1ota_in\2", text)
+        if count != 1:
+            raise BenchError(f"{name}: OTA line 'xota vdd vss sn sp ...' not found exactly once")
+    else:
+        inputs = [match for match in FET.finditer(text) if match.group(3).lower() == "sn"]
+        if not inputs or any(match.group(6).lower() != INPUT_MODEL for match in inputs):
+            raise BenchError(f"{name}: no {INPUT_MODEL} with its gate on sn, or another device there")
+        for match in reversed(inputs):
+            start, end = match.span(3)
+            text = text[:start] + "ota_in" + text[end:]
+        groups = device_groups(text)
 
     ports = ports + list(EXTRA_PORTS)
     text = header.sub(f".subckt noise_{name} " + " ".join(ports), text)
-    text, count = re.subn(rf"^\.ends\s+{name}[ \t]*$", f".ends noise_{name}", text, flags=re.M | re.I)
+    # an extraction closes its subcircuit with a bare .ends
+    text, count = re.subn(rf"^\.ends(\s+{name})?[ \t]*$", f".ends noise_{name}", text, flags=re.M | re.I)
     if count != 1:
-        raise BenchError(f"{name}: '.ends {name}' not found")
-    return text.rstrip("\n") + "\n", ports
+        raise BenchError(f"{name}: '.ends' not found exactly once")
+    return text.rstrip("\n") + "\n", ports, groups
 
 
 def output_loads(caps=charge.Capacitors()):
@@ -153,8 +213,9 @@ def output_loads(caps=charge.Capacitors()):
     return {1: caps.cz3 * caps.cu, 2: 0.0, 3: caps.cz1 * caps.cu + NEXT_STAGE_F}
 
 
-def deck(integrator, header, netlist, wave, cells_dir=ROOT / "cells"):
-    cell, ports = fixture_cell((cells_dir / f"integ{integrator}.spice").read_text(), integrator)
+def deck(integrator, header, netlist, wave, text):
+    """The .noise deck of one integrator, from its cell text; returns the deck and the device groups."""
+    cell, ports, groups = fixture_cell(text, integrator)
     nodes = port_nodes(integrator)
     unknown = [port for port in ports if port not in nodes]
     if unknown:
@@ -164,7 +225,7 @@ def deck(integrator, header, netlist, wave, cells_dir=ROOT / "cells"):
     loads = f"cloadp o{integrator}p 0 {load:.6g}\ncloadn o{integrator}n 0 {load:.6g}\n" if load > 0 else ""
     return DECK.format(k=integrator, header=header, netlist=netlist, cell=cell, vcm=VCM, dumps=dumps,
                        unit=UNIT_SIDE_UM, nodes=" ".join(nodes[port] for port in ports), loads=loads,
-                       sweep=SWEEP, wave=wave)
+                       sweep=SWEEP, wave=wave), groups
 
 
 # noise output
@@ -215,8 +276,11 @@ def device_totals(columns):
     return result
 
 
-def ota_group(device, integrator):
-    """True for the OTA, its CMFB and the bias tree, False for the integrator's switches, None else."""
+def ota_group(device, integrator, groups=None):
+    """True for the OTA, its CMFB and the bias tree, False for the integrator's switches, None else.
+
+    groups holds the flat cell's devices; there a device that it does not name is an error.
+    """
     path = device.split(".")
     if len(path) < 3:
         return None
@@ -224,10 +288,14 @@ def ota_group(device, integrator):
         return True
     if path[1] != f"xi{integrator}":
         return None
-    return path[2] in ("xota", "xcm")
+    if groups is None:
+        return path[2] in ("xota", "xcm")
+    if path[2] not in groups:
+        raise BenchError(f"noise of {device}, which is no MOSFET of the flat cell")
+    return groups[path[2]]
 
 
-def ota_spectra(columns, integrator, tolerance=1e-3):
+def ota_spectra(columns, integrator, tolerance=1e-3, groups=None):
     """Output power spectra (V^2/Hz): the OTA group's thermal and flicker parts, and the switches'.
 
     The switches' own noise is left out of the OTA figures because the kT/C folding already holds it.
@@ -239,7 +307,7 @@ def ota_spectra(columns, integrator, tolerance=1e-3):
     switches = np.zeros_like(total)
     for device, (density, flicker_density) in device_totals(columns).items():
         summed += density ** 2
-        group = ota_group(device, integrator)
+        group = ota_group(device, integrator, groups)
         if group:
             ota_power += density ** 2
             flicker += flicker_density ** 2
@@ -316,11 +384,12 @@ def read_log(text):
     return cu
 
 
-def simulate(integrator, folder, header, netlist):
-    """One fixture's .noise run: the unit capacitor and the noise columns."""
+def simulate(integrator, folder, header, netlist, text):
+    """One fixture's .noise run: the unit capacitor, the noise columns and the device groups."""
     wave = folder / f"noise_integ{integrator}.txt"
     path = folder / f"noise_integ{integrator}.sp"
-    path.write_text(deck(integrator, header, netlist, wave))
+    source, groups = deck(integrator, header, netlist, wave, text)
+    path.write_text(source)
     wave.unlink(missing_ok=True)
     log = folder / f"noise_integ{integrator}.log"
     with open(log, "w") as output:
@@ -329,21 +398,26 @@ def simulate(integrator, folder, header, netlist):
     text = log.read_text()
     if run.returncode != 0 or re.search(r"aborted|^\s*error|singular|timestep too small", text, re.M | re.I):
         raise BenchError(f"ngspice failed on integrator {integrator}, see {log}")
-    return read_log(text), read_spectra(wave)
+    return read_log(text), read_spectra(wave), groups
 
 
-def main():
+def main(argv):
+    if argv not in ([], ["schematic"]):
+        raise BenchError(f"arguments {argv}: give none, or 'schematic'")
+    schematic = argv == ["schematic"]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     temp = read_temperature(header)
+    netlist_text = pathlib.Path(netlist).read_text()
 
     # .noise on each fixture
     units, otas, switch_shares = [], [], []
     for k in INTEGRATORS:
-        cu, columns = simulate(k, folder, header, netlist)
+        text = cell_text(k, netlist_text, schematic=schematic)
+        cu, columns, groups = simulate(k, folder, header, netlist, text)
         units.append(cu)
-        thermal, flicker, switches = ota_spectra(columns, k)
+        thermal, flicker, switches = ota_spectra(columns, k, groups=groups)
         freq = columns["frequency"]
         gain = columns["onoise_spectrum"] / columns["inoise_spectrum"]
         otas.append(ota_figures(freq, gain, thermal, flicker))
@@ -362,7 +436,9 @@ def main():
         raise BenchError(f"total {total} is not a finite positive figure")
 
     print(f"noise_uvrms = {total:.2f}")
-    print(f"noise: estimate from .noise with kT/C folding, since ngspice has no periodic noise analysis; "
+    source = "schematic" if schematic else "extracted integ2, schematic integ1 and integ3"
+    print(f"noise: estimate from .noise with kT/C folding on the {source}, since ngspice has no periodic "
+          f"noise analysis; "
           f"{temp:g} C, Cu {units[0] * 1e12:.4f} pF, 0.3 to 3.4 kHz, differential")
     print("noise: kT/C {:.2f} uVrms (integrators 1, 2, 3: {:.2f}, {:.2f}, {:.2f})".format(
         noise.ktc_uvrms(temp, ladder, **band), *(ktc[k] for k in INTEGRATORS)))
@@ -377,6 +453,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, KeyError, ValueError, TypeError, OSError, subprocess.SubprocessError) as error:
         sys.exit(f"noise: {error}")

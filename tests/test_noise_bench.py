@@ -166,7 +166,8 @@ def test_garbled_ngspice_output_fails(ngspice_noise, tmp_path):
 
 def test_fixture_cells():
     for k in bench.INTEGRATORS:
-        text, ports = bench.fixture_cell((ROOT / "cells" / f"integ{k}.spice").read_text(), k)
+        text, ports, groups = bench.fixture_cell((ROOT / "cells" / f"integ{k}.spice").read_text(), k)
+        assert groups is None
         assert f".subckt noise_integ{k} " in text and f".ends noise_integ{k}\n" in text
         assert "xota vdd vss ota_in sp " in text
         assert ports[-len(bench.EXTRA_PORTS):] == list(bench.EXTRA_PORTS)
@@ -191,8 +192,53 @@ def test_transfer_phases():
         assert (levels["rst"], levels["rst_b"]) == ("lo", "hi")
 
 
+FLAT = ROOT / "tests" / "cases" / "flat_integ2.spice"
+
+
+def test_flat_cell_finds_the_input_by_its_gate():
+    text, ports, groups = bench.fixture_cell(FLAT.read_text(), 2)
+    # both fingers on sn move to the noise source, the other side stays
+    assert text.count(" ota_in xota_tail ") == 2 and text.count(" sp xota_tail ") == 2
+    assert " sn xota_tail " not in text
+    assert ports[-len(bench.EXTRA_PORTS):] == list(bench.EXTRA_PORTS)
+    assert groups == {"x0": True, "x1": True, "x2": True, "x3": True, "x4": True, "x5": True,
+                      "x6": False, "x7": False}
+
+
+def test_flat_cell_refuses():
+    text = FLAT.read_text()
+    with pytest.raises(bench.BenchError):
+        bench.fixture_cell(text.replace(" sn xota_tail ", " sq xota_tail "), 2)
+    with pytest.raises(bench.BenchError):
+        bench.fixture_cell(text.replace("X4 v2p trimp", "X4 v2p sn"), 2)
+    with pytest.raises(bench.BenchError):
+        bench.device_groups(text.replace("w=6 l=0.15", "w=6"))
+
+
+def test_flat_groups_name_every_device():
+    _, _, groups = bench.fixture_cell(FLAT.read_text(), 2)
+    assert bench.ota_group("m.xi2.x4.msky130_fd_pr__pfet_01v8_lvt", 2, groups) is True
+    assert bench.ota_group("m.xi2.x6.msky130_fd_pr__nfet_01v8_lvt", 2, groups) is False
+    assert bench.ota_group("m.xi1.x6.msky130_fd_pr__nfet_01v8_lvt", 2, groups) is None
+    with pytest.raises(bench.BenchError):
+        bench.ota_group("m.xi2.x99.msky130_fd_pr__nfet_01v8", 2, groups)
+
+
+def test_cell_text_takes_the_drawn_core_from_the_netlist():
+    flat = FLAT.read_text()
+    assert bench.cell_text(2, flat).startswith(".subckt integ2 ")
+    assert ".subckt integ1 " in bench.cell_text(1, flat)
+    with pytest.raises(bench.BenchError):
+        bench.cell_text(2, "* no integ2 here\n")
+    with pytest.raises(bench.BenchError):
+        bench.cell_text(2, flat, schematic=True)
+    with pytest.raises(bench.BenchError):
+        bench.cell_text(1, flat.replace("integ2", "integ1"))
+    assert "xota vdd vss sn sp" in bench.cell_text(2, "* none\n", schematic=True)
+
+
 def test_deck_paths_are_noiseless():
-    text = bench.deck(2, "header.spice", "cells.spice", "wave.txt")
+    text, _ = bench.deck(2, "header.spice", "cells.spice", "wave.txt", (ROOT / "cells" / "integ2.spice").read_text())
     resistors = [line for line in text.splitlines() if line.startswith("r") and " 1g" in line]
     assert len(resistors) == 3 and all(line.endswith("noisy=0") for line in resistors)
     assert "noise v(o2p,o2n) vnoise " in text and ".option sparse" in text
