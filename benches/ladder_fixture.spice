@@ -1,8 +1,8 @@
 * whole-filter fixture shared by the transient benches
+* integ2 is a listed cell, drawn, so the sign-off netlist brings it and this file never includes it
 * set by the bench: ain (V per side), fin, ripple (V on vdd), fripple, vstart and tramp (supply ramp),
 * vdd2 from tsupply on, release (s), trim code bits b4..b0 until tcode and c4..c0 after it
 .include $ROOT/cells/integ1.spice
-.include $ROOT/cells/integ2.spice
 .include $ROOT/cells/integ3.spice
 .include $ROOT/cells/ladder3.spice
 
