@@ -59,8 +59,9 @@ def _present(caps, names):
 
 
 def worst_to(caps, victims, aggressors):
-    """(farads, victim, aggressor) of the largest coupling from any victim to any aggressor."""
-    _present(caps, victims)
+    """(farads, victim, aggressor) of the largest coupling from any victim to any aggressor. Every net
+    must be in the extraction, since a renamed net would otherwise read as no coupling at all."""
+    _present(caps, list(victims) + list(aggressors))
     found = [(between(caps, victim, other), victim, other) for victim in victims for other in aggressors]
     return max(found, key=lambda item: item[0])
 
