@@ -7,7 +7,7 @@ TABLE_CORNERS := tt_27 ss_-40 ss_85 ff_85 ff_-40
 TABLES := $(foreach c,$(TABLE_CORNERS),$(foreach d,$(DEVICES),build/tables/$(c)/$(d).csv))
 DELAYS := $(foreach c,$(TABLE_CORNERS),build/tables/$(c)/delay.csv)
 
-.PHONY: all setup tables response rate test clean gds
+.PHONY: all setup tables response rate test clean gds picture
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: tables
@@ -26,7 +26,7 @@ rate: setup
 	scripts/rate.sh
 
 # pytest, then every configuration's sign-off, then what is still open
-test: setup all
+test: setup all gds
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
@@ -54,6 +54,10 @@ build/magic/res_high_po_0p69.gds: layout/devices.tcl
 
 build/gds/integ2.gds: layout/integ2.py build/magic/res_high_po_0p69.gds | setup
 	$(PYTHON) layout/integ2.py $@
+
+# the picture in doc/layout.md, committed with its script
+picture: build/gds/integ2.gds
+	klayout -zz -r doc/integ2_png.py -rd gds=build/gds/integ2.gds -rd out=doc/integ2.png
 
 clean:
 	rm -rf build

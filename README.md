@@ -81,14 +81,15 @@ CI prints after the verdict.
 ## Getting started
 
 Two commands do everything on a fresh clone; each first runs `scripts/setup.sh`, which installs what is
-missing as Debian packages and puts the Python packages of `requirements.txt` (numpy, pytest) into
+missing as Debian packages and puts the Python packages of `requirements.txt` (numpy, pytest, gdstk) into
 `.venv`, a virtual environment over the first `python3` on PATH, with pip filling only what that
 interpreter lacks. The Makefile puts `.venv/bin` first on PATH, so the bench commands use it too.
 
 | Command | What it does |
 |---|---|
 | `make response` | builds the gm/ID and delay tables, prints the sampled-data response from the charge equations, then runs the transistor passband and stopband benches at tt |
-| `make test` | pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make gds` | draws the core, integ2, into `build/gds/integ2.gds` (`make picture` redraws `doc/integ2.png` from it) |
+| `make test` | pytest, builds the core's GDS, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 The project needs `signoff`, the sign-off command installed on these machines. Only its last line,
 `SIGNOFF PASS`, means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
@@ -126,6 +127,7 @@ ff_hot samples therefore takes 870 to 920 s, one transient after the other. The 
 | `invox/` | shared Python: charge equations, noise folding, measurements, trim procedure, table reader |
 | `sizing/` | sizing scripts that print each device's size and its reason from the gm/ID and delay tables |
 | `tables/` | the ngspice sweeps behind the tables (built into `build/tables/`) |
+| `layout/` | the floorplan script of the drawn core and the Magic generator call for its resistor |
 | `signoff/` | the configuration, the locked limits, the project's own rows (`parts/`) and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and the drawn core (`layout.md`) |

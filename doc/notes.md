@@ -188,3 +188,47 @@ without pytest), the check after the install still failed and CI stopped after 2
 `.venv` over whichever `python3` comes first, with its system packages, and pip adds what is missing;
 the Makefile puts `.venv/bin` first on PATH. Both interpreters were run through `make setup` and
 pytest on a clean clone.
+
+## Layout
+
+**Magic counts a MIM capacitor twice.** One 22.21 um unit drawn as the kit's generator draws it, with
+metal4 over the whole capm, was extracted by itself with `signoff extract`. Beside the
+cap_mim_m3_1 device (986 fF) the netlist held a 42.4 fF wire capacitor between the two plates: Magic
+takes metal4 over metal3 as an overlap and does not see the capm between them. That is 4.3% of every
+unit, and 250 fF of "summing node to own output" for CI2. The top plates are therefore reached only
+through small metal4 pads at the edge of the capm (one via3 under a 0.5 um pad, or a 1.2 um pad where
+a via4 lands), and the same unit then carries 0.5 fF between its plates.
+
+**Via4 on a capm contact.** The two units that jump over the other summing node on metal5 first had
+their via4 stacked on the via3 of the top-plate pad. Magic dropped that contact, so LVS found both
+quads of one side on a net of their own. The via3 now sit 1.2 um further in, under the same metal4 pad.
+
+**Reset switch across CI2.** The first transmission gate ran its a and b terminals on metal2 the
+whole height of the gate, 0.18 to 0.38 um apart, with metal1 over every source and drain. Alone, the
+reset size measured 3.1 fF between its terminals, which lands on sp to v2p one for one. Each terminal
+now leaves on its own side, and each strip carries metal1 on one half only, so the two face each
+other on li alone: 1.0 fF.
+
+**Own less opposite output.** The first array routed each summing node down the centre channel on
+the side of its own units and twisted the pair at the middle. The array alone gave 7.0 fF of sp to
+v2p against 0.03 fF to v2n. Without the twist each summing node passes one unit of each output, the
+lower quads jump the other line on metal5, and the array gives 3.4 and 0.4 fF. With the reset switch
+above, the whole core reads 4.28 fF against the 6 fF budget.
+
+**Differences between the sides.** The coupling bench first read 3.5 fF between tp and tn. The input
+pair was one ABBA row with tp on both ends, the n-side switches were the p-side ones moved rather than
+mirrored, and the CMFB's two lines each left the OTA on one side. The pair is now two islands
+(tp A tail B tn and its mirror) between dummies, every n-side switch is drawn mirrored, the OTA's buses
+put tp and tn either side of the tail, and cmfb and vbcm leave on both sides. The worst difference is
+now 0.91 fF.
+
+**Shorts that only LVS saw.** Three shorts passed both DRC decks: a vdd via stack on a PMOS gate drop
+(p2_b), the output trunk's tongue touching a CMFB line below the Miller capacitor (cmfb to v2n), and
+the bottom bank's n-half feeds drawn with the p-half's sign (v1p to v1n). Each was moved clear, and
+`signoff extract signoff/integ2.toml integ2` is run after every layout change.
+
+**Finger widths.** The final OTA keeps every ratio in one width bin of the kit (7 um or more). The
+layout splits devices only into fingers of 7 um or more, so the extracted devices stay in the bins of
+the schematic: the pair as 2 x 12 um a side, the tail as 2 x 9.335 um, the sinks as 4 x 9.5 um, the
+drivers as 5 x 10 um. The 12 um loads and the pg diode cannot be split that way, so they are single
+fingers mirrored about the axis with a dummy on each side, not a common centroid.
