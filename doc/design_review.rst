@@ -121,3 +121,57 @@ first whole filter.
      - misses the offset row unseen
      - offset_trimmed_mv is the largest absolute offset of the four extremes
      - ``invox.measure.worst_abs``, tested with a negative worst value in both orders; offset_trimmed row
+
+Second round
+------------
+
+The plan gained the drawn core, the model, the control logic, the datasheet, the crossings and the
+measured CPU cost after the first whole filter landed, and the same kind of reading was done again on
+those sections, the cells and benches as they stood, and the sign-off command's help.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A CPU cap of 9,000 s sat below what CI already spent (8,700 to 9,500 s) before the extracted core,
+       the model check, the model fault, the logic on kit transistors and the flow were added.
+     - blocks the 30-minute CI, about 90 minutes on 2 cores
+     - every new item costed, a cap of 10,000 s with the savings taken in the trim holds on ff devices at
+       -40 C, the model fault on a seconds-long bench, the configurations run side by side
+     - CPU seconds and wall time printed by ``.ci/run``, kept in the README's performance table
+   * - 20
+     - A V2 wire across a summing node couples under 1 fF, far below the ratio row's 0.5% (30 fF), so a
+       layout fault planted that way is never caught, and the summing node's coupling to the opposite
+       output was filed with "everything else".
+     - the layout fault passes CI, a core drawn to the table can fail its own ratio row
+     - one project row for each budgeted coupling read from the extraction, a phase line about 20 um
+       along a summing node as the layout fault, and a check of whether Magic counts a MIM's metal4 over
+       metal3 overlap twice
+     - coupling rows and the layout fault in the integ2 configuration
+   * - 21
+     - ota, cmfb and tg sit inside integ2's layout while rows that change them were still pending, and the
+       circuit fault edited integ2 itself.
+     - every whole-filter row fails after a late cell edit, the fault is caught for the wrong reason
+     - those rows closed before the OTA was drawn, the circuit fault moved to integ1
+     - cm_error, ota_current, startup, pm_diff_fast_cold and pm_cm_fast_cold rows met on the schematic
+       before the drawing (commit efc81c4); function_tt with ``tests/faults/integ1_v2_crossed.patch``
+   * - 22
+     - The trim, noise and model commands write their own decks and would have read integ2's schematic
+       through the fixture while reporting the figure as extracted.
+     - the extracted noise estimate never made, figures mislabelled
+     - integ2 is a listed cell that only the sign-off netlist brings, the fixture no longer includes
+       it, and the noise fixture finds a flat OTA's input devices by their gate net
+     - noise row on the extracted core, noise_schematic row on the schematic; ``tests/test_noise_bench.py``
+       on a flat case
+   * - 23
+     - No run held one process at three temperatures, so a trim transfer curve "at three temperatures"
+       would have shown process spread as temperature.
+     - a wrong statement in the datasheet
+     - a make target runs the trim path on tt devices at -40, 27 and 85 C
+     - pending with the datasheet

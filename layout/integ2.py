@@ -686,7 +686,8 @@ Y_JOIN = {"top_p": 97.0, "top_n": 100.2}
 TOP_BUS_N = {"p1e": 103.0, "rst": 104.0, "p2e": 105.0}
 Y_TOP_BANK = 108.0
 TOP_TRACKS = {"s": 115.5, "top": 116.5, "v2": 117.5, "vcm": 118.5}
-TOP_BUS_P = {"p1e_b": 135.5, "rst_b": 136.5, "p2e_b": 137.5}
+# rst_b holds still while the filter runs, so it is the bus beside the CMFB's lines above
+TOP_BUS_P = {"p1e_b": 135.5, "p2e_b": 136.5, "rst_b": 137.5}
 Y_CM_OUT = {"cmfb": 139.5, "vbcm": 138.5}
 Y_OTA = 145.0
 BOTTOM_BUS_P = {"p1_b": -105.5, "p2_b": -106.5}
@@ -696,8 +697,10 @@ BOTTOM_TRACKS = {"vcm": -128.5, "b1": -127.5, "b3": -126.5, "v1": -125.5, "v3": 
 BOTTOM_BUS_N = {"p1": -139.0, "p2": -140.0}
 Y_CMFB_CAP = -154.0
 Y_EDGE = {"p1e": -160.0, "rst": -161.0, "p2e": -162.0, "p1e_b": -163.0, "rst_b": -164.0, "p2e_b": -165.0}
+# The CMFB's lines go down inside vcm, away from the phase columns. Beside p2e_b they picked up 16 fF
+# (cmfb) and 11 fF (vbcm), and the charge that it pumps each period moved the output common mode by 66 mV.
 X_EDGE = {"vcm": 97.0, "p1e": 99.0, "rst": 100.0, "p2e": 101.0, "p1e_b": 102.0, "rst_b": 103.0, "p2e_b": 104.0,
-          "cmfb": 106.0, "vbcm": 107.0}
+          "cmfb": 93.0, "vbcm": 94.0}
 X_VDD = 110.0
 Y_VDD = 197.0
 SIDE = {-1: "p", 1: "n"}

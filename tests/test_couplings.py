@@ -159,6 +159,8 @@ def test_bench_known_answer():
     assert figures["sum_to_inputs_ff"] == pytest.approx(0.2)
     assert figures["sum_to_phases_ff"] == pytest.approx(0.4)
     assert figures["sum_to_inputs_phases_ff"] == pytest.approx(0.4)
+    # vbcm to rst_b is larger, but the reset lines hold still while the filter runs
+    assert figures["cmfb_to_phases_ff"] == pytest.approx(0.45)
     assert figures["own_less_opposite_ff"] == pytest.approx(2.5)
     assert figures["side_difference_ff"] == pytest.approx(1.5)
 

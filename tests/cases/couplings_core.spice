@@ -33,4 +33,8 @@ Cw29 p2_b vss 2f
 Cw30 p2e vss 2f
 Cw31 rst vss 2f
 Cw32 rst_b vss 2f
+Cw33 cmfb p1 0.3f
+Cw34 vbcm p1e_b 0.45f
+Cw35 vbcm rst_b 9f
+Cw36 cmfb vss 40f
 .ends integ2

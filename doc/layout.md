@@ -20,7 +20,7 @@ half on the left and the n half on the right.
 | Summing-node switches (xtg, xtc, xrst) | above the array, either side of the axis | they have a terminal on sp or sn, so they sit where the summing nodes leave the array |
 | OTA | above the switches | input pair as two islands, tp A tail B tn and its mirror, between dummies; second stage, sinks, Miller capacitors and resistors mirrored |
 | Branch switches and CMFB | below the array, on the side of the bottom plates | one bank, the n half drawn mirrored; CMFB capacitors under it |
-| Phase, vcm and CMFB lines | the outer sides and the bottom edge | the summing-node switches' phases come up the sides and stop at their gates, away from the centre channel |
+| Phase, vcm and CMFB lines | the outer sides and the bottom edge | the summing-node switches' phases come up the sides and stop at their gates, away from the centre channel; cmfb and vbcm come down inside vcm, and the still rst_b bus lies beside them above |
 
 The top plates (metal4) are wired in the channels on metal4 and metal5 only. sp and sn run down the
 centre channel, each past one unit of each output, and the two lower quads jump the other line on
@@ -41,8 +41,9 @@ project's rows on the extracted core.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Cu/CI2 against 1/6.0456 (extracted) | within 0.5% | -0.054% | -0.112% | -0.062% |
+| Cu/CI2 against 1/6.0456 (extracted) | within 0.5% | -0.081% | -0.111% | -0.086% |
 | Summing node to V1, V3 or a phase line | at most 1 fF | 0.35 fF (sp to p2e_b) | same netlist | same netlist |
+| cmfb or vbcm to a switching phase line | at most 0.5 fF | 0.45 fF (vbcm to p1e_b) | same netlist | same netlist |
 | Summing node to own less opposite output | at most 6 fF | 4.28 fF | same netlist | same netlist |
 | Difference between the sides of any node | at most 2 fF | 0.91 fF | same netlist | same netlist |
 
@@ -53,4 +54,6 @@ switches' charge cancel. The same bench on the schematic gives +0.019% at tt. Th
 are read from the extraction by `benches/couplings.py`, once for all corners.
 
 The planted fault `tests/faults/integ2_phase_under_sp.patch` runs 20 um of the p2e_b line under sp.
-It passes both DRC decks and LVS and takes the summing node to phase coupling to 1.84 fF.
+It passes both DRC decks and LVS and takes the summing node to phase coupling to 1.88 fF.
+
+The figures above are from `signoff run signoff/integ2.toml` on the layout of this commit.

@@ -232,3 +232,15 @@ layout splits devices only into fingers of 7 um or more, so the extracted device
 the schematic: the pair as 2 x 12 um a side, the tail as 2 x 9.335 um, the sinks as 4 x 9.5 um, the
 drivers as 5 x 10 um. The 12 um loads and the pg diode cannot be split that way, so they are single
 fingers mirrored about the axis with a dummy on each side, not a common centroid.
+
+**Phase line beside the CMFB's lines.** The first drawn core passed all its own rows, but in the
+whole filter integ2's output common mode sat 69 mV above vcm at tt (integrators 1 and 3: 2.8 mV).
+cmfb and vbcm came down the side columns 2 um from p2e_b and ran 1 um from it across the top, which
+gave 15.8 fF and 11.1 fF. The switched-capacitor CMFB node holds only charge, so the charge that a
+phase line pumps into it each period shifts its level until the refresh removes as much again.
+Removing the two capacitors from the extracted netlist brought the error back to 2.7 mV. Each fF
+moved the common mode by about 3.4 mV on cmfb and 1.2 mV on vbcm. The two lines now come down
+inside vcm, the top buses are reordered so that rst_b, which holds still while the filter runs, lies
+beside them, and a project row (coupling_cmfb) bounds their coupling to any switching phase line at
+0.5 fF. The drawn core now gives 0.31 fF (cmfb to p1) and 0.45 fF (vbcm to p1e_b).
+
