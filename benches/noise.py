@@ -117,6 +117,7 @@ def port_nodes(integrator):
 # A MOSFET of the kit as a line of a subcircuit: name, drain, gate, source, bulk and model
 FET = re.compile(r"^(x\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(sky130_fd_pr__[np]fet_01v8\S*)(.*)$",
                  re.M | re.I)
+RESISTOR = re.compile(r"^(x\S+)[ \t].*?[ \t]sky130_fd_pr__res_\S+", re.M | re.I)
 INPUT_MODEL = "sky130_fd_pr__nfet_01v8"
 # nets of the CMFB inside a flat extraction, whose switches count with the OTA
 CMFB_PREFIX = "xcm_"
@@ -144,7 +145,7 @@ def cell_text(integrator, netlist_text, cells_dir=ROOT / "cells", schematic=Fals
 
 
 def device_groups(text):
-    """For a flat cell, each MOSFET's group: True for the OTA and CMFB, False for the integrator's switches.
+    """For a flat cell, each noisy device's group: True for the OTA and CMFB, False for the integrator's switches.
 
     The switches are the short low-threshold devices. Those whose channel touches a net of the CMFB
     are its own switches and count with the OTA, as they do in the hierarchical cells.
@@ -157,6 +158,9 @@ def device_groups(text):
         short_lvt = model.lower().endswith("_lvt") and float(length.group(1)) < 0.5
         in_cmfb = any(net.lower().startswith(CMFB_PREFIX) for net in (drain, source))
         groups[name.lower()] = not short_lvt or in_cmfb
+    # the kit's resistors in the core are the OTA's nulling resistors
+    for name in RESISTOR.findall(text):
+        groups[name.lower()] = True
     return groups
 
 

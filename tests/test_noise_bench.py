@@ -202,7 +202,7 @@ def test_flat_cell_finds_the_input_by_its_gate():
     assert " sn xota_tail " not in text
     assert ports[-len(bench.EXTRA_PORTS):] == list(bench.EXTRA_PORTS)
     assert groups == {"x0": True, "x1": True, "x2": True, "x3": True, "x4": True, "x5": True,
-                      "x6": False, "x7": False}
+                      "x6": False, "x7": False, "x8": True}
 
 
 def test_flat_cell_refuses():
@@ -219,6 +219,7 @@ def test_flat_groups_name_every_device():
     _, _, groups = bench.fixture_cell(FLAT.read_text(), 2)
     assert bench.ota_group("m.xi2.x4.msky130_fd_pr__pfet_01v8_lvt", 2, groups) is True
     assert bench.ota_group("m.xi2.x6.msky130_fd_pr__nfet_01v8_lvt", 2, groups) is False
+    assert bench.ota_group("r.xi2.x8.x0.rbody", 2, groups) is True
     assert bench.ota_group("m.xi1.x6.msky130_fd_pr__nfet_01v8_lvt", 2, groups) is None
     with pytest.raises(bench.BenchError):
         bench.ota_group("m.xi2.x99.msky130_fd_pr__nfet_01v8", 2, groups)
