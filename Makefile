@@ -25,10 +25,10 @@ response: setup all
 rate: setup
 	scripts/rate.sh
 
-# pytest, then every configuration's sign-off, then what is still open
+# pytest, then every configuration's sign-off side by side, then what is still open
 test: setup all
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; scripts/signoff_all.sh $(CONFIGS) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 tables: $(TABLES) $(DELAYS)
