@@ -12,9 +12,15 @@ from invox import measure, trim  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = measure.PERIOD
 STEP_AT = 0.8e-3
-# 10 whole clock periods before each change and before the end of the run, 5.6 time constants
-# of the slowest pole pair after the release or the step
-WINDOWS = ((STEP_AT - 10 * PERIOD, STEP_AT), (2 * STEP_AT - 10 * PERIOD, 2 * STEP_AT))
+
+# The release and the code step (up to 23 mV at the output) each get 5.6 time constants of the
+# slowest pole pair (129 us) before a window of 10 clock periods. The supply step moves the offset
+# only through the supply rejection (0.13 mV for 0.36 V at 68.6 dB), so the hold runs stop 0.15 ms
+# after it and average the last 4 periods, where under 60% of that move is left.
+CHOOSE_STOP = 2 * STEP_AT
+HOLD_STOP = STEP_AT + 0.15e-3
+CHOOSE_WINDOWS = ((STEP_AT - 10 * PERIOD, STEP_AT), (CHOOSE_STOP - 10 * PERIOD, CHOOSE_STOP))
+HOLD_WINDOWS = ((STEP_AT - 10 * PERIOD, STEP_AT), (HOLD_STOP - 4 * PERIOD, HOLD_STOP))
 
 DECK = """trim {name}
 .include {header}
@@ -42,13 +48,13 @@ def bits(before, after):
     return " ".join(names)
 
 
-def simulate(folder, name, temp, vdd, vdd2, code, code_after):
-    """One transient; returns the offsets (mV) before and after the step."""
+def simulate(folder, name, temp, vdd, vdd2, code, code_after, stop, windows):
+    """One transient; returns the offsets (mV) in the windows before and after the step."""
     wave = folder / f"{name}.txt"
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(
         name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        temp=temp, vdd=vdd, vdd2=vdd2, step=STEP_AT, stop=2 * STEP_AT, wave=wave,
+        temp=temp, vdd=vdd, vdd2=vdd2, step=STEP_AT, stop=stop, wave=wave,
         bits=bits(code, code_after)))
     log = folder / f"{name}.log"
     with open(log, "w") as output:
@@ -59,20 +65,22 @@ def simulate(folder, name, temp, vdd, vdd2, code, code_after):
         sys.exit(f"trim: ngspice failed in {name}, see {log}")
     columns = measure.read_columns(wave, ["time", "v(outp)", "v(outn)"])
     differential = columns["v(outp)"] - columns["v(outn)"]
-    return [1e3 * measure.mean(columns["time"], differential, *window) for window in WINDOWS]
+    return [1e3 * measure.mean(columns["time"], differential, *window) for window in windows]
 
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
     # choose at 27 C and 1.8 V from code 16 and the top code
-    offset_mid, offset_end = simulate(folder, "choose", 27, 1.8, 1.8, trim.MID_CODE, trim.LAST_CODE)
+    offset_mid, offset_end = simulate(folder, "choose", 27, 1.8, 1.8, trim.MID_CODE, trim.LAST_CODE,
+                                      CHOOSE_STOP, CHOOSE_WINDOWS)
     chosen = trim.choose(offset_mid, offset_end, trim.MID_CODE, trim.LAST_CODE)
 
     # hold the code across both supply ends at both temperature ends
     extremes = []
     for temp in (-40, 85):
-        extremes += simulate(folder, f"hold_{temp}", temp, 1.62, 1.98, chosen.code, chosen.code)
+        extremes += simulate(folder, f"hold_{temp}", temp, 1.62, 1.98, chosen.code, chosen.code,
+                             HOLD_STOP, HOLD_WINDOWS)
 
     print(f"offset_untrimmed_mv = {abs(offset_mid):.4f}")
     print(f"offset_trimmed_mv = {measure.worst_abs(extremes):.4f}")

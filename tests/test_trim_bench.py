@@ -28,11 +28,26 @@ def test_bits_order_is_not_swapped():
 
 
 def test_windows_are_whole_clock_periods_before_each_change():
-    for start, stop in trim_bench.WINDOWS:
-        periods = (stop - start) / trim_bench.PERIOD
-        assert periods == pytest.approx(round(periods)) and round(periods) >= 10
-    assert trim_bench.WINDOWS[0][1] == pytest.approx(trim_bench.STEP_AT)
-    assert trim_bench.WINDOWS[1][1] == pytest.approx(2 * trim_bench.STEP_AT)
+    runs = ((trim_bench.CHOOSE_WINDOWS, trim_bench.CHOOSE_STOP, 10), (trim_bench.HOLD_WINDOWS, trim_bench.HOLD_STOP, 4))
+    for windows, stop, last in runs:
+        for (start, end), least in zip(windows, (10, last)):
+            periods = (end - start) / trim_bench.PERIOD
+            assert periods == pytest.approx(round(periods)) and round(periods) >= least
+        assert windows[0][1] == pytest.approx(trim_bench.STEP_AT)
+        assert windows[1][1] == pytest.approx(stop)
+
+
+def test_settling_before_each_window():
+    # 129 us is the slowest pole pair; the supply ramp takes 10 us after the step
+    tau = 129e-6
+    assert trim_bench.CHOOSE_WINDOWS[0][0] - 10e-6 > 5 * tau
+    assert trim_bench.CHOOSE_WINDOWS[1][0] - trim_bench.STEP_AT > 5 * tau
+    assert trim_bench.HOLD_WINDOWS[1][0] - trim_bench.STEP_AT - 10e-6 > 0.75 * tau
+
+
+def test_trim_fits_the_time_allowed():
+    # one choose run and two hold runs within 3.5 ms a sample
+    assert trim_bench.CHOOSE_STOP + 2 * trim_bench.HOLD_STOP <= 3.5e-3 + 1e-12
 
 
 def test_missing_wave_fails(tmp_path, monkeypatch):
@@ -41,4 +56,5 @@ def test_missing_wave_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
     monkeypatch.setattr(trim_bench.subprocess, "run", lambda *args, **kwargs: type("Run", (), {"returncode": 0})())
     with pytest.raises((SystemExit, FileNotFoundError)):
-        trim_bench.simulate(tmp_path, "choose", 27, 1.8, 1.8, 16, 31)
+        trim_bench.simulate(tmp_path, "choose", 27, 1.8, 1.8, 16, 31, trim_bench.CHOOSE_STOP,
+                            trim_bench.CHOOSE_WINDOWS)
