@@ -99,6 +99,8 @@ list. One bench at one corner runs with `signoff sim signoff/ladder.toml BENCH -
 | Figure | Budget | Measured | Command |
 |---|---|---|---|
 | CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 57 to 61 s per simulated ms: 122 s for the 2 ms passband bench at commit 97ff166, and 114, 117 and 118 s in three runs of the same decks and cells after commit 02f015e, each on an otherwise idle machine | `make rate` (runs `scripts/rate.sh`) |
+| CPU time of one trim sample (choose run and two hold runs, 3.5 ms simulated) | | 527 s at ff_hot, 212 s at tt and 181 s at ss_cold for mismatch seed 1, against 912, 364 and 260 s with the former 1.6 ms hold runs | the trim command on one sample, timed with bash's `time` |
+| CPU time of every sign-off run together | 10,000 s | 8,700 to 9,500 s for commit 32e02c7, before the shorter hold runs; no whole CI run since | `.ci/run` prints it beside the wall time |
 | Wall time of the whole CI run, 8 cores | 30 min | 1697 s (28.3 min) for commit 32e02c7, of which `signoff run` took 1508 s for the rows and 116 s for the fault; 1641 s (27.4 min) for commit 02f015e, of which 1431 s for the rows and 137 s for the fault | `.ci/run` on a clean clone |
 
 The same deck's CPU time spreads by 7% from run to run, so the rate sits on its budget rather than under it, and it stays pending. About 80% of the time goes to
@@ -106,16 +108,20 @@ evaluating the roughly 300 BSIM4 transistors at 4 to 5 Newton iterations a time 
 maximum step and reltol = 2e-3 already cut the first cut's 290 s per ms, and the bench lengths are
 those of the architecture.
 
-The CI run is dominated by the trim command, whose 36 transients take 1.6 ms each. On ff devices at
--40 C its transient needs 2.4 times the time points of the same deck at 85 C and about three times the
-Newton iterations a point (0.12 ms of `hold_-40` from the first ff_hot sample, run with signoff's
-ngspice settings: 4255 time points, 820 rejected, 15.0 iterations a point, against 1652 points and 4.7
-at 85 C). The extra points sit in the
-first 250 ns after each clock edge, where the cold gates of the phase generator switch fast enough that
-every gate's edge and the charge it injects are followed in sub-nanosecond steps. Each of the four
-ff_hot samples therefore takes 870 to 920 s, one transient after the other. The bench folders of the
-32e02c7 run add up to about 9500 s of single-thread simulation, so a 2-core machine would need about
-80 minutes.
+The trim command dominates the CI run. On ff devices at -40 C its hold transient costs about six
+times what the same deck costs at 85 C, because the phase generator's nfet_01v8 pull-downs of 1 um and
+wider (the mismatch draw lowering their threshold, the cold raising their mobility) stop Newton from
+converging as their outputs settle after each clock edge. ngspice then spends 100 iterations before
+it cuts the step. No solver setting helped, so the hold runs were shortened instead: a supply step
+moves the offset only through the supply rejection, so each hold run now stops 0.15 ms after it and
+the command simulates 3.5 ms a sample instead of 4.8. That saves about 2,460 CPU s over CI's twelve
+trim samples (four at each corner, scaled from seed 1), which brings the 8,700 to 9,500 s of commit
+32e02c7 to about 6,200 to 7,000 s. With the extracted core (up to 10% more on each whole-filter
+transient), the trim DAC's 25 extra unit devices (about 8% more devices) and the drawn core's own
+configuration (about 600 s), the estimate is 7,900 to 8,900 s, under the 10,000 s cap. The model,
+its check, ladder_ctrl on kit transistors and the logic flow (about 1,060 s as the architecture costs
+them) would take it to 8,900 to 9,900 s, which leaves little margin. The design notes give the runs
+behind these figures and the simulator settings that were tried.
 
 ## Layout of the repository
 

@@ -78,7 +78,7 @@ ngspice (with signoff's settings) took 4255 time points (820 rejected) at 15.0 N
 against 1652 points at 4.7 at 85 C. The extra points follow each phase-generator gate edge and its
 charge injection in the first 250 ns after a clock edge. itl4 = 40 and xmu = 0.5 left the counts
 unchanged and rshunt = 1e12 moved them by under 3% (earlier, gear, gmin, abstol and vntol did not help
-either), so the cost stays and is stated in the README.
+either). The cause and the shorter hold runs are in the next two notes.
 
 **Six digits in the control language.** ngspice substitutes `$&name` with six significant digits, so
 a measure time computed in a loop and passed as `at=$&instant` moved by up to 0.5 ns and changed the
@@ -122,3 +122,80 @@ without pytest), the check after the install still failed and CI stopped after 2
 `.venv` over whichever `python3` comes first, with its system packages, and pip adds what is missing;
 the Makefile puts `.venv/bin` first on PATH. Both interpreters were run through `make setup` and
 pytest on a clean clone.
+
+**Newton failures in cold ff gates.** We traced the extra iterations of the ff, -40 C hold to single
+gates of the phase generator. With ideal phase sources in its place, 0.04 ms of the hold deck took
+3.2 CPU s at -40 C against 22 s with phase_gen, and 3.1 s at 85 C. A lone unloaded inverter of the
+generator's wn = 1, wp = 2.5 size with a 20 ns input edge shows the same thing: 1931 iterations for
+267 points in 40 us at ff, -40 C, against 612 for 219 at ff and 85 C, at tt or ss and -40 C, or at ff
+and -20 C. It needs an nfet_01v8 of 1 um or wider (0.42 and 0.6 um are clean) whose mismatch draw
+lowers its threshold (no mismatch, or seeds 4 and 5, is clean), so the device sits at the strong end
+of the kit's range. In a copy of the model bin, u0 times 1.2 brings it to 27 C, while ute = 0 (no cold
+mobility rise) or delta = 0.05 instead of 0.01 (the smoothing of Vdseff) removes it. We take it to be
+the Vdseff smoothing of a strongly on device as its vds settles near zero after an edge, but did not
+confirm that in the model code. Newton does not converge there, ngspice iterates to its floor of 100
+(NIiter raises any itl4 below 100, so itl4 has no effect) and then cuts the step by 8.
+
+No solver setting removed it. On the phase generator alone (40 us, 16,389 iterations at the signoff
+settings) every one of these stayed within 20%: gear, xmu 0.2 to 0.4, reltol 1e-3, abstol 1e-14 to
+1e-6, vntol 1e-7 to 1e-3, chgtol 1e-12 and 1e-16, gmin 1e-15 to 1e-9, trtol 1 and 20, itl4, a maximum
+step from 20 to 200 ns, KLU, oldlimit, noopiter and bypass. The clock source's own edge is not
+involved either (an ideal 2 ns pulse gives the same count). A 3 fF load on the lone inverter's output
+clears it, but 1 to 5 fF on the generator's 22 tap nodes did not, and the kit's model is not ours to
+change, so the cost per simulated millisecond stays and the saving comes from the length of the hold
+runs.
+
+**Shorter trim holds.** A supply step moves the offset only through the supply rejection. In sample 1
+at ff_hot the 0.36 V step moved it by 0.051 mV at -40 C and 0.001 mV at 85 C, and at 68.6 dB, the
+worst rejection that CI measures at 1 kHz (a code end at tt), it would be 0.13 mV. The hold runs now
+stop 0.15 ms after the step and average the last 4 clock periods there, where the slowest pole pair
+(129 us, Q = 1.65) leaves under 60% of that move (52% measured at -40 C), so the error stays under
+0.08 mV, 1.6% of the 5 mV row. The release and the code step keep their 0.8 ms each because they move the output by up
+to 10 and 23 mV. A sample now simulates 1.6 + 2 x 0.95 = 3.5 ms instead of 4.8 ms. Each run below is
+one mismatch sample (seed 1) of the trim command, timed with bash's `time`, one at a time:
+
+| Sample | Version | CPU s | Untrimmed mV | Code | Offsets at -40 C (1.62, 1.98 V), 85 C (1.62, 1.98 V), mV | Trimmed mV |
+|---|---|---|---|---|---|---|
+| ff_hot 1 | 1.6 ms holds | 911.6 | 0.3736 | 16 | 0.403, 0.454, 0.423, 0.421 | 0.4541 |
+| ff_hot 1 | 0.95 ms holds | 527.1 | 0.3736 | 16 | 0.403, 0.481, 0.423, 0.422 | 0.4807 |
+| tt 1 | 1.6 ms holds | 364.1 | 0.5899 | 16 | 0.689, 0.645, 0.658, 0.625 | 0.6885 |
+| tt 1 | 0.95 ms holds | 211.9 | 0.5899 | 16 | 0.689, 0.641, 0.658, 0.629 | 0.6885 |
+| ss_cold 1 | 1.6 ms holds | 259.5 | 0.6800 | 16 | 0.881, 0.788, 0.761, 0.810 | 0.8812 |
+| ss_cold 1 | 0.95 ms holds | 180.7 | 0.6800 | 16 | 0.881, 0.751, 0.761, 0.793 | 0.8812 |
+
+Over CI's four samples at each corner that is about 4 x (385 + 152 + 79) = 2,460 CPU s less, if the
+other seeds save what seed 1 does.
+
+**Trapezoidal ringing in the holds.** In the passband record at tt the output alternated by about
+0.3 mV from one 0.5 us time point to the next through every hold. It is the trapezoidal rule ringing on
+stiff nodes at the Nyquist rate of the step grid, not a circuit mode. In 0.1 ms of the passband deck
+the rms about a quadratic fit of each hold (median over the holds) was 15 uV at the 500 ns maximum
+step, 2.8 uV at 50 ns and 1.6 uV at 20 ns, for 8.2, 11.9 and 18.2 CPU s. Every cure we tried costs
+accuracy or time, so the fixture keeps the plain trapezoidal rule:
+
+| Fixture option | Ringing (0.1 ms) | Untrimmed offset, tt sample 1, first 0.8 ms of the choose run | CPU s of that run |
+|---|---|---|---|
+| none (trapezoidal) | 15 uV | 0.590 mV | 43.0 |
+| xmu = 0.48 | not run | 0.624 mV | 40.7 |
+| xmu = 0.45 | 1.1 uV | 0.651 mV | 39.9 |
+| xmu = 0.4 | 0.1 uV | 0.701 mV | 40.1 |
+| method = gear | 0.4 uV | 0.731 mV | 79.2 |
+| trtol = 3 | 1.2 uV | 0.584 mV | 77.5 |
+| trtol = 1 | 0.7 uV | 0.590 mV | 145.3 |
+| reference, 50 ns and 20 ns maximum step | 2.8 and 1.6 uV | 0.547 and 0.545 mV | 72.2 and 121.7 |
+
+The damped methods shift the offset three to four times further from the reference than the ringing
+does, and the cures that keep it cost 1.8 times the CPU. The whole-filter figures at tt with xmu = 0.4,
+against the plain rule (`signoff sim signoff/ladder.toml BENCH --corner tt`, one at a time):
+
+| Figure at tt | Trapezoidal | xmu = 0.4 |
+|---|---|---|
+| gain_1k_db | -0.0027 | -0.0029 |
+| thd_1k_db | -90.06 | -88.7 |
+| atten_12k_db | 30.989 | 30.991 |
+| psrr_1k_db, samples 1 to 4 | 86.75, 96.93, 101.70, 87.53 | 83.13, 95.48, 106.00, 89.73 |
+| CPU s of passband, stopband and psrr | 116.9, 114.6, 389.1 | 102.1, 101.3, 349.8 |
+
+Above about 85 dB the psrr figure is numerical: at a 50 ns maximum step sample 1 gives 97.6 dB
+(trapezoidal) and 94.5 dB (xmu = 0.4), and sample 4 gives 88.0 dB with either, so the 500 ns figures
+err low and the true worst at tt is near 88 dB. The verdicts against 50 dB do not move.
