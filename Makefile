@@ -7,7 +7,7 @@ TABLE_CORNERS := tt_27 ss_-40 ss_85 ff_85 ff_-40
 TABLES := $(foreach c,$(TABLE_CORNERS),$(foreach d,$(DEVICES),build/tables/$(c)/$(d).csv))
 DELAYS := $(foreach c,$(TABLE_CORNERS),build/tables/$(c)/delay.csv)
 
-.PHONY: all setup tables response rate test clean
+.PHONY: all setup tables response rate test crossings mismatch clean
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: tables
@@ -30,6 +30,33 @@ test: setup all
 	$(PYTHON) -m pytest -q tests
 	status=0; scripts/signoff_all.sh $(CONFIGS) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Outside CI: each block's shortest bench once at every crossing of sweeps/crossings.toml, then
+# doc/crossings.md. A subset runs with, for example, make crossings CROSSINGS=ss_hot_low BENCHES=tg.
+CROSSINGS := ss_cold_typ ss_hot_low ff_hot_low ff_cold_high ss_cold_rc_low ff_hot_rc_high
+BENCHES := tg phase_gen ota stability trim_dac trim_path common_mode
+JOBS := 2
+
+crossings: setup
+	@mkdir -p build/crossings
+	rm -f build/crossings/*.status
+	for corner in $(CROSSINGS); do \
+	  signoff sim sweeps/crossings.toml $(BENCHES) --corner $$corner -j $(JOBS) --out build/crossings/$$corner \
+	    > build/crossings/$$corner.log 2>&1; echo $$? > build/crossings/$$corner.status; \
+	  tail -n 1 build/crossings/$$corner.log; \
+	done
+	$(PYTHON) scripts/crossings.py --corners "$(CROSSINGS)" --benches "$(BENCHES)" doc/crossings.md
+
+# Outside CI: supply rejection and the trim over mismatch samples at ss_cold, with seeds that CI
+# never draws (--seed 1 gives 10001 onwards, CI's are 1 to 4), then doc/mismatch.md
+SAMPLES := 30
+MISMATCH := signoff sim signoff/ladder.toml psrr trim --corner ss_cold --samples $(SAMPLES) --seed 1
+
+mismatch: setup
+	@mkdir -p build
+	$(MISMATCH) -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1; status=$$?; \
+	tail -n 3 build/mismatch.log; \
+	$(PYTHON) scripts/mismatch.py --samples $(SAMPLES) --command "$(MISMATCH)" --status $$status doc/mismatch.md
 
 tables: $(TABLES) $(DELAYS)
 $(TABLES) $(DELAYS): | setup

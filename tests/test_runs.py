@@ -1,0 +1,164 @@
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+from invox import runs
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+ROWS = ["psrr_1k", "offset_trimmed", "offset_untrimmed"]
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+# signoff's table.md
+
+def test_table_known_answer():
+    rows = runs.read_table(CASES / "crossing_table.md")
+    assert [row["Worst"] for row in rows] == [78.357, 74.787]
+    assert rows[1]["Limit"] == "at most 70" and rows[1]["Unit"] == "uA"
+    assert [runs.is_met(row) for row in rows] == [True, False]
+
+
+def test_table_row_without_figure_is_not_met(tmp_path):
+    text = (CASES / "crossing_table.md").read_text().replace("| 74.787 | uA |", "|  | uA |")
+    rows = runs.read_table(write(tmp_path / "table.md", text))
+    assert rows[1]["Worst"] is None and not runs.is_met(rows[1])
+
+
+@pytest.mark.parametrize("change", [
+    ("| 78.357 | dB |", "| 78,357 | dB |"),      # garbled number
+    ("| 78.357 | dB |", "| nan | dB |"),         # no finite figure
+    ("| 78.357 | dB |", "|  | dB |"),            # met with no figure
+    ("| Status |", "| Verdict |"),               # another table
+    ("| dB | ss_cold |", "| dB |"),              # a cell short
+])
+def test_garbled_table_fails(tmp_path, change):
+    text = (CASES / "crossing_table.md").read_text().replace(*change, 1)
+    with pytest.raises(ValueError):
+        runs.read_table(write(tmp_path / "table.md", text))
+
+
+def test_missing_or_empty_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        runs.read_table(tmp_path / "none.md")
+    with pytest.raises(ValueError):
+        runs.read_table(write(tmp_path / "table.md", "\n"))
+
+
+# signoff's values.csv and the spread
+
+def test_spread_known_answer():
+    summary = runs.spread(runs.read_values(CASES / "mismatch_values.csv"), ROWS, 4)
+    psrr = summary["psrr_1k"]
+    assert (psrr["smallest"], psrr["largest"], psrr["mean"]) == (60.0, 90.0, 75.0)
+    assert psrr["sigma"] == pytest.approx((500 / 3) ** 0.5)
+    # the sample deviation of 1..4 is 1.291, the population one 1.118
+    assert summary["offset_trimmed"]["sigma"] == pytest.approx(1.2910, abs=1e-4)
+    assert summary["offset_trimmed"]["unit"] == "mV"
+
+
+def test_spread_takes_extremes_in_either_order(tmp_path):
+    lines = (CASES / "mismatch_values.csv").read_text().splitlines()
+    reversed_file = write(tmp_path / "values.csv", "\n".join(lines[:1] + lines[:0:-1]) + "\n")
+    for path in (CASES / "mismatch_values.csv", reversed_file):
+        untrimmed = runs.spread(runs.read_values(path), ROWS, 4)["offset_untrimmed"]
+        assert (untrimmed["smallest"], untrimmed["largest"]) == (0.5, 6.0)
+
+
+def test_spread_fails_on_a_missing_sample():
+    figures = runs.read_values(CASES / "mismatch_values.csv")
+    with pytest.raises(ValueError):
+        runs.spread(figures[1:], ROWS, 4)
+    with pytest.raises(ValueError):
+        runs.spread(figures, ROWS, 5)
+    with pytest.raises(ValueError):
+        runs.spread(figures, ROWS + ["psrr_20k"], 4)
+
+
+@pytest.mark.parametrize("change", [
+    ("80.0,dB", "80.0.0,dB"),
+    ("80.0,dB", "inf,dB"),
+    ("row,where,value", "row,place,value"),
+    (",dB,schematic", ",dB"),
+])
+def test_garbled_values_fail(tmp_path, change):
+    text = (CASES / "mismatch_values.csv").read_text().replace(*change, 1)
+    with pytest.raises(ValueError):
+        runs.read_values(write(tmp_path / "values.csv", text))
+
+
+def test_missing_or_empty_values_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        runs.read_values(tmp_path / "none.csv")
+    with pytest.raises(ValueError):
+        runs.read_values(write(tmp_path / "values.csv", "row,where,value,unit,netlist\n"))
+
+
+# the two report scripts
+
+def crossings(tmp_path, corners, status="0"):
+    folder = tmp_path / "runs"
+    write(folder / "ss_hot_low.status", status + "\n")
+    write(folder / "ss_hot_low" / "spec" / "table.md", (CASES / "crossing_table.md").read_text())
+    output = tmp_path / "crossings.md"
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "crossings.py"), "--runs", str(folder),
+                           "--config", str(ROOT / "sweeps" / "crossings.toml"), "--corners", corners,
+                           "--benches", "ota", str(output)], capture_output=True, text=True, cwd=ROOT)
+    return done, output
+
+
+def test_crossings_marks_the_miss_and_fails(tmp_path):
+    done, output = crossings(tmp_path, "ss_hot_low", status="1")
+    text = output.read_text()
+    assert done.returncode == 1
+    assert "| 78.357 | dB | ss_cold | met on the schematic |" in text
+    assert "| **74.787** | uA | ss_cold | **missed on the schematic** |" in text
+    assert "exited with status 1" in text and "## ss, 1.62 V, 85 C (ss_hot_low)" in text
+    assert text.startswith("# Block benches at the crossings\n\nGenerated by `scripts/crossings.py`")
+
+
+def test_crossings_without_a_run_fails(tmp_path):
+    done, output = crossings(tmp_path, "ss_hot_low ff_cold_high")
+    assert done.returncode == 1
+    assert "## ff, 1.98 V, -40 C (ff_cold_high)\n\nNot run." in output.read_text()
+
+
+def test_crossings_rejects_an_unknown_crossing(tmp_path):
+    done, output = crossings(tmp_path, "nokit_cold")
+    assert done.returncode != 0 and not output.exists()
+
+
+def mismatch(tmp_path, values, samples=4, status=0):
+    output = tmp_path / "mismatch.md"
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "mismatch.py"), "--values", str(values),
+                           "--samples", str(samples), "--command", "signoff sim", "--status", str(status),
+                           str(output)], capture_output=True, text=True, cwd=ROOT)
+    return done, output
+
+
+def test_mismatch_report_known_answer(tmp_path):
+    done, output = mismatch(tmp_path, CASES / "mismatch_values.csv")
+    text = output.read_text()
+    assert done.returncode == 0
+    assert "seeds 10001 to 10004" in text
+    assert "| psrr_1k | dB | 60 | 90 | 75 | 12.9 |" in text
+    assert "| offset_trimmed | mV | 1 | 4 | 2.5 | 1.29 |" in text
+
+
+def test_mismatch_report_keeps_a_failed_run(tmp_path):
+    done, output = mismatch(tmp_path, CASES / "mismatch_values.csv", status=1)
+    assert done.returncode == 1 and "exited with status 1" in output.read_text()
+
+
+def test_mismatch_report_fails_short_of_samples(tmp_path):
+    done, output = mismatch(tmp_path, CASES / "mismatch_values.csv", samples=30)
+    assert done.returncode != 0 and not output.exists()
+    done, output = mismatch(tmp_path, tmp_path / "none.csv")
+    assert done.returncode != 0 and not output.exists()
