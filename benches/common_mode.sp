@@ -4,6 +4,9 @@ common_mode: output common mode of the three integrators against vcm, clock runn
 .include $ROOT/benches/ladder_fixture.spice
 .save v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn)
 .control
+* Gear integration here: under the trapezoidal rule the common mode of each hold rang from one period
+* to the next by up to 5 mV at the 500 ns step, which this figure would read as error.
+option method=gear
 tran 100n 0.2m 0 500n
 
 * common-mode error of each integrator, in mV
