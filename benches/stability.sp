@@ -128,15 +128,15 @@ ipn_i3r 0 xn_i3r dc 0 ac 0
 * Start the operating point on the working branch. Leakage of the frozen lvt switches competes
 * with the 1 Gohm paths, and without these hints the transient fallback of the operating point
 * found states with the outputs near 0.6 V and the tail in triode.
-.nodeset v(yp_i1t)=0.9 v(yn_i1t)=0.9 v(xii1t.vga)=0.9 v(xii1t.vgb)=0.9 v(xii1t.cmfb)=0.6
-.nodeset v(yp_i1h)=0.9 v(yn_i1h)=0.9 v(xii1h.vga)=0.9 v(xii1h.vgb)=0.9 v(xii1h.cmfb)=0.6
-.nodeset v(yp_i1r)=0.9 v(yn_i1r)=0.9 v(xii1r.vga)=0.9 v(xii1r.vgb)=0.9 v(xii1r.cmfb)=0.6
-.nodeset v(yp_i2t)=0.9 v(yn_i2t)=0.9 v(xii2t.vga)=0.9 v(xii2t.vgb)=0.9 v(xii2t.cmfb)=0.6
-.nodeset v(yp_i2h)=0.9 v(yn_i2h)=0.9 v(xii2h.vga)=0.9 v(xii2h.vgb)=0.9 v(xii2h.cmfb)=0.6
-.nodeset v(yp_i2r)=0.9 v(yn_i2r)=0.9 v(xii2r.vga)=0.9 v(xii2r.vgb)=0.9 v(xii2r.cmfb)=0.6
-.nodeset v(yp_i3t)=0.9 v(yn_i3t)=0.9 v(xii3t.vga)=0.9 v(xii3t.vgb)=0.9 v(xii3t.cmfb)=0.6
-.nodeset v(yp_i3h)=0.9 v(yn_i3h)=0.9 v(xii3h.vga)=0.9 v(xii3h.vgb)=0.9 v(xii3h.cmfb)=0.6
-.nodeset v(yp_i3r)=0.9 v(yn_i3r)=0.9 v(xii3r.vga)=0.9 v(xii3r.vgb)=0.9 v(xii3r.cmfb)=0.6
+.nodeset v(yp_i1t)=0.9 v(yn_i1t)=0.9 v(xi1t.vga)=0.9 v(xi1t.vgb)=0.9 v(xi1t.cmfb)=0.6
+.nodeset v(yp_i1h)=0.9 v(yn_i1h)=0.9 v(xi1h.vga)=0.9 v(xi1h.vgb)=0.9 v(xi1h.cmfb)=0.6
+.nodeset v(yp_i1r)=0.9 v(yn_i1r)=0.9 v(xi1r.vga)=0.9 v(xi1r.vgb)=0.9 v(xi1r.cmfb)=0.6
+.nodeset v(yp_i2t)=0.9 v(yn_i2t)=0.9 v(xi2t.vga)=0.9 v(xi2t.vgb)=0.9 v(xi2t.cmfb)=0.6
+.nodeset v(yp_i2h)=0.9 v(yn_i2h)=0.9 v(xi2h.vga)=0.9 v(xi2h.vgb)=0.9 v(xi2h.cmfb)=0.6
+.nodeset v(yp_i2r)=0.9 v(yn_i2r)=0.9 v(xi2r.vga)=0.9 v(xi2r.vgb)=0.9 v(xi2r.cmfb)=0.6
+.nodeset v(yp_i3t)=0.9 v(yn_i3t)=0.9 v(xi3t.vga)=0.9 v(xi3t.vgb)=0.9 v(xi3t.cmfb)=0.6
+.nodeset v(yp_i3h)=0.9 v(yn_i3h)=0.9 v(xi3h.vga)=0.9 v(xi3h.vgb)=0.9 v(xi3h.cmfb)=0.6
+.nodeset v(yp_i3r)=0.9 v(yn_i3r)=0.9 v(xi3r.vga)=0.9 v(xi3r.vgb)=0.9 v(xi3r.cmfb)=0.6
 
 .control
 op

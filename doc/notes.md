@@ -98,7 +98,10 @@ point failed at tt and ff_hot, and ngspice's transient fallback settled with eve
 closes the common mode positively through the input pair, and the leakage of the frozen low-threshold
 switches (a fraction of a nA) outweighs 1 Gohm. The virtual grounds now take vcm plus half their
 output's differential level, and the deck sets nodesets on the outputs, virtual grounds and cmfb nodes.
-The operating point then converges by gmin stepping at every corner, and pm_diff at ff, 1.98 V,
+The first nodesets named the fixtures' inner nodes as xii1t.vga instead of xi1t.vga, which ngspice
+ignores without a word, so only the output hints acted. `make crossings` found the deck latched again
+(outputs at 0.10 V) on ff devices at 1.62 V and -40 C. With the names mended the operating point
+converges there at once, and by true gmin stepping at the three corners, and pm_diff at ff, 1.98 V,
 -40 C is 78.0 degrees (it was 59.95 with the 12% bottom plates and the old OTA).
 
 **Trim DAC weights at the corners.** Each binary weight was one device of 2^k fingers of 1 um. The
