@@ -7,19 +7,22 @@ Loop gain and phase margin of each integrator's differential and common-mode loo
 * carry no DC, so the operating point is undisturbed. Excited in antiphase they give the
 * differential loop, in phase the common-mode loop; the two excitations and the voltage and
 * current injections are four AC runs.
-* Nodes on capacitors only get 1 Gohm DC paths, which set no loop above 1 Hz: each virtual
+* Nodes on capacitors only get 10 Mohm DC paths, which set no loop above 10 kHz: each virtual
 * ground to vcm plus half its own output's differential level (edcp, edcn), and each cmfb node
 * from ecm, which holds it at the DC level the refresh would set, vbcm + (yp + yn)/2 - vcm.
 * The virtual grounds take no common mode from the outputs on purpose. A plain resistor from
 * each output closed the common mode through the input pair too, and the operating point then
-* fell into the state with every output at 0 V and the pair off. These resistors are fixture parts and noiseless
+* fell into the state with every output at 0 V and the pair off. The paths are 10 Mohm and not
+* 1 Gohm because the off leakage of the frozen lvt switches, tens of nA on hot ff devices, outweighed
+* 1 Gohm and latched the deck at ff, 1.62 V, 85 C. Their poles sit near 8 kHz, two decades under
+* the crossovers, and moved no margin by more than 1.6 degrees at the corners. These resistors are fixture parts and noiseless
 * paths in spirit; they only fix the operating point.
 
 .subckt stage vdd vss vcm ibias xp xn yp yn br br_b gr gr_b rs rs_b p1 p1_b p2 p2_b ci=7.3824p cbr=4.02p cload=3p
 xota vdd vss vga vgb xp xn cmfb vbcm ibias tp tn ota
 xcm vdd vss yp yn vcm vbcm cmfb p1 p1_b p2 p2_b cmfb
 ecm cmdc 0 vol='(v(yp)+v(yn))/2 - v(vcm) + v(vbcm)'
-rcm cmdc cmfb 1g
+rcm cmdc cmfb 10meg
 
 * integrating capacitors; on each output 2% of CI for its bottom plate and 170 fF for the OTA's
 * own share (Miller and sense bottom plates, wiring), as integ1 and integ3 carry them
@@ -29,8 +32,8 @@ cbip yp vss {0.02*ci+170f}
 cbin yn vss {0.02*ci+170f}
 edcp dcp 0 vol='v(vcm) + (v(yp)-v(yn))/2'
 edcn dcn 0 vol='v(vcm) - (v(yp)-v(yn))/2'
-rdcp dcp vgb 1g
-rdcn dcn vga 1g
+rdcp dcp vgb 10meg
+rdcn dcn vga 10meg
 
 * reset switches across CI
 xrsp yp vgb rs rs_b vdd vss tg
@@ -126,7 +129,7 @@ ipp_i3r 0 xp_i3r dc 0 ac 0
 ipn_i3r 0 xn_i3r dc 0 ac 0
 
 * Start the operating point on the working branch. Leakage of the frozen lvt switches competes
-* with the 1 Gohm paths, and without these hints the transient fallback of the operating point
+* with the DC paths, and without these hints the transient fallback of the operating point
 * found states with the outputs near 0.6 V and the tail in triode.
 .nodeset v(yp_i1t)=0.9 v(yn_i1t)=0.9 v(xi1t.vga)=0.9 v(xi1t.vgb)=0.9 v(xi1t.cmfb)=0.6
 .nodeset v(yp_i1h)=0.9 v(yn_i1h)=0.9 v(xi1h.vga)=0.9 v(xi1h.vgb)=0.9 v(xi1h.cmfb)=0.6

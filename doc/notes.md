@@ -101,7 +101,12 @@ output's differential level, and the deck sets nodesets on the outputs, virtual 
 The first nodesets named the fixtures' inner nodes as xii1t.vga instead of xi1t.vga, which ngspice
 ignores without a word, so only the output hints acted. `make crossings` found the deck latched again
 (outputs at 0.10 V) on ff devices at 1.62 V and -40 C. With the names mended the operating point
-converges there at once, and by true gmin stepping at the three corners, and pm_diff at ff, 1.98 V,
+converges there at once. The crossings then found a second latch at ff, 1.62 V, 85 C (outputs at
+0.20 V), where the off leakage of the frozen switches outweighs 1 Gohm. The deck's DC paths are now
+10 Mohm, whose poles near 8 kHz lie two decades under the loops' crossovers (pm_diff at ff_hot 71.73
+against 71.74 degrees, pm_cm 114.3 against 115.9). This departs from the 1 Gohm of the plan's
+review finding 4 on purpose. The operating point converges at once at tt, ss_cold and the crossings,
+and by true gmin stepping at ff_hot, and pm_diff at ff, 1.98 V,
 -40 C is 78.0 degrees (it was 59.95 with the 12% bottom plates and the old OTA).
 
 **Trim DAC weights at the corners.** Each binary weight was one device of 2^k fingers of 1 um. The
