@@ -13,10 +13,10 @@ Loop gain and phase margin of each integrator's differential and common-mode loo
 * The virtual grounds take no common mode from the outputs on purpose. A plain resistor from
 * each output closed the common mode through the input pair too, and the operating point then
 * fell into the state with every output at 0 V and the pair off. The paths are 10 Mohm and not
-* 1 Gohm because the off leakage of the frozen lvt switches, tens of nA on hot ff devices, outweighed
-* 1 Gohm and latched the deck at ff, 1.62 V, 85 C. Their poles sit near 8 kHz, two decades under
-* the crossovers, and moved no margin by more than 1.6 degrees at the corners. These resistors are fixture parts and noiseless
-* paths in spirit; they only fix the operating point.
+* 1 Gohm because the off leakage of the frozen lvt switches outweighed 1 Gohm on hot ff devices and
+* latched the deck at ff, 1.62 V, 85 C. Their poles sit near 8 kHz, two decades under the
+* crossovers, and moved no margin by more than 1.6 degrees at the corners. These resistors are
+* fixture parts and noiseless paths in spirit; they only fix the operating point.
 
 .subckt stage vdd vss vcm ibias xp xn yp yn br br_b gr gr_b rs rs_b p1 p1_b p2 p2_b ci=7.3824p cbr=4.02p cload=3p
 xota vdd vss vga vgb xp xn cmfb vbcm ibias tp tn ota
