@@ -8,16 +8,16 @@ Each block's shortest bench runs at the crossings of process, supply, temperatur
 
 | Row | Limit | Figure | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Phase margin of each integrator's differential loop | at least 60 | 85.829 | deg | ss_cold_typ | met on the schematic |
-| Phase margin of each common-mode feedback loop | at least 45 | 121.02 | deg | ss_cold_typ | met on the schematic |
+| Phase margin of each integrator's differential loop | at least 60 | 85.844 | deg | ss_cold_typ | met on the schematic |
+| Phase margin of each common-mode feedback loop | at least 45 | 119.96 | deg | ss_cold_typ | met on the schematic |
 | OTA differential DC gain, CMFB frozen | at least 60 | 77.292 | dB | ss_cold_typ | met on the schematic |
 | OTA unity-gain frequency with the transfer-phase load | at least 1.2 | 3.1023 | MHz | ss_cold_typ | met on the schematic |
 | OTA unity-gain frequency with the transfer-phase load, slow at 85 C and 1.62 V | at least 1.2 | 2.1121 | MHz | ss_cold_typ temp=85 vdd=1.62 | met on the schematic |
 | Input pair Vds - Vdsat, smaller side | at least 0.05 | 0.59589 | V | ss_cold_typ | met on the schematic |
 | Tail Vds - Vdsat | at least 0.05 | 0.14387 | V | ss_cold_typ | met on the schematic |
 | OTA supply current, ibias excluded | at most 70 | 60.095 | uA | ss_cold_typ | met on the schematic |
-| Phase margin of each integrator's differential loop, fast at -40 C and 1.98 V | at least 60 | 85.829 | deg | ss_cold_typ temp=-40 | met on the schematic |
-| Phase margin of each common-mode feedback loop, fast at -40 C and 1.98 V | at least 45 | 121.02 | deg | ss_cold_typ temp=-40 | met on the schematic |
+| Phase margin of each integrator's differential loop, fast at -40 C and 1.98 V | at least 60 | 85.844 | deg | ss_cold_typ temp=-40 | met on the schematic |
+| Phase margin of each common-mode feedback loop, fast at -40 C and 1.98 V | at least 45 | 119.96 | deg | ss_cold_typ temp=-40 | met on the schematic |
 | Transmission gate on-resistance, worst of the branch and reset sizes from 0.4 to 1.4 V | at most 5 | 3.3471 | kohm | ss_cold_typ | met on the schematic |
 | Shortest non-overlap between any phase-1 and any phase-2 signal | at least 10 | 34.68 | ns | ss_cold_typ | met on the schematic |
 | Longest non-overlap between any phase-1 and any phase-2 signal | at most 100 | 65.77 | ns | ss_cold_typ | met on the schematic |
@@ -39,16 +39,16 @@ Each block's shortest bench runs at the crossings of process, supply, temperatur
 
 | Row | Limit | Figure | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Phase margin of each integrator's differential loop | at least 60 | 80.081 | deg | ss_hot_low | met on the schematic |
-| Phase margin of each common-mode feedback loop | at least 45 | 119.44 | deg | ss_hot_low | met on the schematic |
+| Phase margin of each integrator's differential loop | at least 60 | 80.095 | deg | ss_hot_low | met on the schematic |
+| Phase margin of each common-mode feedback loop | at least 45 | 118.05 | deg | ss_hot_low | met on the schematic |
 | OTA differential DC gain, CMFB frozen | at least 60 | 76.986 | dB | ss_hot_low | met on the schematic |
 | OTA unity-gain frequency with the transfer-phase load | at least 1.2 | 2.1121 | MHz | ss_hot_low | met on the schematic |
 | OTA unity-gain frequency with the transfer-phase load, slow at 85 C and 1.62 V | at least 1.2 | 2.1121 | MHz | ss_hot_low temp=85 vdd=1.62 | met on the schematic |
 | Input pair Vds - Vdsat, smaller side | at least 0.05 | 0.70163 | V | ss_hot_low | met on the schematic |
 | Tail Vds - Vdsat | at least 0.05 | 0.18455 | V | ss_hot_low | met on the schematic |
 | OTA supply current, ibias excluded | at most 70 | 59.825 | uA | ss_hot_low | met on the schematic |
-| Phase margin of each integrator's differential loop, fast at -40 C and 1.98 V | at least 60 | 85.829 | deg | ss_hot_low temp=-40 | met on the schematic |
-| Phase margin of each common-mode feedback loop, fast at -40 C and 1.98 V | at least 45 | 121.02 | deg | ss_hot_low temp=-40 | met on the schematic |
+| Phase margin of each integrator's differential loop, fast at -40 C and 1.98 V | at least 60 | 85.844 | deg | ss_hot_low temp=-40 | met on the schematic |
+| Phase margin of each common-mode feedback loop, fast at -40 C and 1.98 V | at least 45 | 119.96 | deg | ss_hot_low temp=-40 | met on the schematic |
 | Transmission gate on-resistance, worst of the branch and reset sizes from 0.4 to 1.4 V | at most 5 | 1.6681 | kohm | ss_hot_low | met on the schematic |
 | Shortest non-overlap between any phase-1 and any phase-2 signal | at least 10 | 38.92 | ns | ss_hot_low | met on the schematic |
 | Longest non-overlap between any phase-1 and any phase-2 signal | at most 100 | 72.33 | ns | ss_hot_low | met on the schematic |
@@ -68,20 +68,18 @@ Each block's shortest bench runs at the crossings of process, supply, temperatur
 
 ## ff, 1.62 V, 85 C (ff_hot_low)
 
-**`signoff sim` exited with status 1**: a row missed or a bench could not run (log in `build/crossings/ff_hot_low.log`).
-
 | Row | Limit | Figure | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Phase margin of each integrator's differential loop | at least 60 | 79.568 | deg | ff_hot_low | met on the schematic |
-| Phase margin of each common-mode feedback loop | at least 45 | 120.47 | deg | ff_hot_low | met on the schematic |
+| Phase margin of each integrator's differential loop | at least 60 | 79.566 | deg | ff_hot_low | met on the schematic |
+| Phase margin of each common-mode feedback loop | at least 45 | 119.1 | deg | ff_hot_low | met on the schematic |
 | OTA differential DC gain, CMFB frozen | at least 60 | 75.351 | dB | ff_hot_low | met on the schematic |
 | OTA unity-gain frequency with the transfer-phase load | at least 1.2 | 2.0932 | MHz | ff_hot_low | met on the schematic |
 | OTA unity-gain frequency with the transfer-phase load, slow at 85 C and 1.62 V | at least 1.2 | 2.0932 | MHz | ff_hot_low temp=85 vdd=1.62 | met on the schematic |
 | Input pair Vds - Vdsat, smaller side | at least 0.05 | 0.84748 | V | ff_hot_low | met on the schematic |
 | Tail Vds - Vdsat | at least 0.05 | 0.20978 | V | ff_hot_low | met on the schematic |
 | OTA supply current, ibias excluded | at most 70 | 58.291 | uA | ff_hot_low | met on the schematic |
-| Phase margin of each integrator's differential loop, fast at -40 C and 1.98 V | at least 60 | **none** | deg |  | **not measured** |
-| Phase margin of each common-mode feedback loop, fast at -40 C and 1.98 V | at least 45 | **none** | deg |  | **not measured** |
+| Phase margin of each integrator's differential loop, fast at -40 C and 1.98 V | at least 60 | 86.593 | deg | ff_hot_low temp=-40 | met on the schematic |
+| Phase margin of each common-mode feedback loop, fast at -40 C and 1.98 V | at least 45 | 121.18 | deg | ff_hot_low temp=-40 | met on the schematic |
 | Transmission gate on-resistance, worst of the branch and reset sizes from 0.4 to 1.4 V | at most 5 | 0.99255 | kohm | ff_hot_low | met on the schematic |
 | Shortest non-overlap between any phase-1 and any phase-2 signal | at least 10 | 30.01 | ns | ff_hot_low | met on the schematic |
 | Longest non-overlap between any phase-1 and any phase-2 signal | at most 100 | 55.81 | ns | ff_hot_low | met on the schematic |
@@ -103,16 +101,16 @@ Each block's shortest bench runs at the crossings of process, supply, temperatur
 
 | Row | Limit | Figure | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Phase margin of each integrator's differential loop | at least 60 | 86.819 | deg | ff_cold_high | met on the schematic |
-| Phase margin of each common-mode feedback loop | at least 45 | 121.84 | deg | ff_cold_high | met on the schematic |
+| Phase margin of each integrator's differential loop | at least 60 | 86.813 | deg | ff_cold_high | met on the schematic |
+| Phase margin of each common-mode feedback loop | at least 45 | 120.79 | deg | ff_cold_high | met on the schematic |
 | OTA differential DC gain, CMFB frozen | at least 60 | 77.99 | dB | ff_cold_high | met on the schematic |
 | OTA unity-gain frequency with the transfer-phase load | at least 1.2 | 3.008 | MHz | ff_cold_high | met on the schematic |
 | OTA unity-gain frequency with the transfer-phase load, slow at 85 C and 1.62 V | at least 1.2 | 2.0932 | MHz | ff_cold_high temp=85 vdd=1.62 | met on the schematic |
 | Input pair Vds - Vdsat, smaller side | at least 0.05 | 1.1116 | V | ff_cold_high | met on the schematic |
 | Tail Vds - Vdsat | at least 0.05 | 0.16872 | V | ff_cold_high | met on the schematic |
 | OTA supply current, ibias excluded | at most 70 | 56.209 | uA | ff_cold_high | met on the schematic |
-| Phase margin of each integrator's differential loop, fast at -40 C and 1.98 V | at least 60 | 86.819 | deg | ff_cold_high temp=-40 | met on the schematic |
-| Phase margin of each common-mode feedback loop, fast at -40 C and 1.98 V | at least 45 | 121.84 | deg | ff_cold_high temp=-40 | met on the schematic |
+| Phase margin of each integrator's differential loop, fast at -40 C and 1.98 V | at least 60 | 86.813 | deg | ff_cold_high temp=-40 | met on the schematic |
+| Phase margin of each common-mode feedback loop, fast at -40 C and 1.98 V | at least 45 | 120.79 | deg | ff_cold_high temp=-40 | met on the schematic |
 | Transmission gate on-resistance, worst of the branch and reset sizes from 0.4 to 1.4 V | at most 5 | 0.57777 | kohm | ff_cold_high | met on the schematic |
 | Shortest non-overlap between any phase-1 and any phase-2 signal | at least 10 | 15.46 | ns | ff_cold_high | met on the schematic |
 | Longest non-overlap between any phase-1 and any phase-2 signal | at most 100 | 28.73 | ns | ff_cold_high | met on the schematic |
@@ -134,16 +132,16 @@ Each block's shortest bench runs at the crossings of process, supply, temperatur
 
 | Row | Limit | Figure | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Phase margin of each integrator's differential loop | at least 60 | 77.577 | deg | ss_cold_rc_low | met on the schematic |
-| Phase margin of each common-mode feedback loop | at least 45 | 116.45 | deg | ss_cold_rc_low | met on the schematic |
+| Phase margin of each integrator's differential loop | at least 60 | 77.585 | deg | ss_cold_rc_low | met on the schematic |
+| Phase margin of each common-mode feedback loop | at least 45 | 115.17 | deg | ss_cold_rc_low | met on the schematic |
 | OTA differential DC gain, CMFB frozen | at least 60 | 77.292 | dB | ss_cold_rc_low | met on the schematic |
 | OTA unity-gain frequency with the transfer-phase load | at least 1.2 | 3.1975 | MHz | ss_cold_rc_low | met on the schematic |
 | OTA unity-gain frequency with the transfer-phase load, slow at 85 C and 1.62 V | at least 1.2 | 2.2652 | MHz | ss_cold_rc_low temp=85 vdd=1.62 | met on the schematic |
 | Input pair Vds - Vdsat, smaller side | at least 0.05 | 0.59589 | V | ss_cold_rc_low | met on the schematic |
 | Tail Vds - Vdsat | at least 0.05 | 0.14387 | V | ss_cold_rc_low | met on the schematic |
 | OTA supply current, ibias excluded | at most 70 | 60.095 | uA | ss_cold_rc_low | met on the schematic |
-| Phase margin of each integrator's differential loop, fast at -40 C and 1.98 V | at least 60 | 77.577 | deg | ss_cold_rc_low temp=-40 | met on the schematic |
-| Phase margin of each common-mode feedback loop, fast at -40 C and 1.98 V | at least 45 | 116.45 | deg | ss_cold_rc_low temp=-40 | met on the schematic |
+| Phase margin of each integrator's differential loop, fast at -40 C and 1.98 V | at least 60 | 77.585 | deg | ss_cold_rc_low temp=-40 | met on the schematic |
+| Phase margin of each common-mode feedback loop, fast at -40 C and 1.98 V | at least 45 | 115.17 | deg | ss_cold_rc_low temp=-40 | met on the schematic |
 | Transmission gate on-resistance, worst of the branch and reset sizes from 0.4 to 1.4 V | at most 5 | 3.3471 | kohm | ss_cold_rc_low | met on the schematic |
 | Shortest non-overlap between any phase-1 and any phase-2 signal | at least 10 | 34.68 | ns | ss_cold_rc_low | met on the schematic |
 | Longest non-overlap between any phase-1 and any phase-2 signal | at most 100 | 65.77 | ns | ss_cold_rc_low | met on the schematic |
@@ -165,16 +163,16 @@ Each block's shortest bench runs at the crossings of process, supply, temperatur
 
 | Row | Limit | Figure | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Phase margin of each integrator's differential loop | at least 60 | 86.803 | deg | ff_hot_rc_high | met on the schematic |
-| Phase margin of each common-mode feedback loop | at least 45 | 124.7 | deg | ff_hot_rc_high | met on the schematic |
+| Phase margin of each integrator's differential loop | at least 60 | 86.799 | deg | ff_hot_rc_high | met on the schematic |
+| Phase margin of each common-mode feedback loop | at least 45 | 123.56 | deg | ff_hot_rc_high | met on the schematic |
 | OTA differential DC gain, CMFB frozen | at least 60 | 75.916 | dB | ff_hot_rc_high | met on the schematic |
 | OTA unity-gain frequency with the transfer-phase load | at least 1.2 | 1.9664 | MHz | ff_hot_rc_high | met on the schematic |
 | OTA unity-gain frequency with the transfer-phase load, slow at 85 C and 1.62 V | at least 1.2 | 1.9849 | MHz | ff_hot_rc_high temp=85 vdd=1.62 | met on the schematic |
 | Input pair Vds - Vdsat, smaller side | at least 0.05 | 1.2159 | V | ff_hot_rc_high | met on the schematic |
 | Tail Vds - Vdsat | at least 0.05 | 0.2096 | V | ff_hot_rc_high | met on the schematic |
 | OTA supply current, ibias excluded | at most 70 | 57.068 | uA | ff_hot_rc_high | met on the schematic |
-| Phase margin of each integrator's differential loop, fast at -40 C and 1.98 V | at least 60 | 94.958 | deg | ff_hot_rc_high temp=-40 | met on the schematic |
-| Phase margin of each common-mode feedback loop, fast at -40 C and 1.98 V | at least 45 | 126.83 | deg | ff_hot_rc_high temp=-40 | met on the schematic |
+| Phase margin of each integrator's differential loop, fast at -40 C and 1.98 V | at least 60 | 94.954 | deg | ff_hot_rc_high temp=-40 | met on the schematic |
+| Phase margin of each common-mode feedback loop, fast at -40 C and 1.98 V | at least 45 | 125.98 | deg | ff_hot_rc_high temp=-40 | met on the schematic |
 | Transmission gate on-resistance, worst of the branch and reset sizes from 0.4 to 1.4 V | at most 5 | 0.6587 | kohm | ff_hot_rc_high | met on the schematic |
 | Shortest non-overlap between any phase-1 and any phase-2 signal | at least 10 | 19.75 | ns | ff_hot_rc_high | met on the schematic |
 | Longest non-overlap between any phase-1 and any phase-2 signal | at most 100 | 36.92 | ns | ff_hot_rc_high | met on the schematic |
