@@ -153,7 +153,10 @@ those sections, the cells and benches as they stood, and the sign-off command's 
      - one project row for each budgeted coupling read from the extraction, a phase line about 20 um
        along a summing node as the layout fault, and a check of whether Magic counts a MIM's metal4 over
        metal3 overlap twice
-     - coupling rows and the layout fault in the integ2 configuration
+     - coupling_inputs, coupling_outputs and coupling_sides rows in the integ2 configuration, the fault
+       ``tests/faults/integ2_phase_under_sp.patch`` that coupling_inputs catches, and the design note
+       on the MIM counted twice; coupling_cmfb came later, after a phase line beside the CMFB's lines
+       moved integ2's output common mode by 66 mV
    * - 21
      - ota, cmfb and tg sit inside integ2's layout while rows that change them were still pending, and the
        circuit fault edited integ2 itself.
