@@ -69,7 +69,8 @@ def main():
         "",
         "Each block's shortest bench runs at the crossings of process, supply, temperature and "
         "passives that the specification's ranges allow and that no sign-off corner holds. "
-        "The figures and verdicts are signoff's own, on the schematic netlists. A row that signoff "
+        "The figures and verdicts are signoff's own, on the schematic netlists, except that the "
+        "common-mode bench runs the whole filter with integ2 extracted. A row that signoff "
         "did not find met is in bold.",
         "",
     ]

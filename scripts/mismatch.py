@@ -35,7 +35,8 @@ def main():
         "Edit the script or the run, not this file.",
         "",
         f"{args.samples} mismatch samples (seeds {seeds[0]} to {seeds[-1]}, where CI draws 1 to 4) at "
-        f"{', '.join(corners)}, on the schematic netlists. Sigma is the sample standard deviation.",
+        f"{', '.join(corners)}, on the whole filter with integ2 extracted and every other cell as its schematic. "
+        "Sigma is the sample standard deviation.",
         "",
     ]
     if args.status:
