@@ -20,7 +20,7 @@ to 1.98 V and from -40 to 85 C.
    V3 --Cz--> integ1 and V1 --Cz--> integ3 (unswitched, 0.119 CI: the transmission zero)
 
  clk ------> phase_gen --> p1e p1 p2e p2 and complements, to every integrator and CMFB
- iref -----> bias -------> OTA currents, trim DAC current, CMFB reference vbcm
+ iref -----> bias -------> OTA currents, trim DAC current
  trim[4:0] -> trim_dac --> differential current into the first stage of integ3's OTA
  rst_n ----> inverter pair -> shorts every integrating capacitor while low
 ```
@@ -28,59 +28,97 @@ to 1.98 V and from -40 to 85 C.
 Integrators 1 and 3 transfer charge on phase 1 and integrator 2 on phase 2. Each integrator is a
 fully differential two-stage Miller OTA with a switched-capacitor CMFB, parasitic-insensitive branches
 with low-threshold transmission gates, bottom-plate sampling on the early phases, and MIM capacitors in
-units of Cu = 1 pF. Signs are set by crossing the differential wires.
+units of Cu = 1 pF. Signs are set by crossing the differential wires. Each OTA's own replica diode,
+which sums the replica currents of its second-stage drivers, is the reference vbcm of its CMFB, so the
+output common mode stays at vcm at every corner. integ2 is drawn (`doc/layout.md`), and every
+whole-filter bench simulates its extraction.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 32e02c7 on 2026-12-23
-(`.ci/run`, report in `build/signoff/ladder/report.json`). Every one is simulated on the schematic
-netlists of `cells/`; no layout is drawn or extracted yet and the real-number model is not built. The
-rows of supply rejection at trim code 16 (1 kHz and 20 kHz) and of the trimmed and untrimmed offsets
-take the worst of four mismatch samples (seeds 1 to 4) at each corner; the other rows are nominal.
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C).
+The figures below come from the clean-clone CI run of commit a3f1f4f on 2026-12-23 (`.ci/run` with an
+empty HOME, reports in `build/signoff/ladder/` and `build/signoff/integ2/`). In every whole-filter row
+(passband, stopband, supply rejection, start-up, common mode, trim and the first noise row) integ2 is
+its extraction from the drawn layout and every other cell is its schematic, which the table marks
+"extracted core". The block rows (OTA, stability, switches, phase generator, trim DAC and trim path)
+simulate schematics alone. signoff prints "met on the schematic" for every row of the ladder
+configuration, the extracted-core rows too; each run's `cells.spice` holds integ2 as "extracted by
+Magic". Supply rejection at code 16 and the trimmed and untrimmed offsets take the worst of four
+mismatch samples (seeds 1 to 4) at each corner; the other rows are nominal. The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
+85 C, low).
 
-| Row | Limit | tt | ss_cold | ff_hot | State |
-|---|---|---|---|---|---|
-| Passband gain at 1 kHz (function_tt, gain_1k) | -0.3 to 0.3 dB | -0.003 | 0.002 | -0.009 | met |
-| THD at 1 kHz (stretch) | at most -60 dB | -90.1 | -87.5 | -86.7 | met |
-| Attenuation at 12 kHz | at least 28 dB | 30.99 | 30.98 | 31.00 | met |
-| Supply rejection at 1 kHz, trim code 16 | at least 50 dB | 86.8 | 82.3 | 88.8 | met |
-| Supply rejection at 1 kHz, codes 0 and 31 (project) | at least 50 dB | 68.6, 68.9 | 74.7, 75.6 | 73.2, 72.9 | met |
-| Supply rejection at 20 kHz (stretch) | at least 40 dB | 63.2 | not run | not run | met |
-| Output offset after trim | at most 5 mV | 1.00 | 1.00 | 0.92 | met |
-| Output offset before trim (no limit) | | 0.59 to 6.10 | 0.68 to 6.14 | 0.37 to 5.92 | printed |
-| In-band output noise at 85 C, each corner's process and supply (estimate) | at most 150 uVrms | 77.6 | 76.7 | 79.9 | met |
-| Supply power | at most 0.8 mW at tt | 0.439 | | | met |
-| Differential phase margin, worst integrator and phase | at least 60 deg | 84.9 | 96.4 | 72.7 | met |
-| Common-mode phase margin | at least 45 deg | 125.8 | 130.5 | 121.7 | met |
-| Start-up to within the bands | at most 500 us | 36.8 | not settled in the 1.2 ms record (1185 printed) | 896 | missed, pending |
-| Output common-mode error of the integrators (project) | at most 5 mV | 2.7 | 11.9 | 11.2 | missed, pending |
-| OTA supply current (project) | at most 70 uA | 69.8 | 74.8 | 66.2 | missed, pending |
-| OTA DC gain (project) | at least 60 dB | 78.5 | 78.4 | 76.9 | met |
-| OTA unity-gain frequency (project) | at least 1.2 MHz | 2.75 | 3.94 (2.24 at 85 C) | 2.39 | met |
-| OTA input-pair and tail saturation margins (project) | at least 0.05 V | 0.90, 0.152 | 0.59, 0.113 | 1.19, 0.190 | met |
-| Switch on-resistance, 0.4 to 1.4 V (project) | at most 5 kohm | 0.96 | 3.35 | 0.66 | met |
-| Non-overlap gaps of the clock phases (project) | 10 to 100 ns | 25.0 to 46.4 | 34.7 to 65.8 | 19.8 to 36.9 | met |
-| Early phases off before the late ones (project) | at least 5 ns | 12.9 | 19.8 | 9.9 | met |
-| Slowest 10 to 90% phase edge into 0.5 pF (project) | at most 5 ns | 0.91 | 1.07 | 0.86 | met |
-| Trim DAC step, all 32 codes, signed (project) | 96 to 178 nA | 134.2 to 134.2 | 124.3 to 160.0 | 112.7 to 142.4 | met |
-| Trim DAC imbalance at code 16 (project) | -34 to 34 nA | 0.0 | 17.9 | -14.9 | met |
-| Trim DAC change for 50 mV on vdd (project) | at most 2 nA | 0.56 | 0.59 | 0.56 | met |
-| Trim step at the output, all 32 codes, signed (project) | 0.75 to 2.25 mV | 1.48 to 1.56 | 1.14 to 1.47 | 1.45 to 1.94 | met |
-| Output shift for 50 mV on vdd at codes 0 and 31 (project) | at most 25 uV | 19.2 | 18.0 | 17.6 | met |
-| Passband ripple, 0.3 to 3.4 kHz (model) | at most 0.3 dB | | | | pending |
-| Model against transistors at 1 kHz | -0.1 to 0.1 dB | | | | pending |
-| Logic rows (bench, reset, route, setup, hold) | | | | | pending |
+| Row | Source | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|---|
+| Passband gain at 1 kHz (function_tt, gain_1k) | extracted core | -0.3 to 0.3 dB | -0.003 | 0.001 | -0.009 | met |
+| THD at 1 kHz, 1 Vpp (stretch) | extracted core | at most -60 dB | -85.2 | -85.1 | -89.2 | met |
+| Attenuation at 12 kHz | extracted core | at least 28 dB | 30.99 | 30.98 | 31.00 | met |
+| Supply rejection at 1 kHz, code 16, worst of 4 samples | extracted core | at least 50 dB | 72.0 | 72.5 | 72.4 | met |
+| Supply rejection at 1 kHz, codes 0 and 31 (project) | extracted core | at least 50 dB | 65.8, 81.6 | 67.9, 89.1 | 63.4, 74.1 | met |
+| Supply rejection at 20 kHz, worst of 4 samples (stretch) | extracted core | at least 40 dB | 77.0 | not run | not run | met |
+| Output offset after trim, worst of 4 samples | extracted core | at most 5 mV | 0.83 | 0.69 | 0.95 | met |
+| Output offset before trim (no limit) | extracted core | | 0.06 to 1.03 | 0.14 to 0.98 | 0.12 to 1.06 | printed |
+| In-band noise at 85 C, each corner's process and supply (estimate) | extracted core | at most 150 uVrms | 80.9 | 80.3 | 83.7 | met |
+| The same, integ2 as its schematic (project, estimate) | schematic | at most 150 uVrms | 83.1 | 84.0 | 85.7 | met |
+| Supply power | extracted core | at most 0.8 mW at tt | 0.369 | | | met |
+| Start-up to within the bands | extracted core | at most 500 us | 36.8 | 44.6 | 21.2 | met |
+| Output common-mode error of the integrators (project) | extracted core | at most 5 mV | 2.02 | 1.35 | 2.10 | met |
+| Differential phase margin, worst integrator and phase | schematic | at least 60 deg | 82.7 | 93.6 | 71.7 | met |
+| The same at ff, 1.98 V, -40 C (project) | schematic | at least 60 deg | | | 78.0 | met |
+| Common-mode phase margin | schematic | at least 45 deg | 119.6 | 125.0 | 114.3 | met |
+| The same at ff, 1.98 V, -40 C (project) | schematic | at least 45 deg | | | 115.9 | met |
+| OTA supply current (project) | schematic | at most 70 uA | 58.2 | 60.1 | 57.1 | met |
+| OTA DC gain (project) | schematic | at least 60 dB | 77.6 | 77.3 | 75.9 | met |
+| OTA unity-gain frequency (project) | schematic | at least 1.2 MHz | 2.44 | 3.12 (2.00 at 85 C) | 2.23 | met |
+| OTA input-pair and tail saturation margins (project) | schematic | at least 0.05 V | 0.91, 0.178 | 0.60, 0.144 | 1.22, 0.210 | met |
+| Switch on-resistance, 0.4 to 1.4 V (project) | schematic | at most 5 kohm | 0.96 | 3.35 | 0.66 | met |
+| Non-overlap gaps of the clock phases (project) | schematic | 10 to 100 ns | 25.0 to 46.4 | 34.7 to 65.8 | 19.8 to 36.9 | met |
+| Early phases off before the late ones (project) | schematic | at least 5 ns | 12.9 | 19.8 | 9.9 | met |
+| Slowest 10 to 90% phase edge into 0.5 pF (project) | schematic | at most 5 ns | 0.91 | 1.07 | 0.86 | met |
+| Trim DAC step, all 32 codes, signed (project) | schematic | 96 to 178 nA | 122.1 | 111.3 | 132.0 | met |
+| Trim DAC step spread against the mean step (project) | schematic | at most 1% | 0.012 | 0.023 | 0.022 | met |
+| Trim DAC change for 50 mV on vdd (project) | schematic | at most 2 nA | 0.48 | 0.46 | 0.50 | met |
+| Trim step at the output, all 32 codes, signed (project) | schematic | 0.75 to 2.25 mV | 1.45 to 1.53 | 1.12 to 1.17 | 1.80 to 1.92 | met |
+| Output shift for 50 mV on vdd at codes 0 and 31 (project) | schematic | at most 25 uV | 16.4 | 15.5 | 21.6 | met |
+| Charge-transfer ratio Cu/CI2 against 1/6.0456 (integ2 configuration) | extracted core | within 0.5% | -0.081% | -0.111% | -0.086% | met |
+| Summing node to V1, V3 or a phase line (integ2) | extraction | at most 1 fF | 0.35 | | | met |
+| cmfb or vbcm to a switching phase line (integ2) | extraction | at most 0.5 fF | 0.45 | | | met |
+| Summing node to own less opposite output (integ2) | extraction | at most 6 fF | 4.28 | | | met |
+| Difference between the two sides of any node (integ2) | extraction | at most 2 fF | 0.91 | | | met |
+| Passband ripple, 0.3 to 3.4 kHz (model) | model | at most 0.3 dB | | | | pending |
+| Model against transistors at 1 kHz | model | -0.1 to 0.1 dB | | | | pending |
+| Logic rows (bench, reset, route, setup, hold) | | | | | | pending |
 
-The sampled-data response from the charge equations (`python3 sizing/ladder.py`, not a transistor
-run) gives 0.002 dB at 1 kHz, 0.174 dB of ripple, 31.34 dB at 12 kHz and the zero at 8.91 kHz. The
-planted fault `tests/faults/integ2_v3_crossed.patch` moves the 1 kHz gain to 8.29 dB in the same CI
-run, so function_tt catches it. What is still open, with its reason, is in `signoff/pending`, which
-CI prints after the verdict.
+The coupling rows read one extracted netlist, the same for every corner. integ2 passes the kit's
+KLayout DRC deck, Magic's full rules and LVS (netgen) in the same run. The sampled-data response from
+the charge equations (`python3 sizing/ladder.py`, not a transistor run) gives 0.002 dB at 1 kHz,
+0.174 dB of ripple, 31.34 dB at 12 kHz and the zero at 8.91 kHz. In the same CI run the planted
+circuit fault `tests/faults/integ1_v2_crossed.patch` moves the 1 kHz gain to 11.58 dB, so function_tt
+catches it, and the layout fault `tests/faults/integ2_phase_under_sp.patch` takes the summing node to
+phase coupling to 1.88 fF, so coupling_inputs catches it. What is still open, with its reason, is in
+`signoff/pending`, which CI prints after the verdict.
+
+### Crossings and mismatch
+
+Outside CI, `make crossings` runs each block's shortest bench (tg, phase_gen, ota, stability,
+trim_dac, trim_path and common_mode) at six crossings of the specification's ranges: ss at -40 C and
+85 C at 1.62 V, ff at 85 C at 1.62 V and at -40 C at 1.98 V, ss devices with low resistors and
+capacitors, and ff devices with high ones. Every row was met at every crossing; `doc/crossings.md`
+holds each figure. The crossings found the stability deck latched on ff devices at 1.62 V, which the
+design notes describe, and the deck was mended before that run.
+
+`make mismatch` runs the supply rejection and the trim command over 30 mismatch samples at ss_cold,
+with seeds 10001 to 10030 that CI never draws, on the whole filter with integ2 extracted
+(`doc/mismatch.md`):
+
+| Figure | Smallest | Largest | Mean | Sigma |
+|---|---|---|---|---|
+| Supply rejection at 1 kHz, code 16 | 68.45 dB | 85.07 dB | 74.91 dB | 3.71 dB |
+| Output offset after trim | 0.11 mV | 1.41 mV | 0.69 mV | 0.31 mV |
+| Output offset before trim | 0.10 mV | 5.12 mV | 2.23 mV | 1.39 mV |
 
 ## Getting started
 
-Two commands do everything on a fresh clone; each first runs `scripts/setup.sh`, which installs what is
+Each command below first runs `scripts/setup.sh` on a fresh clone, which installs what is
 missing as Debian packages and puts the Python packages of `requirements.txt` (numpy, pytest, gdstk) into
 `.venv`, a virtual environment over the first `python3` on PATH, with pip filling only what that
 interpreter lacks. The Makefile puts `.venv/bin` first on PATH, so the bench commands use it too.
@@ -89,7 +127,9 @@ interpreter lacks. The Makefile puts `.venv/bin` first on PATH, so the bench com
 |---|---|
 | `make response` | builds the gm/ID and delay tables, prints the sampled-data response from the charge equations, then runs the transistor passband and stopband benches at tt |
 | `make gds` | draws the core, integ2, into `build/gds/integ2.gds` (`make picture` redraws `doc/integ2.png` from it) |
-| `make test` | pytest, builds the core's GDS, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | pytest, builds the core's GDS, then `signoff run` on every configuration in `signoff/`, side by side, then prints `signoff/pending` |
+| `make crossings` | outside CI: the block benches at the crossings of `sweeps/crossings.toml`, then `doc/crossings.md` |
+| `make mismatch` | outside CI: supply rejection and the trim over 30 mismatch samples at ss_cold, then `doc/mismatch.md` |
 
 The project needs `signoff`, the sign-off command installed on these machines. Only its last line,
 `SIGNOFF PASS`, means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
@@ -99,15 +139,16 @@ list. One bench at one corner runs with `signoff sim signoff/ladder.toml BENCH -
 
 | Figure | Budget | Measured | Command |
 |---|---|---|---|
-| CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 57 to 61 s per simulated ms: 122 s for the 2 ms passband bench at commit 97ff166, and 114, 117 and 118 s in three runs of the same decks and cells after commit 02f015e, each on an otherwise idle machine | `make rate` (runs `scripts/rate.sh`) |
+| CPU time of every sign-off run together | 10,000 s | 9,405 s for commit a3f1f4f (ladder and integ2 side by side) | `.ci/run` prints it beside the wall time |
+| Wall time of the whole CI run, 8 cores | 30 min | 1537 s (25.6 min) for commit a3f1f4f, of which 1451 s for the two sign-off runs; 1697 s for commit 32e02c7 | `.ci/run` on a clean clone |
+| CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 73 and 80 s per simulated ms (147 and 160 s for the 2 ms passband) at commit a3f1f4f, on an otherwise idle machine; 57 to 61 before the trim DAC's unit devices and the extracted core | `make rate` (runs `scripts/rate.sh`) |
 | CPU time of one trim sample (choose run and two hold runs, 3.5 ms simulated) | | 527 s at ff_hot, 212 s at tt and 181 s at ss_cold for mismatch seed 1, against 912, 364 and 260 s with the former 1.6 ms hold runs | the trim command on one sample, timed with bash's `time` |
-| CPU time of every sign-off run together | 10,000 s | 8,700 to 9,500 s for commit 32e02c7, before the shorter hold runs; no whole CI run since | `.ci/run` prints it beside the wall time |
-| Wall time of the whole CI run, 8 cores | 30 min | 1697 s (28.3 min) for commit 32e02c7, of which `signoff run` took 1508 s for the rows and 116 s for the fault; 1641 s (27.4 min) for commit 02f015e, of which 1431 s for the rows and 137 s for the fault | `.ci/run` on a clean clone |
 
-The same deck's CPU time spreads by 7% from run to run, so the rate sits on its budget rather than under it, and it stays pending. About 80% of the time goes to
-evaluating the roughly 300 BSIM4 transistors at 4 to 5 Newton iterations a time point. A 500 ns
-maximum step and reltol = 2e-3 already cut the first cut's 290 s per ms, and the bench lengths are
-those of the architecture.
+The whole-filter transient now carries about 415 transistors: the trim DAC's binary weights are 31
+repeated unit sinks, and the extracted integ2 holds 84 MOSFETs (the schematic has 59, the rest are
+split fingers and matching dummies) and 361 wire capacitors. That raised the transient's cost by about
+a quarter, so the rate row stays pending. About 80% of the time goes to evaluating the BSIM4 devices
+at 4 to 5 Newton iterations a time point, and the bench lengths are those of the architecture.
 
 The trim command dominates the CI run. On ff devices at -40 C its hold transient costs about six
 times what the same deck costs at 85 C, because the phase generator's nfet_01v8 pull-downs of 1 um and
@@ -115,14 +156,10 @@ wider (the mismatch draw lowering their threshold, the cold raising their mobili
 converging as their outputs settle after each clock edge. ngspice then spends 100 iterations before
 it cuts the step. No solver setting helped, so the hold runs were shortened instead: a supply step
 moves the offset only through the supply rejection, so each hold run now stops 0.15 ms after it and
-the command simulates 3.5 ms a sample instead of 4.8. That saves about 2,460 CPU s over CI's twelve
-trim samples (four at each corner, scaled from seed 1), which brings the 8,700 to 9,500 s of commit
-32e02c7 to about 6,200 to 7,000 s. With the extracted core (up to 10% more on each whole-filter
-transient), the trim DAC's 25 extra unit devices (about 8% more devices) and the drawn core's own
-configuration (about 600 s), the estimate is 7,900 to 8,900 s, under the 10,000 s cap. The model,
-its check, ladder_ctrl on kit transistors and the logic flow (about 1,060 s as the architecture costs
-them) would take it to 8,900 to 9,900 s, which leaves little margin. The design notes give the runs
-behind these figures and the simulator settings that were tried.
+the command simulates 3.5 ms a sample instead of 4.8. The CI total of 9,405 s leaves about 600 s for
+the model, its check, ladder_ctrl on kit transistors and the logic flow, which the architecture costs
+at about 1,060 s, so more must be saved before they come in. The design notes give the runs behind
+these figures and the simulator settings that were tried.
 
 ## Layout of the repository
 
@@ -134,6 +171,7 @@ behind these figures and the simulator settings that were tried.
 | `sizing/` | sizing scripts that print each device's size and its reason from the gm/ID and delay tables |
 | `tables/` | the ngspice sweeps behind the tables (built into `build/tables/`) |
 | `layout/` | the floorplan script of the drawn core and the Magic generator call for its resistor |
+| `sweeps/` | the crossings configuration, outside `signoff/` so that CI does not run it |
 | `signoff/` | the configuration, the locked limits, the project's own rows (`parts/`) and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes and the drawn core (`layout.md`) |
+| `doc/` | design review table, design notes, the drawn core (`layout.md`), crossings and mismatch pages |
