@@ -71,7 +71,10 @@ def main():
         "passives that the specification's ranges allow and that no sign-off corner holds. "
         "The figures and verdicts are signoff's own, on the schematic netlists, except that the "
         "common-mode bench runs the whole filter with integ2 extracted. A row that signoff "
-        "did not find met is in bold.",
+        "did not find met is in bold. A row whose place names a temperature or supply of its own "
+        "(the slow and hot GBW, the fast and cold phase margins) reruns at that temperature or "
+        "supply on the crossing's process and passives, so its description names the sign-off "
+        "crossing that it was written for, not this one.",
         "",
     ]
     every_met = True
