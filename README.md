@@ -139,8 +139,8 @@ list. One bench at one corner runs with `signoff sim signoff/ladder.toml BENCH -
 
 | Figure | Budget | Measured | Command |
 |---|---|---|---|
-| CPU time of every sign-off run together | 10,000 s | 9,405 s for commit a3f1f4f (ladder and integ2 side by side) | `.ci/run` prints it beside the wall time |
-| Wall time of the whole CI run, 8 cores | 30 min | 1537 s (25.6 min) for commit a3f1f4f, of which 1451 s for the two sign-off runs; 1697 s for commit 32e02c7 | `.ci/run` on a clean clone |
+| CPU time of every sign-off run together | 10,000 s | 9,405 s for commit a3f1f4f, then 8,846 s for a70b2ce and 10,939 s for 30f17c4 with the same circuits and benches (ladder and integ2 side by side) | `.ci/run` prints it beside the wall time |
+| Wall time of the whole CI run, 8 cores | 30 min | 1537 s (25.6 min) for commit a3f1f4f, of which 1451 s for the two sign-off runs; 1434 s for a70b2ce and 1783 s (29.7 min) for 30f17c4; 1697 s for commit 32e02c7 | `.ci/run` on a clean clone |
 | CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 73 and 80 s per simulated ms (147 and 160 s for the 2 ms passband) at commit a3f1f4f, on an otherwise idle machine; 57 to 61 before the trim DAC's unit devices and the extracted core | `make rate` (runs `scripts/rate.sh`) |
 | CPU time of one trim sample (choose run and two hold runs, 3.5 ms simulated) | | 527 s at ff_hot, 212 s at tt and 181 s at ss_cold for mismatch seed 1, against 912, 364 and 260 s with the former 1.6 ms hold runs | the trim command on one sample, timed with bash's `time` |
 
@@ -156,7 +156,9 @@ wider (the mismatch draw lowering their threshold, the cold raising their mobili
 converging as their outputs settle after each clock edge. ngspice then spends 100 iterations before
 it cuts the step. No solver setting helped, so the hold runs were shortened instead: a supply step
 moves the offset only through the supply rejection, so each hold run now stops 0.15 ms after it and
-the command simulates 3.5 ms a sample instead of 4.8. The CI total of 9,405 s leaves about 600 s for
+the command simulates 3.5 ms a sample instead of 4.8. Three CI runs of the same circuits and benches
+took 8,846 to 10,939 CPU s, so the cap is not held with margin and stays pending. Even the 9,405 s run
+left only about 600 s for
 the model, its check, ladder_ctrl on kit transistors and the logic flow, which the architecture costs
 at about 1,060 s, so more must be saved before they come in. The design notes give the runs behind
 these figures and the simulator settings that were tried.
