@@ -7,7 +7,7 @@ TABLE_CORNERS := tt_27 ss_-40 ss_85 ff_85 ff_-40
 TABLES := $(foreach c,$(TABLE_CORNERS),$(foreach d,$(DEVICES),build/tables/$(c)/$(d).csv))
 DELAYS := $(foreach c,$(TABLE_CORNERS),build/tables/$(c)/delay.csv)
 
-.PHONY: all setup tables response rate test crossings mismatch clean gds picture
+.PHONY: all setup tables response rate test crossings mismatch clean gds picture logic
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: tables
@@ -16,17 +16,17 @@ setup:
 	scripts/setup.sh
 
 # the filter at typical: sampled-data response, then the transistor passband and stopband
-response: setup all
+response: setup all gds logic
 	$(PYTHON) sizing/ladder.py
 	signoff sim signoff/ladder.toml passband --corner tt
 	signoff sim signoff/ladder.toml stopband --corner tt
 
 # CPU seconds per simulated millisecond of the whole-filter transient at tt
-rate: setup
+rate: setup gds logic
 	scripts/rate.sh
 
 # pytest, then every configuration's sign-off side by side, then what is still open
-test: setup all gds
+test: setup all gds logic
 	$(PYTHON) -m pytest -q tests
 	status=0; scripts/signoff_all.sh $(CONFIGS) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
@@ -37,7 +37,7 @@ CROSSINGS := ss_cold_typ ss_hot_low ff_hot_low ff_cold_high ss_cold_rc_low ff_ho
 BENCHES := tg phase_gen ota stability trim_dac trim_path common_mode
 JOBS := 2
 
-crossings: setup
+crossings: setup logic
 	@mkdir -p build/crossings
 	rm -f build/crossings/*.status
 	for corner in $(CROSSINGS); do \
@@ -52,7 +52,7 @@ crossings: setup
 SAMPLES := 30
 MISMATCH := signoff sim signoff/ladder.toml psrr trim --corner ss_cold --samples $(SAMPLES) --seed 1
 
-mismatch: setup
+mismatch: setup gds logic
 	@mkdir -p build
 	$(MISMATCH) -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1; status=$$?; \
 	tail -n 3 build/mismatch.log; \
@@ -81,6 +81,29 @@ build/magic/res_high_po_0p69.gds: layout/devices.tcl
 
 build/gds/integ2.gds: layout/integ2.py build/magic/res_high_po_0p69.gds | setup
 	$(PYTHON) layout/integ2.py $@
+
+# ladder_ctrl on the kit's standard cells: the synthesised netlist, compiled for d_cosim (the
+# whole-filter benches) and written as a SPICE subcircuit of the cells' transistors (start-up, power)
+CELLS_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LOGIC := build/logic/ladder_ctrl.spice build/logic/ladder_ctrl_cosim.vvp build/logic/ladder_ctrl_cosim.model
+
+logic: $(LOGIC)
+
+build/logic/ladder_ctrl.json build/logic/ladder_ctrl.v &: rtl/ladder_ctrl.sv scripts/synth_logic.tcl
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c scripts/synth_logic.tcl
+
+build/logic/ladder_ctrl.spice: build/logic/ladder_ctrl.json scripts/logic_spice.py | setup
+	$(PYTHON) scripts/logic_spice.py $< $(CELLS_HD)/spice/sky130_fd_sc_hd.spice $@
+
+# The model line names the compiled netlist by its full path, because ngspice runs in each bench's own
+# folder.
+build/logic/ladder_ctrl_cosim.vvp build/logic/ladder_ctrl_cosim.model &: benches/ladder_ctrl_cosim.sv build/logic/ladder_ctrl.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ladder_ctrl_cosim -o build/logic/ladder_ctrl_cosim.vvp $^ \
+	  $(CELLS_HD)/verilog/primitives.v $(CELLS_HD)/verilog/sky130_fd_sc_hd.v
+	printf '%s\n' '* written by make logic' \
+	  '.model ladder_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$(CURDIR)/build/logic/ladder_ctrl_cosim.vvp"]' \
+	  > build/logic/ladder_ctrl_cosim.model
 
 # the picture in doc/layout.md, committed with its script
 picture: build/gds/integ2.gds
