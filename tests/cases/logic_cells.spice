@@ -1,0 +1,17 @@
+* Two cells in the layout of sky130_fd_sc_hd's SPICE, with made-up devices, for tests/test_logic_spice.py
+
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+
+.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR
++ Q
+X0 Q D CLK VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 Q RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=840000u l=150000u
+.ends
+
+.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
+XR0 VGND LO sky130_fd_pr__res_generic_po w=480000u l=45000u
+XR1 HI VPWR sky130_fd_pr__res_generic_po w=480000u l=45000u
+.ends
