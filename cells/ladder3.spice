@@ -4,13 +4,11 @@
 * clocks, bias, trim
 xpg vdd vss clk p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b phase_gen
 xbias vdd vss iref ib1 ib2 ib3 ibt bias
-xtrim vdd vss ibt trim4 trim3 trim2 trim1 trim0 tp tn trim_dac
+xtrim vdd vss ibt t4 t3 t2 t1 t0 tp tn trim_dac
 
-* integrator reset from rst_n, an inverter pair until the control logic exists
-xrin rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrip rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xrbn rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xrbp rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* control logic: reset stretch and trim register, and the drivers of its outputs
+xctrl vdd vss clk rst_n trim4 trim3 trim2 trim1 trim0 int_rst q4 q3 q2 q1 q0 ladder_ctrl
+xbuf vdd vss int_rst q4 q3 q2 q1 q0 rst rst_b t4 t3 t2 t1 t0 ctrl_buf
 
 * the ladder
 x1 vdd vss inp inn v1p v1n v2p v2n outp outn vcm ib1 p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b integ1
@@ -26,4 +24,6 @@ cwp2 p2 vss 100f
 cwp2b p2_b vss 100f
 cwp2e p2e vss 100f
 cwp2eb p2e_b vss 100f
+cwrst rst vss 100f
+cwrstb rst_b vss 100f
 .ends ladder3
