@@ -7,7 +7,7 @@ common_mode: output common mode of the three integrators against vcm, clock runn
 * Gear integration here: under the trapezoidal rule the common mode of each hold rang from one period
 * to the next by up to 5 mV at the 500 ns step, which this figure would read as error.
 option method=gear
-tran 100n 0.2m 0 500n
+tran 100n 0.278125m 0 500n
 
 * common-mode error of each integrator, in mV
 let cm1 = ((v(xdut.v1p) + v(xdut.v1n)) / 2 - v(vcm)) * 1e3
@@ -19,7 +19,7 @@ let cm3 = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
 let worst = 0
 foreach n 1 2 3
   let sum = 0
-  foreach k 16 17 18 19 20 21 22 23 24 25
+  foreach k 26 27 28 29 30 31 32 33 34 35
     let instant = $k * 7.8125e-6 - 20e-9
     let value = 1e6
     meas tran e$n$k find cm$n at=instant

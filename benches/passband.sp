@@ -4,7 +4,7 @@ passband: 1 kHz, 1 Vpp differential
 .include $ROOT/benches/ladder_fixture.spice
 .save v(inp) v(inn) v(outp) v(outn)
 .control
-tran 100n 2m 0 500n
+tran 100n 2.078125m 0 500n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

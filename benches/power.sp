@@ -4,10 +4,11 @@ power: supply power with the clock running and no signal
 .include $ROOT/benches/ladder_fixture_cells.spice
 .save v(vdd) v(vref) i(vramp) i(vclean)
 .control
-tran 100n 0.2m 0 500n
-* over 13 whole clock periods; the reference current is counted as supply power too
+tran 100n 0.278125m 0 500n
+* over 13 whole clock periods, from 11 periods after the integrators' release (at 11 periods); the
+* reference current is counted as supply power too
 let draw = -v(vdd) * i(vramp) - v(vref) * i(vclean)
-meas tran power_w avg draw from=93.75u to=195.3125u
+meas tran power_w avg draw from=171.875u to=273.4375u
 let power = power_w * 1e3
 echo "power_mw = $&power"
 .endc

@@ -4,7 +4,7 @@ psrr20k: 50 mV at 20 kHz on vdd, inputs at vcm
 .include $ROOT/benches/ladder_fixture.spice
 .save v(vdd) v(outp) v(outn)
 .control
-tran 100n 1m 0 500n
+tran 100n 1.078125m 0 500n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

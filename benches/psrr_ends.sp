@@ -7,7 +7,7 @@ psrr_ends: 50 mV at 1 kHz on vdd at trim codes 0 and 31
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 100n 1.8m 0 500n
+tran 100n 1.878125m 0 500n
 wrdata wave_code0.txt v(vdd) v(outp) v(outn)
 alterparam b4=1
 alterparam b3=1
@@ -20,7 +20,7 @@ alterparam c2=1
 alterparam c1=1
 alterparam c0=1
 reset
-tran 100n 1.8m 0 500n
+tran 100n 1.878125m 0 500n
 wrdata wave_code31.txt v(vdd) v(outp) v(outn)
 .endc
 .end

@@ -10,10 +10,16 @@ from invox import measure  # noqa: E402
 
 PERIOD = measure.PERIOD
 
+# ladder_ctrl keeps the integrators in reset for 9.7 periods after rst_n rises at 10 us, so every
+# window opens 10 periods later than it did with the reset taken straight from rst_n, and keeps the
+# settling it had then
+RELEASE = 10 * PERIOD
+TONE_WINDOW = (128 * PERIOD + RELEASE, 256 * PERIOD + RELEASE)
+
 
 def passband(folder):
     time, inp, inn, outp, outn = load(folder, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
-    window = (128 * PERIOD, 256 * PERIOD)
+    window = TONE_WINDOW
     vin = measure.tone(time, inp - inn, 1e3, *window)[0]
     out = outp - outn
     vout = measure.tone(time, out, 1e3, *window)[0]
@@ -25,7 +31,7 @@ def passband(folder):
 
 def stopband(folder):
     time, inp, inn, outp, outn = load(folder, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
-    window = (128 * PERIOD, 256 * PERIOD)
+    window = TONE_WINDOW
     vin = measure.tone(time, inp - inn, 12e3, *window)[0]
     vout = measure.tone(time, outp - outn, 12e3, *window)[0]
     return {"atten_12k_db": -measure.gain_db(vin, vout)}
@@ -51,16 +57,16 @@ def main():
     elif bench == "stopband":
         figures = stopband(folder)
     elif bench == "psrr":
-        # window of 128 clock periods from 0.8 ms, clear of the start-up step
-        ripple, vout = psrr(folder, 1e3, (0.8e-3, 1.8e-3))
+        # window of 128 clock periods from 0.8 ms after rst_n's old release, clear of the start-up step
+        ripple, vout = psrr(folder, 1e3, (0.8e-3 + RELEASE, 1.8e-3 + RELEASE))
         figures = {"psrr_1k_db": measure.psrr_db(ripple, vout)}
     elif bench == "psrr_ends":
         figures = {}
         for code in (0, 31):
-            ripple, vout = psrr(folder, 1e3, (0.8e-3, 1.8e-3), f"wave_code{code}.txt")
+            ripple, vout = psrr(folder, 1e3, (0.8e-3 + RELEASE, 1.8e-3 + RELEASE), f"wave_code{code}.txt")
             figures[f"psrr_code{code}_db"] = measure.psrr_db(ripple, vout)
     elif bench == "psrr20k":
-        ripple, vout = psrr(folder, 20e3, (0.5e-3, 1.0e-3))
+        ripple, vout = psrr(folder, 20e3, (0.5e-3 + RELEASE, 1.0e-3 + RELEASE))
         figures = {"psrr_20k_db": measure.psrr_db(ripple, vout)}
     else:
         sys.exit(f"unknown bench {bench}")

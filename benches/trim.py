@@ -11,14 +11,18 @@ from invox import measure, trim  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = measure.PERIOD
-STEP_AT = 0.8e-3
 
-# The release and the code step (up to 23 mV at the output) each get 5.6 time constants of the
+# ladder_ctrl releases the integrators 9.7 periods after rst_n rises at 10 us, and its register
+# takes a new code on the first clock edge after the code is presented (within a period).
+RELEASE = 10 * PERIOD
+STEP_AT = 0.8e-3 + RELEASE
+
+# The release and the code step (up to 23 mV at the output) each get 5.5 time constants of the
 # slowest pole pair (129 us) before a window of 10 clock periods. The supply step moves the offset
 # only through the supply rejection (0.24 mV for 0.36 V at 63.4 dB, the worst 1 kHz figure at a
 # code end), so the hold runs stop 0.15 ms after it and average the last 4 periods, where under 60%
 # of that move is left.
-CHOOSE_STOP = 2 * STEP_AT
+CHOOSE_STOP = STEP_AT + PERIOD + 0.8e-3
 HOLD_STOP = STEP_AT + 0.15e-3
 CHOOSE_WINDOWS = ((STEP_AT - 10 * PERIOD, STEP_AT), (CHOOSE_STOP - 10 * PERIOD, CHOOSE_STOP))
 HOLD_WINDOWS = ((STEP_AT - 10 * PERIOD, STEP_AT), (HOLD_STOP - 4 * PERIOD, HOLD_STOP))

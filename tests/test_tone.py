@@ -1,5 +1,7 @@
+import importlib.util
 import math
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -27,7 +29,7 @@ def run(bench, folder):
     return result.returncode, figures
 
 
-def signal_wave(folder, freq, gain, harmonic=0.0, stop=2e-3):
+def signal_wave(folder, freq, gain, harmonic=0.0, stop=2.08e-3):
     time = np.arange(0, stop + STEP / 2, STEP)
     vin = 0.25 * np.sin(2 * math.pi * freq * time)
     out = gain * (2 * vin) + harmonic * np.sin(2 * math.pi * 3 * freq * time)
@@ -66,14 +68,14 @@ def ripple_wave(path, freq, ripple, out_amplitude, stop):
 
 def test_psrr_known_answer(tmp_path):
     # 50 mV on the supply and 50 uV differential out is 60 dB
-    ripple_wave(tmp_path / "wave.txt", 1e3, 0.05, 50e-6, 1.8e-3)
+    ripple_wave(tmp_path / "wave.txt", 1e3, 0.05, 50e-6, 1.88e-3)
     code, figures = run("psrr", tmp_path)
     assert code == 0 and figures["psrr_1k_db"] == pytest.approx(60.0, abs=1e-3)
 
 
 def test_psrr_ends_reads_each_code(tmp_path):
-    ripple_wave(tmp_path / "wave_code0.txt", 1e3, 0.05, 50e-6, 1.8e-3)
-    ripple_wave(tmp_path / "wave_code31.txt", 1e3, 0.05, 500e-6, 1.8e-3)
+    ripple_wave(tmp_path / "wave_code0.txt", 1e3, 0.05, 50e-6, 1.88e-3)
+    ripple_wave(tmp_path / "wave_code31.txt", 1e3, 0.05, 500e-6, 1.88e-3)
     code, figures = run("psrr_ends", tmp_path)
     assert code == 0
     assert figures["psrr_code0_db"] == pytest.approx(60.0, abs=1e-3)
@@ -81,7 +83,7 @@ def test_psrr_ends_reads_each_code(tmp_path):
 
 
 def test_psrr20k_window(tmp_path):
-    ripple_wave(tmp_path / "wave.txt", 20e3, 0.05, 5e-4, 1e-3)
+    ripple_wave(tmp_path / "wave.txt", 20e3, 0.05, 5e-4, 1.08e-3)
     code, figures = run("psrr20k", tmp_path)
     assert code == 0 and figures["psrr_20k_db"] == pytest.approx(40.0, abs=1e-3)
 
@@ -101,3 +103,16 @@ def test_missing_and_garbled_wave_fail(tmp_path):
     assert code != 0
     code, _ = run("nobench", tmp_path)
     assert code != 0
+
+
+def test_each_deck_runs_past_its_window():
+    # the windows open 10 periods after the integrators' old release, and each deck must reach their end
+    spec = importlib.util.spec_from_file_location("tone_bench", ROOT / "benches" / "tone.py")
+    tone = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(tone)
+    ends = {"passband": tone.TONE_WINDOW[1], "stopband": tone.TONE_WINDOW[1], "psrr": 1.8e-3 + tone.RELEASE,
+            "psrr_ends": 1.8e-3 + tone.RELEASE, "psrr20k": 1.0e-3 + tone.RELEASE}
+    assert tone.RELEASE == pytest.approx(78.125e-6)
+    for bench, end in ends.items():
+        stops = re.findall(r"^tran \S+ (\S+)m ", (ROOT / "benches" / f"{bench}.sp").read_text(), re.M)
+        assert stops and all(float(stop) * 1e-3 >= end - 1e-12 for stop in stops), bench

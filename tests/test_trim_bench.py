@@ -38,16 +38,21 @@ def test_windows_are_whole_clock_periods_before_each_change():
 
 
 def test_settling_before_each_window():
-    # 129 us is the slowest pole pair; the supply ramp takes 10 us after the step
+    # 129 us is the slowest pole pair. The integrators leave reset 9.7 periods after rst_n rises at
+    # 10 us, a new code lands within a period of the step, and the supply ramp takes 10 us.
     tau = 129e-6
-    assert trim_bench.CHOOSE_WINDOWS[0][0] - 10e-6 > 5 * tau
-    assert trim_bench.CHOOSE_WINDOWS[1][0] - trim_bench.STEP_AT > 5 * tau
+    release = 10e-6 + 9.75 * trim_bench.PERIOD
+    assert trim_bench.CHOOSE_WINDOWS[0][0] - release > 5.5 * tau
+    assert trim_bench.CHOOSE_WINDOWS[1][0] - trim_bench.STEP_AT - trim_bench.PERIOD > 5.5 * tau
     assert trim_bench.HOLD_WINDOWS[1][0] - trim_bench.STEP_AT - 10e-6 > 0.75 * tau
 
 
 def test_trim_fits_the_time_allowed():
-    # one choose run and two hold runs within 3.5 ms a sample
-    assert trim_bench.CHOOSE_STOP + 2 * trim_bench.HOLD_STOP <= 3.5e-3 + 1e-12
+    # one choose run and two hold runs within 3.5 ms a sample, plus the 10 periods of reset that
+    # ladder_ctrl adds to each run and the period the choose run waits for the register
+    allowed = 3.5e-3 + 3 * trim_bench.RELEASE + trim_bench.PERIOD
+    assert trim_bench.CHOOSE_STOP + 2 * trim_bench.HOLD_STOP <= allowed + 1e-12
+    assert trim_bench.RELEASE == 10 * trim_bench.PERIOD
 
 
 def test_missing_wave_fails(tmp_path, monkeypatch):
