@@ -11,14 +11,19 @@ from invox import measure, settle  # noqa: E402
 
 PERIOD = measure.PERIOD
 RAMP_END = 10e-6
+RESET_NODES = ["v(vdd)", "v(rst_n)", "v(xdut.rst)"]
 BIAS_NODES = ["v(xdut.x1.vbcm)", "v(xdut.x2.vbcm)", "v(xdut.x3.vbcm)", "v(xdut.ib1)", "v(xdut.ib2)", "v(xdut.ib3)"]
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    names = ["time", "v(vcm)", "v(outp)", "v(outn)"] + BIAS_NODES
+    names = ["time", "v(vcm)", "v(outp)", "v(outn)"] + BIAS_NODES + RESET_NODES
     columns = measure.read_columns(folder / "wave.txt", names)
     time = columns["time"]
+
+    # ladder_ctrl's release of the integrators, from rst_n
+    delay = settle.release_delay(time, columns["v(vdd)"], columns["v(rst_n)"], columns["v(xdut.rst)"])
+    print(f"release_periods = {delay / PERIOD:.3f}")
 
     # judge what the next stage samples: every waveform just before each rising clock edge
     instants = np.arange(1, int(time[-1] / PERIOD) + 1) * PERIOD - 50e-9

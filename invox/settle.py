@@ -44,3 +44,35 @@ def settle_time(instants, values, target, band, start):
     if last == instants.size - 1:
         return float(instants[-1] - start), False
     return float(instants[last + 1] - start), True
+
+
+def crossings(time, values, level, direction):
+    """Interpolated instants where values pass level, rising (direction 1) or falling (-1)."""
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(values, dtype=float) - np.asarray(level, dtype=float)
+    if time.size < 2 or time.shape != above.shape:
+        raise ValueError("time and values must be equal-length records of two or more points")
+    if not np.all(np.isfinite(above)):
+        raise ValueError("record holds a value that is not finite")
+    edges = np.nonzero((above[:-1] * direction < 0) & (above[1:] * direction >= 0))[0]
+    share = above[edges] / (above[edges] - above[edges + 1])
+    return time[edges] + share * (time[edges + 1] - time[edges])
+
+
+def release_delay(time, supply, request, reset):
+    """Seconds from the reset request's one rising edge to the reset's one falling edge, at half the supply.
+
+    The reset must be asserted when the request rises and must stay released after its fall.
+    """
+    half = np.asarray(supply, dtype=float) / 2
+    rises = crossings(time, request, half, 1)
+    if rises.size != 1:
+        raise ValueError(f"the reset request rises {rises.size} times, not once")
+    if np.interp(rises[0], time, reset) <= np.interp(rises[0], time, half):
+        raise ValueError("the reset is not asserted when the request rises")
+    later = np.asarray(time) >= rises[0]
+    falls = crossings(np.asarray(time)[later], np.asarray(reset)[later], half[later], -1)
+    again = crossings(np.asarray(time)[later], np.asarray(reset)[later], half[later], 1)
+    if falls.size != 1 or again.size != 0:
+        raise ValueError(f"after the request the reset falls {falls.size} and rises {again.size} times")
+    return falls[0] - rises[0]

@@ -8,12 +8,19 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NAMES = ["v(vcm)", "v(outp)", "v(outn)", "v(xdut.x1.vbcm)", "v(xdut.x2.vbcm)", "v(xdut.x3.vbcm)", "v(xdut.ib1)",
-         "v(xdut.ib2)", "v(xdut.ib3)"]
+         "v(xdut.ib2)", "v(xdut.ib3)", "v(vdd)", "v(rst_n)", "v(xdut.rst)"]
+PERIOD = 7.8125e-6
 
 
-def write(folder, common, differential, names=NAMES):
+def released(time, at=20e-6 + 9.44 * PERIOD):
+    """rst falling 5 ns wide at the given instant, rst_n rising at 20 us."""
+    return 1.8 * np.clip((at + 2.5e-9 - time) / 5e-9, 0, 1)
+
+
+def write(folder, common, differential, names=NAMES, reset=released):
     time = np.arange(0, 1.2e-3 + 25e-9, 50e-9)
-    columns = {"v(vcm)": 0.9 + 0 * time}
+    columns = {"v(vcm)": 0.9 + 0 * time, "v(vdd)": 1.8 + 0 * time, "v(xdut.rst)": reset(time),
+               "v(rst_n)": 1.8 * np.clip((time - 20e-6) / 2e-9, 0, 1)}
     for integrator in (1, 2, 3):
         columns[f"v(xdut.x{integrator}.vbcm)"] = 0.74 + 0 * time
     for node in ("ib1", "ib2", "ib3"):
@@ -59,3 +66,23 @@ def test_missing_column_fails(tmp_path):
     write(tmp_path, lambda t: 0 * t, lambda t: 0 * t, names=NAMES[:-1])
     code, figures = run(tmp_path)
     assert code != 0 and not figures
+
+
+def test_release_known_answer(tmp_path):
+    write(tmp_path, lambda t: 0 * t, lambda t: 0 * t)
+    code, figures = run(tmp_path)
+    assert code == 0 and figures["release_periods"] == pytest.approx(9.44, abs=0.01)
+
+
+def test_release_never_asserted_fails(tmp_path):
+    # rst rising at the instant it should fall: an inverted reset line
+    write(tmp_path, lambda t: 0 * t, lambda t: 0 * t, reset=lambda t: 1.8 - released(t))
+    code, figures = run(tmp_path)
+    assert code != 0 and "release_periods" not in figures
+
+
+def test_release_asserted_again_fails(tmp_path):
+    write(tmp_path, lambda t: 0 * t, lambda t: 0 * t,
+          reset=lambda t: np.maximum(released(t), 1.8 - released(t, at=400e-6)))
+    code, figures = run(tmp_path)
+    assert code != 0 and "release_periods" not in figures
