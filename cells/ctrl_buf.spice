@@ -2,8 +2,8 @@
 .subckt ctrl_buf vdd vss int_rst q4 q3 q2 q1 q0 rst rst_b t4 t3 t2 t1 t0
 
 * Reset. rst_b takes the PMOS gates of the six reset switches (48 um) and rst their NMOS gates
-* (24 um), each driver at a twentieth of its load; the reset moves only at start-up, so its edges
-* need no speed. int_rst sees 6 um of gate, well inside what a kit _1 flop drives.
+* (24 um), each driver an eighth of its load in gate width; the reset moves only at start-up, so its
+* edges need no speed. int_rst sees 6 um of gate, well inside what a kit _1 flop drives.
 xrbn rst_b int_rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 xrbp rst_b int_rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xrn rst rst_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
