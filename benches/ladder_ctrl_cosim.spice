@@ -24,8 +24,8 @@ ain [%vd(clk vss) %vd(rst_n vss) %vd(trim_in4 vss) %vd(trim_in3 vss) %vd(trim_in
 acore [dclk drst_n din4 din3 din2 din1 din0] [dint_b dq4_b dq3 dq2 dq1 dq0] ladder_ctrl_vvp
 
 * outputs
-* 0.2 ns edges, as a kit flop's output into a few fF, at the supply's own level through the
-* 1 kohm or so of a _1 cell's output stage
+* At the supply's own level, with 0.2 ns edges through 1 kohm: the typical Liberty gives a
+* dfrtp_1 output 0.1 to 0.2 ns into 10 to 25 fF, and ctrl_buf's inputs are under 10 fF.
 aout [dint_b dq4_b dq3 dq2 dq1 dq0] [uint_b uq4_b uq3 uq2 uq1 uq0] ladder_ctrl_out
 .model ladder_ctrl_out dac_bridge out_low=0 out_high=1 t_rise=0.2n t_fall=0.2n
 bint sint vss v = v(vdd, vss) * (1 - v(uint_b))
