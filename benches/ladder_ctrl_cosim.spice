@@ -5,8 +5,8 @@
 * the d_cosim model, written by make logic with the path of the compiled netlist
 .include $ROOT/build/logic/ladder_ctrl_cosim.model
 
-* Any XSPICE device makes ngspice cut trtol from 7 to 1, which tripled the transient's CPU time.
-* Every bench was settled and checked at 7, so it is put back.
+* Any XSPICE device makes ngspice cut trtol from 7 to 1, which costs a whole-filter transient three
+* to four times its CPU time. Every bench was settled and checked at 7, so it is put back.
 .control
 set xtrtol=7
 .endc
