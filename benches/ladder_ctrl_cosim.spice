@@ -25,7 +25,7 @@ acore [dclk drst_n din4 din3 din2 din1 din0] [dint_b dq4_b dq3 dq2 dq1 dq0] ladd
 
 * outputs
 * At the supply's own level, with 0.2 ns edges through 1 kohm: the typical Liberty gives a
-* dfrtp_1 output 0.1 to 0.2 ns into 10 to 25 fF, and ctrl_buf's inputs are about 10 fF or less.
+* dfrtp_1 output 0.1 to 0.2 ns into 10 to 25 fF, and the gates that take them are about 10 fF or less.
 aout [dint_b dq4_b dq3 dq2 dq1 dq0] [uint_b uq4_b uq3 uq2 uq1 uq0] ladder_ctrl_out
 .model ladder_ctrl_out dac_bridge out_low=0 out_high=1 t_rise=0.2n t_fall=0.2n
 bint sint vss v = v(vdd, vss) * (1 - v(uint_b))

@@ -1,5 +1,5 @@
 trim_path_ctrl: trim_path.sp with the code entering at ladder_ctrl's trim pins, registered, and buffered to the DAC
-* ladder_ctrl is cosimulated (d_cosim) and drives the DAC through ctrl_buf, as in ladder3.
+* ladder_ctrl is cosimulated (d_cosim) and drives the DAC through trim_buf, as in ladder3.
 * The OTA sits as in integ3 under reset: each output is tied back to the opposite input
 * through the reset switches, so the differential output is its input-referred offset.
 * That offset reaches the filter output with a gain of 1.0 (gain below).
@@ -43,7 +43,7 @@ rrst rstsrc rst 1k
 rrstb rst_b 0 1k
 
 * Clock and reset of the logic as in the whole-filter fixture. The OTA keeps the reset held above,
-* so int_rst and the reset drivers only carry their own loads here.
+* so int_rst is left open.
 vclku clku 0 pulse(0 1 0 2n 2n 3.9043u {period})
 bclk clksrc 0 v = v(vdd) * v(clku)
 rclk clksrc clk 1k
@@ -72,9 +72,7 @@ rb0 b0src trim0 1k
 
 * register and buffers
 xctrl vdd 0 clk rst_n trim4 trim3 trim2 trim1 trim0 int_rst q4 q3 q2 q1 q0 ladder_ctrl
-xbuf vdd 0 int_rst q4 q3 q2 q1 q0 ctrl_rst ctrl_rst_b t4 t3 t2 t1 t0 ctrl_buf
-cwrst ctrl_rst 0 100f
-cwrstb ctrl_rst_b 0 100f
+xtbuf vdd 0 q4 q3 q2 q1 q0 t4 t3 t2 t1 t0 trim_buf
 
 * bias, trim DAC and the last OTA with its CMFB, wired as in ladder3 and integ3
 xbias vdd 0 iref ib1 ib2 ib3 ibt bias

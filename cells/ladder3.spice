@@ -6,16 +6,25 @@ xpg vdd vss clk p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b phase_gen
 xbias vdd vss iref ib1 ib2 ib3 ibt bias
 xtrim vdd vss ibt t4 t3 t2 t1 t0 tp tn trim_dac
 
+* Integrator reset from ladder_ctrl. rst_b takes the PMOS gates of the six reset switches (48 um)
+* and rst their NMOS gates (24 um), each driver an eighth of its load in gate width; the reset moves
+* only at start-up, so its edges need no speed. int_rst sees 6 um of gate, well inside what a kit
+* _1 flop drives. Mismatch is drawn in netlist order, so these four stand ahead of the ladder and
+* the logic after it, which keeps the draws that the sign-off seeds gave the analog devices before
+* the logic came in.
+xrbn rst_b int_rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xrbp rst_b int_rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrn rst rst_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xrp rst rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+
 * the ladder
 x1 vdd vss inp inn v1p v1n v2p v2n outp outn vcm ib1 p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b integ1
 x2 vdd vss v1p v1n v2p v2n outp outn vcm ib2 p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b integ2
 x3 vdd vss v1p v1n v2p v2n outp outn vcm ib3 tp tn p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b integ3
 
-* Control logic: reset stretch and trim register, and the drivers of its outputs. They come after
-* the ladder because mismatch is drawn in netlist order, which keeps every analog device's draw for
-* a given seed.
+* control logic after the ladder, so that the analog devices keep their mismatch draws for a seed
 xctrl vdd vss clk rst_n trim4 trim3 trim2 trim1 trim0 int_rst q4 q3 q2 q1 q0 ladder_ctrl
-xbuf vdd vss int_rst q4 q3 q2 q1 q0 rst rst_b t4 t3 t2 t1 t0 ctrl_buf
+xtbuf vdd vss q4 q3 q2 q1 q0 t4 t3 t2 t1 t0 trim_buf
 
 * wiring of the phase and reset nets across the three integrators
 cwp1 p1 vss 100f

@@ -1,16 +1,8 @@
-* drivers from ladder_ctrl's outputs to the reset switches and the trim DAC's bits
-.subckt ctrl_buf vdd vss int_rst q4 q3 q2 q1 q0 rst rst_b t4 t3 t2 t1 t0
+* buffers from ladder_ctrl's registered trim code to the trim DAC's bits
+.subckt trim_buf vdd vss q4 q3 q2 q1 q0 t4 t3 t2 t1 t0
 
-* Reset. rst_b takes the PMOS gates of the six reset switches (48 um) and rst their NMOS gates
-* (24 um), each driver an eighth of its load in gate width; the reset moves only at start-up, so its
-* edges need no speed. int_rst sees 6 um of gate, well inside what a kit _1 flop drives.
-xrbn rst_b int_rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xrbp rst_b int_rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xrn rst rst_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrp rst rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-
-* Trim bits, two minimum inverters each (0.42/1, the size of the DAC's own input inverter). The
-* register sees one small gate, and the second stage drives the line to the DAC.
+* Two minimum inverters a bit (0.42/1, the size of the DAC's own input inverter). The register sees
+* one small gate, and the second stage drives the line to the DAC.
 xa4n b4 q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xa4p b4 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xd4n t4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
@@ -38,4 +30,4 @@ cw3 t3 vss 10f
 cw2 t2 vss 10f
 cw1 t1 vss 10f
 cw0 t0 vss 10f
-.ends ctrl_buf
+.ends trim_buf
