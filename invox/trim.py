@@ -1,5 +1,6 @@
 """Production offset trim: the 5-bit code from the output offset measured at two codes."""
 import argparse
+import csv
 import math
 import numbers
 import sys
@@ -83,13 +84,86 @@ def choose(offset_a_mv, offset_b_mv, code_a=MID_CODE, code_b=LAST_CODE, expected
     return Trim(code=code, residual_mv=predicted(code), slope_mv=slope, saturated=saturated)
 
 
+LOT_COLUMNS = ("part", "offset16_mv", "offset_end_mv", "end_code")
+CODE_COLUMNS = ("part", "code", "residual_mv", "slope_mv", "saturated")
+
+
+def _lot_row(row, expected_slope_mv):
+    """Trim of one lot row (a dict of strings), or ValueError naming what is wrong."""
+    if None in row or any(row.get(name) is None for name in LOT_COLUMNS):
+        raise ValueError("wrong number of fields")
+    try:
+        offset16 = float(row["offset16_mv"])
+        offset_end = float(row["offset_end_mv"])
+    except ValueError:
+        raise ValueError(f"offsets {row['offset16_mv']!r}, {row['offset_end_mv']!r} are not numbers") from None
+    text = row["end_code"].strip()
+    if text not in (str(0), str(LAST_CODE)):
+        raise ValueError(f"end code {text!r} is neither 0 nor {LAST_CODE}")
+    return choose(offset16, offset_end, MID_CODE, int(text), expected_slope_mv)
+
+
+def trim_lot(lines, expected_slope_mv=SLOPE_MV):
+    """Codes for a lot from CSV lines with the header part,offset16_mv,offset_end_mv,end_code.
+
+    Returns (trimmed, refused): trimmed is a list of (part, Trim) in the order of the file, refused a
+    list of (part, reason). A refused part gets no code; the others are not held up by it.
+    """
+    reader = csv.DictReader(lines, skipinitialspace=True)
+    if reader.fieldnames is None or tuple(name.strip() for name in reader.fieldnames) != LOT_COLUMNS:
+        raise ValueError(f"lot header must be {','.join(LOT_COLUMNS)}, not {reader.fieldnames}")
+    trimmed, refused, seen = [], [], set()
+    for line_number, row in enumerate(reader, start=2):
+        part = (row.get("part") or "").strip() or f"line {line_number}"
+        if part in seen:
+            refused.append((part, f"line {line_number}: part listed twice"))
+            continue
+        seen.add(part)
+        try:
+            trimmed.append((part, _lot_row(row, expected_slope_mv)))
+        except (TypeError, ValueError) as error:
+            refused.append((part, f"line {line_number}: {error}"))
+    return trimmed, refused
+
+
+def lot_main(args):
+    try:
+        with open(args.lot, newline="") as lot:
+            trimmed, refused = trim_lot(lot, args.slope)
+    except (OSError, ValueError) as error:
+        print(f"trim: lot refused: {error}", file=sys.stderr)
+        return 2
+    with open(args.codes, "w", newline="") if args.codes else sys.stdout as out:
+        writer = csv.writer(out, lineterminator="\n")
+        writer.writerow(CODE_COLUMNS)
+        for part, result in trimmed:
+            writer.writerow((part, result.code, f"{result.residual_mv:.3f}", f"{result.slope_mv:.4f}",
+                             int(result.saturated)))
+    for part, reason in refused:
+        print(f"trim: part {part} refused, no code: {reason}", file=sys.stderr)
+    saturated = sum(result.saturated for _, result in trimmed)
+    print(f"trim: {len(trimmed)} parts coded ({saturated} at an end of the range), {len(refused)} refused",
+          file=sys.stderr)
+    return 1 if refused else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m invox.trim", description=__doc__)
-    parser.add_argument("--offset16", type=float, required=True, help="output offset at code 16, mV")
-    parser.add_argument("--offsetEnd", type=float, required=True, help="output offset at the end code, mV")
-    parser.add_argument("--end", type=int, choices=(0, LAST_CODE), required=True, help="end code measured")
+    parser.add_argument("--offset16", type=float, help="output offset at code 16, mV")
+    parser.add_argument("--offsetEnd", type=float, help="output offset at the end code, mV")
+    parser.add_argument("--end", type=int, choices=(0, LAST_CODE), help="end code measured")
     parser.add_argument("--slope", type=float, default=SLOPE_MV, help="expected mV per code, signed")
+    parser.add_argument("--lot", help="CSV of parts: " + ",".join(LOT_COLUMNS))
+    parser.add_argument("--codes", help="CSV written for the lot (default: standard output)")
     args = parser.parse_args(argv)
+    if args.lot is not None:
+        if any(value is not None for value in (args.offset16, args.offsetEnd, args.end)):
+            parser.error("--lot takes no single-part offsets")
+        return lot_main(args)
+    if args.codes is not None:
+        parser.error("--codes goes with --lot")
+    if any(value is None for value in (args.offset16, args.offsetEnd, args.end)):
+        parser.error("--offset16, --offsetEnd and --end are needed for one part")
     try:
         result = choose(args.offset16, args.offsetEnd, MID_CODE, args.end, args.slope)
     except (TypeError, ValueError) as error:

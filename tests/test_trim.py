@@ -1,3 +1,5 @@
+import csv
+import pathlib
 import subprocess
 import sys
 
@@ -113,3 +115,55 @@ def test_command_line_refuses():
     assert run("--offset16", "nan", "--offsetEnd", "28.5", "--end", "31").returncode == 1
     assert run("--offset16", "6", "--offsetEnd", "28.5", "--end", "12").returncode != 0
     assert run("--offset16", "6", "--end", "31").returncode != 0
+
+
+# a lot file
+
+LOT = pathlib.Path(__file__).resolve().parent / "cases" / "trim_lot.csv"
+LOT_CODES = {"A01": (12, 0.0), "A02": (19, 0.1), "A03": (0, 0.0), "A04": (31, 0.0), "A08": (0, 16.0),
+             "A09": (16, 0.0), "A11": (18, 0.0)}
+LOT_REFUSED = {"A05": "not numbers", "A06": "beyond", "A07": "neither 0 nor 31", "A01": "listed twice",
+               "A10": "number of fields"}
+
+
+def test_lot_known_answers():
+    with open(LOT, newline="") as lot:
+        trimmed, refused = trim.trim_lot(lot)
+    assert {part: result.code for part, result in trimmed} == {part: code for part, (code, _) in LOT_CODES.items()}
+    for part, result in trimmed:
+        assert result.residual_mv == pytest.approx(LOT_CODES[part][1], abs=1e-9)
+        assert result.saturated == (part == "A08")
+    assert [part for part, _ in refused] == ["A05", "A06", "A07", "A01", "A10"]
+    for part, reason in refused:
+        assert LOT_REFUSED[part] in reason
+
+
+def test_lot_command_writes_the_others_and_fails(tmp_path):
+    codes = tmp_path / "codes.csv"
+    done = run("--lot", str(LOT), "--codes", str(codes))
+    assert done.returncode == 1
+    rows = list(csv.DictReader(codes.open()))
+    assert [row["part"] for row in rows] == ["A01", "A02", "A03", "A04", "A08", "A09", "A11"]
+    assert [int(row["code"]) for row in rows] == [12, 19, 0, 31, 0, 16, 18]
+    for part in ("A05", "A06", "A07", "A10"):
+        assert f"part {part} refused" in done.stderr
+
+
+def test_clean_lot_passes(tmp_path):
+    lot = tmp_path / "lot.csv"
+    lot.write_text("part,offset16_mv,offset_end_mv,end_code\nB1,-3.0,-27.0,0\nB2,3.0,25.5,31\n")
+    done = run("--lot", str(lot))
+    assert done.returncode == 0
+    assert done.stdout.splitlines()[1:] == ["B1,18,0.000,1.5000,0", "B2,14,0.000,1.5000,0"]
+
+
+@pytest.mark.parametrize("text", ["", "part,offset16,offset_end,end\nB1,1,23.5,31\n",
+                                  "offset16_mv,part,offset_end_mv,end_code\n1,B1,23.5,31\n"])
+def test_lot_with_wrong_header_fails(tmp_path, text):
+    lot = tmp_path / "lot.csv"
+    lot.write_text(text)
+    assert run("--lot", str(lot)).returncode == 2
+
+
+def test_missing_lot_fails(tmp_path):
+    assert run("--lot", str(tmp_path / "none.csv")).returncode == 2
