@@ -7,7 +7,7 @@ TABLE_CORNERS := tt_27 ss_-40 ss_85 ff_85 ff_-40
 TABLES := $(foreach c,$(TABLE_CORNERS),$(foreach d,$(DEVICES),build/tables/$(c)/$(d).csv))
 DELAYS := $(foreach c,$(TABLE_CORNERS),build/tables/$(c)/delay.csv)
 
-.PHONY: all setup tables response rate test crossings mismatch clean gds picture
+.PHONY: all setup tables response rate test crossings mismatch trim-transfer clean gds picture
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: tables
@@ -57,6 +57,17 @@ mismatch: setup
 	$(MISMATCH) -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1; status=$$?; \
 	tail -n 3 build/mismatch.log; \
 	$(PYTHON) scripts/mismatch.py --samples $(SAMPLES) --command "$(MISMATCH)" --status $$status doc/mismatch.md
+
+# Outside CI: the trim path on tt devices at -40, 27 and 85 C, for the datasheet's trim transfer
+TRANSFER := tt_cold tt tt_hot
+
+trim-transfer: setup
+	@mkdir -p build/trim_transfer
+	for corner in $(TRANSFER); do \
+	  signoff sim sweeps/trim_transfer.toml trim_path --corner $$corner --out build/trim_transfer/$$corner \
+	    > build/trim_transfer/$$corner.log 2>&1 || exit 1; tail -n 4 build/trim_transfer/$$corner.log | head -n 1; \
+	done
+	$(PYTHON) scripts/trim_transfer.py build/trim_transfer doc/data/trim_transfer.csv --corners "$(TRANSFER)"
 
 tables: $(TABLES) $(DELAYS)
 $(TABLES) $(DELAYS): | setup

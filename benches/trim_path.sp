@@ -119,6 +119,8 @@ let low_mv = level[0] * 1e3
 let high_mv = level[31] * 1e3
 let shift_low = (bumped_low - level[0]) * 1e6 * gain
 let shift_high = (bumped_high - level[31]) * 1e6 * gain
+let levels_mv = level * 1e3
+echo "info: levels_mv $&levels_mv"
 echo "info: code 0 at $&low_mv mV, code 31 at $&high_mv mV, supply shifts $&shift_low and $&shift_high uV"
 echo "trim_path_step_min_mv = $&step_min"
 echo "trim_path_step_max_mv = $&step_max"
