@@ -137,3 +137,28 @@ def flicker_corner(freq, inoise, white_density):
     x = np.log(freq[last:last + 2])
     y = np.log(power[last:last + 2])
     return float(np.exp(np.interp(np.log(2 * white), y[::-1], x[::-1])))
+
+
+def output_density(freq_hz, temp_c, otas, ladder=charge.Ladder()):
+    """Output noise density (V/sqrt(Hz), differential) at each frequency, by the same folding.
+
+    Its integral over a band is the square of total_uvrms over that band.
+    """
+    if len(otas) != 3:
+        raise ValueError("need the noise of exactly three OTAs")
+    freq = np.atleast_1d(np.asarray(freq_hz, dtype=float))
+    if freq.size == 0 or not np.all(np.isfinite(freq)) or np.any(freq <= 0):
+        raise ValueError("frequencies must be finite and positive")
+    kelvin = _kelvin(temp_c)
+    caps = ladder.caps
+    power = np.zeros(freq.size)
+    for integrator in (1, 2, 3):
+        variance = 2 * charge.BOLTZMANN * kelvin * sum(caps.switched(integrator)) * caps.cu
+        shape = np.abs(charge.charge_response(freq, integrator, ladder, hold=True)) ** 2
+        power += 2 * variance * (2.0 / ladder.clock_hz) * shape
+    for integrator, (white_density, bandwidth, corner) in zip((1, 2, 3), otas):
+        white = _positive(white_density, "white_density") ** 2
+        shape = np.abs(charge.ota_response(freq, integrator, ladder, hold=True)) ** 2
+        folded = white * _positive(bandwidth, "noise_bandwidth") / (ladder.clock_hz / 2)
+        power += (folded + white * _positive(corner, "flicker_corner") / freq) * shape
+    return np.sqrt(power)

@@ -122,3 +122,22 @@ def test_read_noise_refuses(tmp_path):
         noise.read_noise(falling)
     with pytest.raises(ValueError):
         noise.noise_bandwidth([1.0, 2.0], [1e-9, 1e-9], 5.0)
+
+
+def test_output_density_integrates_to_the_total():
+    otas = [(20e-9, 3e6, 2e3), (25e-9, 2e6, 1e3), (15e-9, 4e6, 3e3)]
+    freq = np.linspace(300.0, 3400.0, 2001)
+    density = noise.output_density(freq, 85.0, otas)
+    total = np.sqrt(np.trapezoid(density ** 2, freq)) * 1e6
+    assert total == pytest.approx(noise.total_uvrms(85.0, otas), rel=1e-6)
+    # twice the white density of one OTA raises the density everywhere
+    louder = noise.output_density(freq, 85.0, [(40e-9, 3e6, 2e3)] + otas[1:])
+    assert np.all(louder > density)
+
+
+def test_output_density_refuses_bad_input():
+    otas = [(20e-9, 3e6, 2e3)] * 3
+    with pytest.raises(ValueError):
+        noise.output_density([0.0, 1e3], 85.0, otas)
+    with pytest.raises(ValueError):
+        noise.output_density([1e3], 85.0, otas[:2])
