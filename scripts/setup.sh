@@ -10,7 +10,7 @@ apt_install() {
 }
 
 missing=()
-for tool in make ngspice patch rsync; do
+for tool in make ngspice patch rsync iverilog; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
 [ ${#missing[@]} -eq 0 ] || apt_install "${missing[@]}"
