@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Passband ripple of the real-number model, with its parameters from this corner's netlist and OTA runs."""
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from invox import model, trim  # noqa: E402
+
+# the trim stays at mid-scale here, so the step only has to be the nominal one
+TRIM_STEP = trim.SLOPE_MV * 1e-3
+
+
+def report(values, otas, differences):
+    """Info lines on what the model was given."""
+    for k in (1, 2, 3):
+        beta = model.feedback_factor(values, k)
+        residue = math.exp(-values["settle_time"] * 2 * math.pi * values[f"gbw{k}"] * beta)
+        print(f"model: OTA {k} gain {otas[k]['gain_db']:.2f} dB, GBW {otas[k]['gbw_hz'] / 1e6:.3f} MHz, "
+              f"input {otas[k]['cgg_f'] * 1e15:.1f} fF, offset {otas[k]['offset_v'] * 1e6:.2f} uV, "
+              f"beta {beta:.4f}, settling residue {residue:.2e}")
+    print("model: capacitors (fF, mean of the two sides) " + ", ".join(
+        f"{name} {values[name] * 1e15:.2f}" for name in model.CAPACITORS[:18]))
+    print("model: largest side difference (fF) " + ", ".join(
+        f"integ{k} {differences[k] * 1e15:.3f}" for k in (1, 2, 3)))
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    values, otas, differences = model.corner_parameters(
+        folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], TRIM_STEP)
+    report(values, otas, differences)
+
+    passband = model.passband_tones()
+    gains = model.response(folder, values, passband + [1e3, 12e3])
+    decibels = 20 * np.log10(np.abs(gains))
+    figures = {
+        "ripple_db": model.ripple_db(gains[:len(passband)]),
+        "model_gain_1k_db": float(decibels[-2]),
+        "model_atten_12k_db": float(-decibels[-1]),
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise model.ModelError(f"{name} is not finite")
+    low, high = int(np.argmin(decibels[:len(passband)])), int(np.argmax(decibels[:len(passband)]))
+    print(f"model: passband 300 to 3400 Hz every 50 Hz, lowest {decibels[low]:.4f} dB at {passband[low]:.0f} Hz, "
+          f"highest {decibels[high]:.4f} dB at {passband[high]:.0f} Hz (sampled V3, without the output's hold)")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (model.ModelError, KeyError, ValueError, OSError) as error:
+        sys.exit(f"model: {error}")

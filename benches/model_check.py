@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Gain at 1 kHz of the real-number model against the transistor passband at the same corner."""
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import tone  # noqa: E402
+from invox import measure, model, trim  # noqa: E402
+
+TRIM_STEP = trim.SLOPE_MV * 1e-3
+PASSBAND = ROOT / "benches" / "passband.sp"
+# benches/passband.sp: 1 kHz at 0.25 V a side, 2 ms
+TONE_HZ = 1e3
+AMPLITUDE = 0.5
+STOP_PERIODS = 256
+# V3 takes each new value over about this long, as the transistor output settles after phase 1
+EDGE = 2e-9
+
+
+def passband_deck(header, netlist):
+    """benches/passband.sp with the sign-off header and netlist included after its title line."""
+    title, _, body = PASSBAND.read_text().partition("\n")
+    if not body.strip():
+        raise model.ModelError(f"{PASSBAND} has no body")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def transistor_gain(folder, header, netlist):
+    """gain_1k_db of the transistor passband, measured by benches/tone.py."""
+    deck = folder / "passband.sp"
+    deck.write_text(passband_deck(header, netlist))
+    (folder / "wave.txt").unlink(missing_ok=True)
+    model.run_ngspice(deck, folder / "passband.log", dict(os.environ, ROOT=str(ROOT)))
+    return tone.passband(folder)["gain_1k_db"]
+
+
+def staircase(outputs, period=model.PERIOD, edge=EDGE):
+    """V3 as a waveform: zero until the first update, then each sample held for a period.
+
+    Sample n is taken at (n + 1/2) periods and reached edge later; the waveform runs a whole period
+    past the last update.
+    """
+    outputs = np.asarray(outputs, dtype=float)
+    updates = (np.arange(outputs.size) + 0.5) * period
+    time = np.concatenate([[0.0], np.column_stack([updates, updates + edge]).ravel(),
+                           [updates[-1] + period]])
+    before = np.concatenate([[0.0], outputs[:-1]])
+    values = np.concatenate([[0.0], np.column_stack([before, outputs]).ravel(), [outputs[-1]]])
+    return time, values
+
+
+def model_gain(folder, values):
+    """Gain at 1 kHz of the model's held V3, over the window and from the start that tone.py uses."""
+    tones = [(TONE_HZ, AMPLITUDE, STOP_PERIODS + 1, 0)]
+    (vin, vout), = model.run_tones(folder, values, tones)
+    time, held = staircase(vout)
+    window = (128 * model.PERIOD, 256 * model.PERIOD)
+    return measure.gain_db(AMPLITUDE, measure.tone(time, held, TONE_HZ, *window)[0])
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    values, otas, _ = model.corner_parameters(folder, header, netlist, TRIM_STEP)
+    modelled = model_gain(folder, values)
+    measured = transistor_gain(folder, header, netlist)
+    figures = {"gain_error_db": modelled - measured, "model_gain_1k_db": modelled,
+               "transistor_gain_1k_db": measured}
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise model.ModelError(f"{name} is not finite")
+    print("model_check: model with OTA gains " + ", ".join(f"{otas[k]['gain_db']:.2f}" for k in (1, 2, 3))
+          + " dB; both outputs measured over 1 to 2 ms, the model's V3 held for a period as the circuit holds it")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (model.ModelError, KeyError, ValueError, OSError) as error:
+        sys.exit(f"model_check: {error}")
