@@ -14,8 +14,10 @@ from invox import model, trim  # noqa: E402
 TRIM_STEP = trim.SLOPE_MV * 1e-3
 
 
-def report(values, otas, differences):
+def report(values, otas, differences, header):
     """Info lines on what the model was given."""
+    if model.capacitor_mismatch(header):
+        print("model: this run draws mismatch; the OTA offsets carry it, the capacitors are read without it")
     for k in (1, 2, 3):
         beta = model.feedback_factor(values, k)
         residue = math.exp(-values["settle_time"] * 2 * math.pi * values[f"gbw{k}"] * beta)
@@ -30,9 +32,9 @@ def report(values, otas, differences):
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    values, otas, differences = model.corner_parameters(
-        folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], TRIM_STEP)
-    report(values, otas, differences)
+    header = os.environ["SIGNOFF_HEADER"]
+    values, otas, differences = model.corner_parameters(folder, header, os.environ["SIGNOFF_NETLIST"], TRIM_STEP)
+    report(values, otas, differences, header)
 
     passband = model.passband_tones()
     gains = model.response(folder, values, passband + [1e3, 12e3])

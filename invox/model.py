@@ -207,13 +207,8 @@ CAP_FILE = re.compile(r"parameters_cap_(nom|high|low)\.spice$")
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
-def mim_coefficients(header):
-    """(area coefficient in F/um2, width and length extension in um) of cap_mim_m3_1 at the corner.
-
-    The kit draws the capacitor as ca (w + dw)(l + dw), with ca and dw set in its parameters_cap_nom,
-    _high or _low file as nominal + corner_factor * shift. The header must include exactly one such
-    file and have process Monte Carlo off, since a drawn process value can't be read here.
-    """
+def header_lines(header):
+    """The .param values (by lower-case name, as text) and the .include paths of a sign-off header."""
     header = pathlib.Path(header)
     params, includes = {}, []
     for line in header.read_text().splitlines():
@@ -222,6 +217,27 @@ def mim_coefficients(header):
         elif match := INCLUDE.match(line.strip()):
             path = pathlib.Path(match[1].strip("'\""))
             includes.append(path if path.is_absolute() else header.parent / path)
+    return params, includes
+
+
+def capacitor_mismatch(header):
+    """True when the header draws device mismatch, whose share in each MIM the readers can't see."""
+    value = header_lines(header)[0].get("mc_mm_switch", "0")
+    try:
+        return float(value) != 0
+    except ValueError:
+        raise ModelError(f"{header}: MC_MM_SWITCH = {value!r} is not a number") from None
+
+
+def mim_coefficients(header):
+    """(area coefficient in F/um2, width and length extension in um) of cap_mim_m3_1 at the corner.
+
+    The kit draws the capacitor as ca (w + dw)(l + dw), with ca and dw set in its parameters_cap_nom,
+    _high or _low file as nominal + corner_factor * shift. The header must include exactly one such
+    file and have process Monte Carlo off, since a drawn process value can't be read here.
+    """
+    header = pathlib.Path(header)
+    params, includes = header_lines(header)
     found = [path for path in includes if CAP_FILE.search(path.name)]
     if len(found) != 1:
         raise ModelError(f"{header}: expected one parameters_cap file among the includes, found {len(found)}")

@@ -384,3 +384,13 @@ def test_bench_fails_on_a_bad_header(tmp_path, script):
                          text=True, env=environment)
     assert run.returncode != 0 and "Monte Carlo" in run.stderr
     assert " = " not in run.stdout
+
+
+def test_capacitor_mismatch_is_seen(tmp_path):
+    assert not model.capacitor_mismatch(HEADER)
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.read_text().replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"))
+    assert model.capacitor_mismatch(header)
+    header.write_text(HEADER.read_text().replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=on"))
+    with pytest.raises(model.ModelError):
+        model.capacitor_mismatch(header)
