@@ -1,0 +1,107 @@
+# Real-number model
+
+The model in `model/` is the ladder as three integrators that each update once a clock period by
+their charge equation, the same equations as `invox/charge.py`. Integrators 1 and 3 transfer in phase 1
+(clk high) and integrator 2 in phase 2. Each OTA has a finite DC gain, an input offset and single-pole
+settling, so the output of a transfer misses its settled value by exp(-t_s 2 pi GBW beta) of the step,
+with beta the feedback factor of that transfer phase. The two zero-forming capacitors couple V1 and V3
+within phase 1, and the model solves that pair exactly, as charge.py does. It runs in Icarus
+(`iverilog -g2012`), where the model bench's 65 tones (124,000 clock periods) take 4.7 s.
+
+With charge.py's capacitors and ideal OTAs the model agrees with charge.py to 6e-11 dB over the model
+bench's 65 tones, and with a gain of 1000 on every OTA to 4e-15 dB at 1 and 3.4 kHz (one run outside
+the tests). `tests/test_model.py` holds both to 0.001 dB at 1 and 3.4 kHz.
+
+## Interface
+
+`ladder3_model` is the top module, and a logic bench can instantiate it directly.
+
+| Port | Type | Description |
+|---|---|---|
+| clk | input logic | 128 kHz clock, phase 1 while high |
+| int_rst | input logic | shorts every integrating capacitor while high, so each output sits on its OTA's offset |
+| trim | input logic [4:0] | offset-binary trim code, 16 is mid-scale |
+| vin | input real | differential input in volts, sampled at the end of phase 1 |
+| vout | output real | V3 in differential volts, updated at the end of phase 1 and held for a period |
+
+The parameters come from a text file named by `+ladder_params=FILE`, read at time 0, one `name value`
+a line in SI units, with `#` starting a comment. Every name below must appear exactly once. A missing
+file or a missing, repeated, unknown or garbled entry stops the run through `$fatal`, so vvp exits
+with 1. Capacitors are one side's value in farads.
+
+| Parameter | Meaning |
+|---|---|
+| ci1, ci2, ci3 | integrating capacitors |
+| cz1, cz3 | zero-forming capacitors into integrators 1 and 3 |
+| cin, ct1, c21 | integrator 1's input, termination (delay-free) and V2 branches |
+| c12, c32 | integrator 2's V1 and V3 branches |
+| c23, ct3 | integrator 3's V2 and termination (delayed) branches |
+| csum1..3 | parasitic capacitance of each summing node |
+| ctop1..3 | parasitic capacitance of each set of shared top plates |
+| cgate1..3 | input capacitance of each OTA |
+| gain1..3, gbw1..3 | DC gain (V/V) and unity-gain frequency (Hz) of each OTA |
+| offset1..3 | input offset of each OTA (V), in series with its non-inverting input |
+| settle_time | length of a transfer (s) |
+| trim_step | change of V3 per trim code (V), applied as an offset of OTA 3 |
+
+## How the benches feed it
+
+`invox/model.py` builds the parameters for the netlist that the transistor benches simulate.
+integ1 and integ3 are read from their cell files and integ2 from its extraction in the sign-off
+netlist. Each MIM counts as ca (w + dw)(l + dw), with ca and dw read from the kit's parameter file
+that the corner's header includes, so ss_cold and ff_hot move every capacitor. Wire capacitors count
+as well. A capacitor between the summing node or the top plates and a signal net belongs to the
+branch that drives that net, and one to the same net of the other side is subtracted, because it
+carries the opposite signal. For example integ2's 4.65 fF and 6.29 fF from sp and top_p to v2p add to
+CI2. The rest of what sits on sp and top_p becomes csum and ctop. Those enter only through the OTA
+gain and beta, so they are summed plainly. Where the two sides of a capacitor differ, the model takes
+their mean (at most 1.36 fF apart in the extracted integ2, and equal in the schematic cells).
+
+The OTA figures come from the model bench's own deck (`model_ota.sp` in the run folder), which holds
+three schematic OTAs open loop, as `benches/ota.sp` does, each loaded as in its own transfer phase.
+The feedback capacitor is CI plus integrator 1's termination, and the virtual ground carries every
+other capacitor of the summing node. The output carries its wire load plus the far zero-forming
+capacitor, and integrator 3's output also drives the 2 pF of the next stage. integ2's OTA is taken
+from the schematic here, because the extraction is flat. The gate capacitance is cgg of one input
+device at the operating point. The settling time is half a period less two non-overlap gaps of 100 ns,
+the most that the gap row allows. At every corner the settling residue comes out under 1e-15, so
+settling does not move any figure.
+
+## Benches
+
+| Bench | What it does | CPU at one corner |
+|---|---|---|
+| model | reads the capacitors, runs the OTA deck, then the model at every 50 Hz from 300 to 3400 Hz plus 1 and 12 kHz | 7.9 to 8.4 s |
+| model_check | the same model at 1 kHz, and the 2 ms transistor passband of `benches/passband.sp` through the sign-off header and netlist | 194 s at tt |
+
+Each tone settles for 512 periods from a reset start before a window of whole periods of the tone and
+the clock. The gain is the ratio of the DFTs of the output and input samples, and the ripple is the
+largest minus the smallest gain. model_check instead takes the model's V3 as the circuit gives it,
+held for a whole period, and measures it over the same 1 to 2 ms window as `benches/tone.py` does
+for the transistors.
+
+## Results
+
+Figures from `signoff sim signoff/ladder.toml model --corner CORNER` and `... model_check --corner tt`
+at commit c5d80ce. The model's capacitors are integ1 and integ3 from their schematics and integ2
+from its extraction, and the OTA figures come from schematic OTAs.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Passband ripple, 0.3 to 3.4 kHz (model, limit 0.3 dB) | 0.1740 dB | 0.1748 dB | 0.1736 dB |
+| Gain at 1 kHz (model) | 0.0016 dB | 0.0057 dB | -0.0035 dB |
+| Attenuation at 12 kHz (model) | 31.339 dB | 31.326 dB | 31.353 dB |
+| OTA DC gain, GBW of OTA 1 (schematic) | 77.62 dB, 2.56 MHz | 77.29 dB, 3.29 MHz | 75.92 dB, 2.35 MHz |
+| Model minus transistors at 1 kHz (limit 0.1 dB) | 0.0035 dB | not run | not run |
+
+In the model check at tt the model gives 0.0007 dB with its hold and the transistors -0.0028 dB.
+The planted fault `tests/faults/integ1_zero_small.patch` sizes integ1's zero-forming capacitors for
+0.119 of Cu instead of 0.119 of CI1. On a patched copy the model bench gives 0.6612, 0.6611 and
+0.6621 dB of ripple at tt, ss_cold and ff_hot.
+
+## What the model leaves out
+
+The model is linear and noiseless. It has no slewing, charge injection, clock feedthrough, switch
+resistance or supply. The capacitors carry no mismatch, even in a run that draws it. A trim code
+change acts from the next transfer on, as if the new offset had always been there, so the output
+reaches the right level but the transient of the step is not modelled.
