@@ -4,7 +4,6 @@ import os
 import pathlib
 import subprocess
 import sys
-from dataclasses import replace
 
 import numpy as np
 import pytest
