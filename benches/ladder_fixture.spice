@@ -6,9 +6,12 @@
 .include $ROOT/cells/integ3.spice
 .include $ROOT/cells/ladder3.spice
 
-* Looser than the default reltol on purpose: against 1e-3 it moved the 1 kHz gain by under 0.001 dB
-* and psrr by under 0.7 dB, at 40% of the CPU time.
-.options reltol=2e-3
+* Looser than the default reltol and trtol on purpose. reltol 2e-3 against 1e-3 moved the 1 kHz gain
+* by under 0.001 dB and psrr by under 0.7 dB, at 40% of the CPU time. trtol 14 against 7 moved, at tt,
+* the 1 kHz gain by 0.004 dB, the 12 kHz attenuation by 0.003 dB, psrr by 0.7 dB at most and the trim
+* offsets by 0.013 mV at most, at 70% of the CPU time (doc/notes.md). It saves nothing on ff devices
+* at -40 C, where the steps are set by the phase edges.
+.options reltol=2e-3 trtol=14
 
 * supply with its ripple
 vramp vdd_dc 0 pwl(0 {vstart} {tramp} {vdd} {tsupply} {vdd} {tsupply+10u} {vdd2})

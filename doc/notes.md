@@ -329,3 +329,16 @@ inside vcm, the top buses are reordered so that rst_b, which holds still while t
 beside them, and a project row (coupling_cmfb) bounds their coupling to any switching phase line at
 0.5 fF. The drawn core now gives 0.31 fF (cmfb to p1) and 0.45 fF (vbcm to p1e_b).
 
+
+**Transient tolerance.** The whole-filter transients ran at 73 to 80 CPU s per simulated ms. The
+truncation-error tolerance trtol was raised from ngspice's 7 to 14 in the shared fixture. At tt, one
+run of each against the other with the same seeds gave: 1 kHz gain -0.0028 and -0.0071 dB, THD -85.2
+and -81.9 dB, 12 kHz attenuation 30.986 and 30.990 dB, supply rejection of two mismatch samples 71.98
+and 73.27 dB against 72.32 and 72.58 dB, untrimmed offsets 0.462 and 1.025 mV against 0.475 and 1.026
+mV, trimmed 0.452 and 0.828 mV against 0.453 and 0.824 mV. The passband transient took 114 s in place
+of 153 s and a trim sample about 30% less. On ff devices at -40 C (the trim bench's cold holds) it
+saved nothing: each clock edge takes about 80 steps down to 17 ps and 14 Newton iterations a step,
+with or without it. abstol, vntol, gmin, chgtol, itl4, bypass and gear changed that by under 10%. A
+run with the trim DAC taken out took the same iterations at 65% of the time, so the DAC's 100
+devices cost about a third of every whole-filter transient. Its units stay repeated devices, because
+one device of 2^k fingers spreads the weights by up to 20% at ss and ff.
