@@ -7,7 +7,7 @@ TABLE_CORNERS := tt_27 ss_-40 ss_85 ff_85 ff_-40
 TABLES := $(foreach c,$(TABLE_CORNERS),$(foreach d,$(DEVICES),build/tables/$(c)/$(d).csv))
 DELAYS := $(foreach c,$(TABLE_CORNERS),build/tables/$(c)/delay.csv)
 
-.PHONY: all setup tables response rate test crossings mismatch clean gds picture
+.PHONY: all setup tables response rate test crossings mismatch clean gds picture flow flow-picture
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: tables
@@ -85,6 +85,17 @@ build/gds/integ2.gds: layout/integ2.py build/magic/res_high_po_0p69.gds | setup
 # the picture in doc/layout.md, committed with its script
 picture: build/gds/integ2.gds
 	klayout -zz -r doc/integ2_png.py -rd gds=build/gds/integ2.gds -rd out=doc/integ2.png
+
+# ladder_ctrl through the stock flow into build/flow, and the picture of the routed block
+FLOW_GDS := build/flow/results/sky130hd/ladder_ctrl/base/6_final.gds
+
+flow: $(FLOW_GDS)
+
+$(FLOW_GDS): rtl/ladder_ctrl.sv $(wildcard flow/*) | setup
+	flow/run.sh build/flow
+
+flow-picture: $(FLOW_GDS)
+	klayout -zz -r doc/ladder_ctrl_png.py -rd gds=$(FLOW_GDS) -rd out=doc/ladder_ctrl.png
 
 clean:
 	rm -rf build

@@ -8,6 +8,9 @@ cd "$(dirname "$0")/.."
 work=$(realpath -m "${1:-build/flow}")
 mkdir -p "$work"
 
+# The stages run one after another on one thread, also under a parallel make.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # every stage up to the final reports, with the slack at each corner (flow/slack.tcl)
 make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$PWD/flow/config.mk" FLOW_DIR="$PWD/flow" WORK_HOME="$work" \
