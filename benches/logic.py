@@ -8,13 +8,18 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from invox import model, trim  # noqa: E402
+
 RTL = [ROOT / "rtl" / "ladder_ctrl.sv"]
-BENCH = [ROOT / "benches" / "logic_tb.sv"]
+BENCH = [ROOT / "model" / "integrator.sv", ROOT / "model" / "ladder3_model.sv", ROOT / "benches" / "logic_tb.sv"]
 TOP = "ladder_ctrl_tb"
 NETLIST = pathlib.Path("results") / "sky130hd" / "ladder_ctrl" / "base" / "1_2_yosys.v"
 # the kit's cell models without timing checks, every cell one unit of delay
 CELL_DEFINES = ["FUNCTIONAL", "UNIT_DELAY=#1"]
 SUMMARY = ("checks", "failures", "unknown_outputs")
+# as in the bench
+STEP_TOLERANCE = 0.01
 
 
 class BenchError(Exception):
@@ -38,15 +43,34 @@ def run(command, what):
     return result.stdout
 
 
-def simulate(sources, folder, defines=()):
-    """The bench's output for one view: compile, then run."""
+def write_parameters(path):
+    """The model's parameters: charge.py's ladder with ideal OTAs and the nominal trim step; returns the step."""
+    model.write_parameters(path, model.ideal_parameters(trim_step=trim.SLOPE_MV * 1e-3))
+    return read_trim_step(path)
+
+
+def read_trim_step(path):
+    steps = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.startswith("trim_step ")]
+    if len(steps) != 1 or len(steps[0]) != 2:
+        raise BenchError(f"{path} gives no single trim_step")
+    step = float(steps[0][1])
+    if step == 0 or step != step:
+        raise BenchError(f"{path} gives a trim_step of {step}")
+    return step
+
+
+def simulate(sources, folder, defines=(), parameters=None, trim_step=None):
+    """The bench's output for one view: compile, then run with the model's parameters and the expected step."""
     for source in sources:
         if not pathlib.Path(source).is_file():
             raise BenchError(f"{source} is missing")
     image = pathlib.Path(folder) / "bench.vvp"
     command = ["iverilog", "-g2012", "-s", TOP, "-o", image] + [f"-D{define}" for define in defines] + list(sources)
     run(command, "iverilog")
-    return run(["vvp", "-n", image], "vvp")
+    command = ["vvp", "-n", image]
+    if parameters is not None:
+        command += [f"+ladder_params={parameters}", f"+trim_step={trim_step!r}"]
+    return run(command, "vvp")
 
 
 def parse(output):
@@ -91,14 +115,18 @@ def main():
     try:
         for view in ("rtl", "netlist"):
             (folder / view).mkdir(parents=True, exist_ok=True)
-        results["rtl"] = parse(simulate(args.rtl + BENCH, folder / "rtl"))
+        parameters = folder / "ladder_params.txt"
+        step = write_parameters(parameters)
+        results["rtl"] = parse(simulate(args.rtl + BENCH, folder / "rtl", (), parameters, step))
         netlist = args.netlist or synthesise(folder / "flow")
-        results["netlist"] = parse(simulate(cell_models() + [netlist] + BENCH, folder / "netlist", CELL_DEFINES))
+        results["netlist"] = parse(simulate(cell_models() + [netlist] + BENCH, folder / "netlist", CELL_DEFINES,
+                                            parameters, step))
         if results["rtl"]["checks"] != results["netlist"]["checks"]:
             raise BenchError("the RTL and the netlist ran different numbers of checks")
-    except BenchError as error:
+    except (BenchError, model.ModelError, OSError, ValueError) as error:
         sys.exit(f"logic: {error}")
 
+    print(f"logic: model output step {step * 1e3:.4f} mV a code, held within {STEP_TOLERANCE:.0%} of a step")
     for view, figures in results.items():
         print(f"logic: {view}, {figures['checks']} checks, {figures['failures']} failed, "
               f"{figures['unknown_outputs']} outputs unknown after reset")

@@ -1,4 +1,4 @@
-// Self-checking bench of ladder_ctrl, for its RTL and its synthesised netlist
+// Self-checking bench of ladder_ctrl around the ladder's model, for its RTL and its synthesised netlist
 `timescale 1ns / 1ps
 
 module ladder_ctrl_tb;
@@ -11,6 +11,9 @@ module ladder_ctrl_tb;
   localparam int OUTPUTS = 6;
   // Every sample is taken this long after the event, well past the netlist's unit delays.
   localparam realtime SETTLE = 50;
+  // periods for the ladder to settle after a code step, as in the model's tone bench
+  localparam int SETTLE_PERIODS = 512;
+  localparam real STEP_TOLERANCE = 0.01;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -20,6 +23,11 @@ module ladder_ctrl_tb;
   wire [4:0] trim;
 
   ladder_ctrl dut (.clk, .rst_n, .trim_in, .int_rst, .trim);
+
+  // the ladder's real-number model behind the control, with no input
+  real vin = 0.0;
+  real vout;
+  ladder3_model ladder (.clk, .int_rst, .trim, .vin, .vout);
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -64,7 +72,7 @@ module ladder_ctrl_tb;
     reset_applied = 1'b1;
     #(SETTLE);
     sample_unknown();
-    check(last_rise < fall, {what, ": a clock edge came before the check"});
+    check(last_rise < fall, {what, ": no clock edge before the check"});
     check(int_rst === 1'b1, {what, ": int_rst asserted without a clock edge"});
     check(trim === TRIM_RESET, {what, ": trim reads 16 in reset"});
   endtask
@@ -86,7 +94,8 @@ module ladder_ctrl_tb;
             $sformatf("%s: int_rst after edge %0d of %0d", what, count, RELEASE_EDGES));
       check(trim === (count <= SYNC_STAGES ? TRIM_RESET : code), $sformatf("%s: trim after edge %0d", what, count));
     end
-    check(last_release >= edge_time && last_release <= edge_time + SETTLE, {what, ": int_rst falls on the clock edge"});
+    check(last_release >= edge_time && last_release <= edge_time + SETTLE,
+          {what, ": int_rst falls on the clock edge"});
   endtask
 
   // the same at a fraction of the period after a rising edge
@@ -110,11 +119,41 @@ module ladder_ctrl_tb;
     check(int_rst === 1'b0, $sformatf("code %0d: int_rst stays low", code));
   endtask
 
+  // the output step of every code, against the trim_step of the model's parameters
+  task automatic output_steps(input real trim_step);
+    real level [32];
+    real expected;
+    for (int code = 0; code < 32; code++) begin
+      @(negedge clk);
+      trim_in = 5'(code);
+      repeat (SETTLE_PERIODS) @(posedge clk);
+      #(SETTLE);
+      level[code] = vout;
+    end
+    for (int code = 0; code < 32; code++) begin
+      expected = (code - int'(TRIM_RESET)) * trim_step;
+      check(abs(level[code] - level[TRIM_RESET] - expected) <= STEP_TOLERANCE * abs(trim_step),
+            $sformatf("code %0d: output %0.4f mV from code 16, expected %0.4f", code,
+                      1e3 * (level[code] - level[TRIM_RESET]), 1e3 * expected));
+      if (code > 0)
+        check(abs(level[code] - level[code - 1] - trim_step) <= STEP_TOLERANCE * abs(trim_step),
+              $sformatf("code %0d: step %0.4f mV, expected %0.4f", code, 1e3 * (level[code] - level[code - 1]),
+                        1e3 * trim_step));
+    end
+  endtask
+
+  function automatic real abs(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
   // release phases, as fractions of the period after a rising edge
   real phases[3] = '{0.5, 0.1, 0.9};
   realtime fall;
+  real trim_step;
 
   initial begin
+    if (!$value$plusargs("trim_step=%f", trim_step) || trim_step == 0.0)
+      $fatal(1, "logic bench: no +trim_step=VOLTS, or a zero step");
 
     // power-up with unknown registers, then the power-on reset
     repeat (3) @(posedge clk);
@@ -149,6 +188,9 @@ module ladder_ctrl_tb;
 
     // every code, in an order where each step changes several bits
     for (int step = 0; step < 32; step++) register_code(5'((step * 13 + 5) % 32));
+
+    // the model's output at every code
+    output_steps(trim_step);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

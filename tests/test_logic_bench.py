@@ -23,19 +23,26 @@ def slipped(tmp_path, old, new):
     return path
 
 
-def simulate_rtl(tmp_path, rtl):
-    return bench.parse(bench.simulate([rtl] + bench.BENCH, tmp_path))
+def output(tmp_path, rtl, step=None):
+    """The bench on the RTL, with the model's nominal parameters and the given expected step."""
+    parameters = tmp_path / "ladder_params.txt"
+    nominal = bench.write_parameters(parameters)
+    return bench.simulate([rtl] + bench.BENCH, tmp_path, (), parameters, nominal if step is None else step)
 
 
-def failed_lines(tmp_path, rtl):
-    output = bench.simulate([rtl] + bench.BENCH, tmp_path)
-    return bench.parse(output), [line for line in output.splitlines() if line.startswith("FAIL")]
+def simulate_rtl(tmp_path, rtl, step=None):
+    return bench.parse(output(tmp_path, rtl, step))
+
+
+def failed_lines(tmp_path, rtl, step=None):
+    text = output(tmp_path, rtl, step)
+    return bench.parse(text), [line for line in text.splitlines() if line.startswith("FAIL")]
 
 
 # the bench's output
 
 def test_parse_known_answers():
-    assert bench.parse((CASES / "logic_pass.txt").read_text()) == {"checks": 207, "failures": 0, "unknown_outputs": 0}
+    assert bench.parse((CASES / "logic_pass.txt").read_text()) == {"checks": 270, "failures": 0, "unknown_outputs": 0}
     assert bench.parse((CASES / "logic_early.txt").read_text())["failures"] == 8
 
 
@@ -43,9 +50,9 @@ def test_parse_known_answers():
     ("failures = 8", "failures = 7"),
     ("failures = 8", "failures = eight"),
     ("unknown_outputs = 0\n", ""),
-    ("checks = 207\n", ""),
-    ("checks = 207", "checks = 0"),
-    ("checks = 207", "checks = 207\nchecks = 207"),
+    ("checks = 270\n", ""),
+    ("checks = 270", "checks = 0"),
+    ("checks = 270", "checks = 270\nchecks = 270"),
     ("FAIL at 121143.750 ns", "FAILED at 121143.750 ns"),
 ])
 def test_garbled_output_fails(change):
@@ -63,7 +70,7 @@ def test_empty_output_fails():
 # the design and its slips
 
 def test_design_passes(tmp_path):
-    assert simulate_rtl(tmp_path, RTL) == {"checks": 207, "failures": 0, "unknown_outputs": 0}
+    assert simulate_rtl(tmp_path, RTL) == {"checks": 270, "failures": 0, "unknown_outputs": 0}
 
 
 def test_release_one_period_early_fails(tmp_path):
@@ -122,6 +129,45 @@ def test_trim_without_reset_is_unknown(tmp_path):
     assert figures["unknown_outputs"] == 5 and figures["failures"] > 0
 
 
+# the model's output step
+
+@pytest.mark.parametrize("factor", [-1, 2, 0.5])
+def test_output_step_of_other_sign_or_size_fails(tmp_path, factor):
+    # every code but 16 misses its level and every one of the 31 steps misses its size
+    figures, lines = failed_lines(tmp_path, RTL, factor * 1.5e-3)
+    assert figures["failures"] == 62
+    assert all("mV" in line for line in lines)
+
+
+def test_output_step_within_its_tolerance_passes(tmp_path):
+    # 0.05% off the step leaves code 31 0.75% of a step off its level
+    assert simulate_rtl(tmp_path, RTL, 1.5e-3 * 1.0005)["failures"] == 0
+
+
+def test_crossed_bits_break_the_output_steps(tmp_path):
+    rtl = slipped(tmp_path, "else             trim <= trim_in;",
+                  "else             trim <= {trim_in[4:2], trim_in[0], trim_in[1]};")
+    figures, lines = failed_lines(tmp_path, rtl)
+    # codes 1 and 2 swap levels, so each step into and out of an odd pair is off
+    assert sum("step" in line and "mV" in line for line in lines) == 24
+
+
+def test_trim_step_of_the_parameters(tmp_path):
+    parameters = tmp_path / "ladder_params.txt"
+    assert bench.write_parameters(parameters) == 1.5e-3
+    text = parameters.read_text()
+    for garbled in (text.replace("trim_step 0.0015", "trim_step"), text.replace("trim_step 0.0015\n", ""),
+                    text + "trim_step 0.0015\n", text.replace("trim_step 0.0015", "trim_step 0.0")):
+        parameters.write_text(garbled)
+        with pytest.raises((bench.BenchError, ValueError)):
+            bench.read_trim_step(parameters)
+
+
+def test_model_without_parameters_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.simulate([RTL] + bench.BENCH, tmp_path)
+
+
 # the command
 
 def command(tmp_path, *args, path=None):
@@ -141,6 +187,8 @@ def test_command_adds_both_views(tmp_path):
     assert code == 0 and figures == {"failures": 8, "unknown_outputs": 0}
     code, figures = command(tmp_path, "--rtl", early, "--netlist", early)
     assert code == 0 and figures == {"failures": 16, "unknown_outputs": 0}
+    code, figures = command(tmp_path, "--rtl", RTL, "--netlist", RTL)
+    assert code == 0 and figures == {"failures": 0, "unknown_outputs": 0}
 
 
 def test_compile_error_fails(tmp_path):
