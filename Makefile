@@ -7,7 +7,7 @@ TABLE_CORNERS := tt_27 ss_-40 ss_85 ff_85 ff_-40
 TABLES := $(foreach c,$(TABLE_CORNERS),$(foreach d,$(DEVICES),build/tables/$(c)/$(d).csv))
 DELAYS := $(foreach c,$(TABLE_CORNERS),build/tables/$(c)/delay.csv)
 
-.PHONY: all setup tables response rate test crossings mismatch trim-transfer clean gds picture flow flow-picture
+.PHONY: all setup tables response rate test crossings mismatch trim-transfer lot clean gds picture flow flow-picture
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: tables
@@ -68,6 +68,12 @@ trim-transfer: setup
 	    > build/trim_transfer/$$corner.log 2>&1 || exit 1; tail -n 4 build/trim_transfer/$$corner.log | head -n 1; \
 	done
 	$(PYTHON) scripts/trim_transfer.py build/trim_transfer doc/data/trim_transfer.csv --corners "$(TRANSFER)"
+
+# Outside CI: the production trim of a simulated lot of 1,000 parts on the real-number model, with
+# the model's parameters from its bench at tt and the OTA offsets drawn from the mismatch runs' spread
+lot: setup gds
+	signoff sim signoff/ladder.toml model --corner tt --out build/lot/model > build/lot.log 2>&1 || (cat build/lot.log; exit 1)
+	$(PYTHON) scripts/lot.py --params build/lot/model/spec/model/tt/model_parameters.txt --folder build/lot/run
 
 tables: $(TABLES) $(DELAYS)
 $(TABLES) $(DELAYS): | setup
