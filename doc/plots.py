@@ -83,6 +83,33 @@ def noise_density(path, freq):
     return noise.output_density(freq, temp, otas, ladder)
 
 
+def read_parameters(path):
+    """The model's parameter file as a dict, as a model bench wrote it."""
+    values = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            name, value = words
+            values[name] = float(value)
+        except ValueError:
+            raise DataError(f"{path}:{number}: not 'name value'") from None
+    return values
+
+
+def model_response(run, freq, folder):
+    """Gain (dB) of the model with the parameters of each corner's model run, with the output's hold."""
+    from invox import charge, model
+    hold = np.abs(np.sinc(freq / charge.CLOCK_HZ))
+    columns = []
+    for corner in CORNERS:
+        values = read_parameters(run / "spec" / "model" / corner / "model_parameters.txt")
+        gains = model.response(pathlib.Path(folder) / corner, values, [float(f) for f in freq])
+        columns.append(20 * np.log10(np.abs(gains) * hold))
+    return columns
+
+
 def write_csv(path, header, rows, note):
     lines = [f"# {note}", ",".join(header)]
     lines += [",".join(f"{value:.6g}" if isinstance(value, float) else str(value) for value in row) for row in rows]
@@ -112,6 +139,14 @@ def collect(args):
         raise DataError(f"{run}: no passband figures")
     write_csv(data / "transistor.csv", ("row", "corner", "value"), rows,
               f"worst figure of each row and corner, from {args.label}; written by doc/plots.py collect")
+
+    # the model's response at each corner
+    freq = np.arange(250.0, 20001.0, 250.0)
+    columns = model_response(run, freq, data.parent.parent / "build" / "plots")
+    write_csv(data / "model_response.csv", ("freq_hz",) + CORNERS,
+              [(float(f),) + tuple(float(c[k]) for c in columns) for k, f in enumerate(freq)],
+              f"model gain (dB) with the output's hold, parameters from the model runs of {args.label}; "
+              f"written by doc/plots.py collect")
 
     # noise density at 85 C
     freq = np.geomspace(100.0, 64e3, 200)

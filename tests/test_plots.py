@@ -70,3 +70,10 @@ def test_noise_log_missing_line_fails(tmp_path, cut):
 def test_draw_without_data_fails(tmp_path):
     with pytest.raises(SystemExit):
         plots.main(["draw", "--data", str(tmp_path), "--out", str(tmp_path)])
+
+
+def test_parameters_known_and_garbled(tmp_path):
+    assert plots.read_parameters(write(tmp_path, "p.txt", "# c\nci1 7.38e-12\ngain1 7599\n")) == \
+        {"ci1": 7.38e-12, "gain1": 7599.0}
+    with pytest.raises(plots.DataError):
+        plots.read_parameters(write(tmp_path, "p.txt", "ci1 7.38e-12 extra\n"))
