@@ -171,10 +171,11 @@ those sections, the cells and benches as they stood, and the sign-off command's 
      - integ2 is a listed cell that only the sign-off netlist brings, the fixture no longer includes
        it, and the noise fixture finds a flat OTA's input devices by their gate net
      - noise row on the extracted core, noise_schematic row on the schematic; ``tests/test_noise_bench.py``
-       on a flat case
+       on a flat case; the model and model_check commands read integ2's capacitors from the sign-off
+       netlist (``tests/test_model.py`` on a flat extracted case)
    * - 23
      - No run held one process at three temperatures, so a trim transfer curve "at three temperatures"
        would have shown process spread as temperature.
      - a wrong statement in the datasheet
      - a make target runs the trim path on tt devices at -40, 27 and 85 C
-     - pending with the datasheet
+     - ``make trim-transfer`` (``sweeps/trim_transfer.toml``), whose data and plot are in the datasheet

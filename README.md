@@ -130,6 +130,12 @@ interpreter lacks. The Makefile puts `.venv/bin` first on PATH, so the bench com
 | `make test` | pytest, builds the core's GDS, then `signoff run` on every configuration in `signoff/`, side by side, then prints `signoff/pending` |
 | `make crossings` | outside CI: the block benches at the crossings of `sweeps/crossings.toml`, then `doc/crossings.md` |
 | `make mismatch` | outside CI: supply rejection and the trim over 30 mismatch samples at ss_cold, then `doc/mismatch.md` |
+| `make trim-transfer` | outside CI: the trim path on tt devices at -40, 27 and 85 C, into `doc/data/trim_transfer.csv` |
+| `make lot` | outside CI: the model bench at tt, then the production trim of 1,000 model parts (`scripts/lot.py`), into `doc/data/lot.csv` |
+| `make flow` | ladder_ctrl through the stock OpenROAD flow into `build/flow` (`make flow-picture` redraws `doc/ladder_ctrl.png`) |
+| `python3 doc/plots.py collect --label RUN` | after `make test`: copies the datasheet's figures from `build/signoff/ladder` (and `--mismatch build/mismatch`) into `doc/data` |
+| `python3 doc/plots.py draw` | redraws the datasheet's plots in `doc/` from `doc/data` |
+| `python3 -m invox.trim --lot LOT.csv --codes CODES.csv` | the production trim of a lot (see the datasheet) |
 
 The project needs `signoff`, the sign-off command installed on these machines. Only its last line,
 `SIGNOFF PASS`, means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
