@@ -342,3 +342,43 @@ with or without it. abstol, vntol, gmin, chgtol, itl4, bypass and gear changed t
 run with the trim DAC taken out took the same iterations at 65% of the time, so the DAC's 100
 devices cost about a third of every whole-filter transient. Its units stay repeated devices, because
 one device of 2^k fingers spreads the weights by up to 20% at ss and ff.
+
+## Model
+
+**A missing integrating unit is too weak a fault.** From the charge equations, CI1 or CI3 at 6.38 Cu
+(one unit short) gives 0.145 or 0.236 dB of ripple, under the 0.3 dB limit, so it could not be the
+planted model fault. The fault sizes integ1's Cz for 0.119 Cu instead of 0.119 CI1, which gives 0.66
+dB of ripple in the model at every corner.
+
+**Cz memory during reset.** The first model stored the far end of each zero-forming capacitor as the
+solved target at each edge, even while reset held the outputs, so the first period after release
+started from a wrong charge. Each integrator now reads the far end's present voltage, and in reset
+the solved value is the other output's reset level.
+
+**Stale compiled model.** The model command first reused any compiled model already in its folder,
+so a reused folder ran older sources. It now compiles once per process per folder and deletes the
+old file first.
+
+**Icarus 13 limits.** It refuses unpacked string array parameters and has no `string.getc`, so the
+parameter names are a function with a case statement and `substr`.
+
+**Feedback factor counted the OTA gate twice.** The first beta added the OTA's input capacitance to a
+total that already held it. The settling residue is under 1e-15 either way, and it was mended before
+any figure was taken.
+
+## Control logic
+
+**Hold cells outnumber the logic.** The inputs are checked against a change right at the clock edge,
+with 0.1 ns of uncertainty and 0.1 ns of margin, so the flow's repair added 8 hold buffers and sized
+the 12 port buffers as delay buffers: 42 cells for 18 of logic, with 0.187 ns of hold slack at the
+fast corner.
+
+**The flow reports slack only as the worst over both corners.** Its metrics give no figure for each
+corner, so `flow/slack.tcl` runs in the final report's session and writes the worst slack of each.
+
+**The first reset test could not see an unreset trim register.** trim_in started at 0, so such a
+register took a known value at the first edge, before any reset. trim_in now starts unknown, as the
+DSP's pins are before its own reset.
+
+**`edge` is a SystemVerilog keyword.** A variable of that name gives only a bare syntax error in
+Icarus.
