@@ -60,11 +60,9 @@ def main():
         # window of 128 clock periods from 0.8 ms after rst_n's old release, clear of the start-up step
         ripple, vout = psrr(folder, 1e3, (0.8e-3 + RELEASE, 1.8e-3 + RELEASE))
         figures = {"psrr_1k_db": measure.psrr_db(ripple, vout)}
-    elif bench == "psrr_ends":
-        figures = {}
-        for code in (0, 31):
-            ripple, vout = psrr(folder, 1e3, (0.8e-3 + RELEASE, 1.8e-3 + RELEASE), f"wave_code{code}.txt")
-            figures[f"psrr_code{code}_db"] = measure.psrr_db(ripple, vout)
+    elif bench in ("psrr_code0", "psrr_code31"):
+        ripple, vout = psrr(folder, 1e3, (0.8e-3 + RELEASE, 1.8e-3 + RELEASE))
+        figures = {f"{bench}_db": measure.psrr_db(ripple, vout)}
     elif bench == "psrr20k":
         ripple, vout = psrr(folder, 20e3, (0.5e-3 + RELEASE, 1.0e-3 + RELEASE))
         figures = {"psrr_20k_db": measure.psrr_db(ripple, vout)}

@@ -73,13 +73,13 @@ def test_psrr_known_answer(tmp_path):
     assert code == 0 and figures["psrr_1k_db"] == pytest.approx(60.0, abs=1e-3)
 
 
-def test_psrr_ends_reads_each_code(tmp_path):
-    ripple_wave(tmp_path / "wave_code0.txt", 1e3, 0.05, 50e-6, 1.88e-3)
-    ripple_wave(tmp_path / "wave_code31.txt", 1e3, 0.05, 500e-6, 1.88e-3)
-    code, figures = run("psrr_ends", tmp_path)
-    assert code == 0
-    assert figures["psrr_code0_db"] == pytest.approx(60.0, abs=1e-3)
-    assert figures["psrr_code31_db"] == pytest.approx(40.0, abs=1e-3)
+def test_psrr_code_ends(tmp_path):
+    ripple_wave(tmp_path / "wave.txt", 1e3, 0.05, 500e-6, 1.88e-3)
+    code, figures = run("psrr_code31", tmp_path)
+    assert code == 0 and figures == {"psrr_code31_db": pytest.approx(40.0, abs=1e-3)}
+    ripple_wave(tmp_path / "wave.txt", 1e3, 0.05, 50e-6, 1.88e-3)
+    code, figures = run("psrr_code0", tmp_path)
+    assert code == 0 and figures == {"psrr_code0_db": pytest.approx(60.0, abs=1e-3)}
 
 
 def test_psrr20k_window(tmp_path):
@@ -111,7 +111,8 @@ def test_each_deck_runs_past_its_window():
     tone = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(tone)
     ends = {"passband": tone.TONE_WINDOW[1], "stopband": tone.TONE_WINDOW[1], "psrr": 1.8e-3 + tone.RELEASE,
-            "psrr_ends": 1.8e-3 + tone.RELEASE, "psrr20k": 1.0e-3 + tone.RELEASE}
+            "psrr_code0": 1.8e-3 + tone.RELEASE,
+            "psrr_code31": 1.8e-3 + tone.RELEASE, "psrr20k": 1.0e-3 + tone.RELEASE}
     assert tone.RELEASE == pytest.approx(78.125e-6)
     for bench, end in ends.items():
         stops = re.findall(r"^tran \S+ (\S+)m ", (ROOT / "benches" / f"{bench}.sp").read_text(), re.M)

@@ -1,26 +1,0 @@
-psrr_ends: 50 mV at 1 kHz on vdd at trim codes 0 and 31
-.param ain=0 fin=1k ripple=0.05 fripple=1k vstart={vdd} tramp=1u release=10u tsupply=1 vdd2={vdd}
-.param b4=0 b3=0 b2=0 b1=0 b0=0 tcode=1 c4=0 c3=0 c2=0 c1=0 c0=0
-.include $ROOT/benches/ladder_fixture.spice
-.save v(vdd) v(outp) v(outn)
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-tran 100n 1.878125m 0 500n
-wrdata wave_code0.txt v(vdd) v(outp) v(outn)
-alterparam b4=1
-alterparam b3=1
-alterparam b2=1
-alterparam b1=1
-alterparam b0=1
-alterparam c4=1
-alterparam c3=1
-alterparam c2=1
-alterparam c1=1
-alterparam c0=1
-reset
-tran 100n 1.878125m 0 500n
-wrdata wave_code31.txt v(vdd) v(outp) v(outn)
-.endc
-.end

@@ -341,7 +341,16 @@ saved nothing: each clock edge takes about 80 steps down to 17 ps and 14 Newton 
 with or without it. abstol, vntol, gmin, chgtol, itl4, bypass and gear changed that by under 10%. A
 run with the trim DAC taken out took the same iterations at 65% of the time, so the DAC's 100
 devices cost about a third of every whole-filter transient. Its units stay repeated devices, because
-one device of 2^k fingers spreads the weights by up to 20% at ss and ff.
+one device of 2^k fingers spreads the weights by up to 20% at ss and ff. Once ladder_ctrl came into the decks
+through d_cosim, ngspice printed "Override trtol to 7 for xspice 'A' devices": it sets trtol back to
+7 in any deck with an XSPICE device, so the saving holds only in the start-up and power benches,
+which run the logic as transistors, and the cosimulated decks run as before.
+
+**The cosimulated logic can't be rerun after a reset.** The supply-rejection bench at the trim code
+ends ran two transients in one ngspice, with alterparam and reset between them. After the reset the
+d_cosim instance printed "This VVP simulation has already run and can not be reused" and ran with no
+inputs or outputs, so the second transient had no reset and no trim code, and at ff_hot it ran for
+over 20 minutes. Each code now has its own deck (psrr_code0 and psrr_code31), one transient each.
 
 ## Model
 
