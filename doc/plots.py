@@ -142,7 +142,7 @@ def collect(args):
 
     # the model's response at each corner
     freq = np.arange(250.0, 20001.0, 250.0)
-    columns = model_response(run, freq, data.parent.parent / "build" / "plots")
+    columns = model_response(run, freq, ROOT / "build" / "plots")
     write_csv(data / "model_response.csv", ("freq_hz",) + CORNERS,
               [(float(f),) + tuple(float(c[k]) for c in columns) for k, f in enumerate(freq)],
               f"model gain (dB) with the output's hold, parameters from the model runs of {args.label}; "

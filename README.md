@@ -22,7 +22,7 @@ to 1.98 V and from -40 to 85 C.
  clk ------> phase_gen --> p1e p1 p2e p2 and complements, to every integrator and CMFB
  iref -----> bias -------> OTA currents, trim DAC current
  trim[4:0] -> trim_dac --> differential current into the first stage of integ3's OTA
- rst_n ----> inverter pair -> shorts every integrating capacitor while low
+ rst_n, clk -> ladder_ctrl -> int_rst (shorts every integrating capacitor) and the registered trim code
 ```
 
 Integrators 1 and 3 transfer charge on phase 1 and integrator 2 on phase 2. Each integrator is a
@@ -35,8 +35,11 @@ whole-filter bench simulates its extraction.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit a3f1f4f on 2026-12-23 (`.ci/run` with an
-empty HOME, reports in `build/signoff/ladder/` and `build/signoff/integ2/`). In every whole-filter row
+The figures below come from the clean-clone CI run of commit 313971b on 2026-12-23 (`.ci/run` with an
+empty HOME, reports in `build/signoff/ladder/` and `build/signoff/integ2/`). ladder_ctrl runs as its
+synthesised netlist cosimulated in Icarus in the whole-filter transients, and as the kit's transistor
+cells in the start-up and power benches. The datasheet (`doc/datasheet.md`) gives the main figures
+with their curves. In every whole-filter row
 (passband, stopband, supply rejection, start-up, common mode, trim and the first noise row) integ2 is
 its extraction from the drawn layout and every other cell is its schematic, which the table marks
 "extracted core". The block rows (OTA, stability, switches, phase generator, trim DAC and trim path)
@@ -49,19 +52,20 @@ mismatch samples (seeds 1 to 4) at each corner; the other rows are nominal. The 
 
 | Row | Source | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|---|
-| Passband gain at 1 kHz (function_tt, gain_1k) | extracted core | -0.3 to 0.3 dB | -0.003 | 0.001 | -0.009 | met |
-| THD at 1 kHz, 1 Vpp (stretch) | extracted core | at most -60 dB | -85.2 | -85.1 | -89.2 | met |
+| Passband gain at 1 kHz (function_tt, gain_1k) | extracted core | -0.3 to 0.3 dB | -0.003 | 0.001 | -0.010 | met |
+| THD at 1 kHz, 1 Vpp (stretch) | extracted core | at most -60 dB | -87.1 | -83.7 | -84.1 | met |
 | Attenuation at 12 kHz | extracted core | at least 28 dB | 30.99 | 30.98 | 31.00 | met |
-| Supply rejection at 1 kHz, code 16, worst of 4 samples | extracted core | at least 50 dB | 72.0 | 72.5 | 72.4 | met |
-| Supply rejection at 1 kHz, codes 0 and 31 (project) | extracted core | at least 50 dB | 65.8, 81.6 | 67.9, 89.1 | 63.4, 74.1 | met |
-| Supply rejection at 20 kHz, worst of 4 samples (stretch) | extracted core | at least 40 dB | 77.0 | not run | not run | met |
-| Output offset after trim, worst of 4 samples | extracted core | at most 5 mV | 0.83 | 0.69 | 0.95 | met |
-| Output offset before trim (no limit) | extracted core | | 0.06 to 1.03 | 0.14 to 0.98 | 0.12 to 1.06 | printed |
+| Supply rejection at 1 kHz, code 16, worst of 4 samples | extracted core | at least 50 dB | 71.6 | 70.5 | 70.6 | met |
+| Supply rejection at 1 kHz, codes 0 and 31 (project) | extracted core | at least 50 dB | 67.0, 80.4 | 68.1, 84.9 | 66.4, 82.2 | met |
+| Supply rejection at 20 kHz, worst of 4 samples (stretch) | extracted core | at least 40 dB | 78.0 | not run | not run | met |
+| Output offset after trim, worst of 4 samples | extracted core | at most 5 mV | 1.44 | 1.09 | 1.23 | met |
+| Output offset before trim (no limit) | extracted core | | 0.11 to 5.29 | 0.17 to 5.15 | 0.05 to 5.42 | printed |
 | In-band noise at 85 C, each corner's process and supply (estimate) | extracted core | at most 150 uVrms | 80.9 | 80.3 | 83.7 | met |
 | The same, integ2 as its schematic (project, estimate) | schematic | at most 150 uVrms | 83.1 | 84.0 | 85.7 | met |
 | Supply power | extracted core | at most 0.8 mW at tt | 0.369 | | | met |
-| Start-up to within the bands | extracted core | at most 500 us | 36.8 | 44.6 | 21.2 | met |
-| Output common-mode error of the integrators (project) | extracted core | at most 5 mV | 2.02 | 1.35 | 2.10 | met |
+| Start-up to within the bands (ladder_ctrl as transistors) | extracted core | at most 500 us | 0.0 | 44.6 | 21.2 | met |
+| Integrator release after rst_n, in clock periods (project) | extracted core | 9 to 10 | 9.44 | 9.44 | 9.44 | met |
+| Output common-mode error of the integrators (project) | extracted core | at most 5 mV | 1.52 | 0.93 | 1.87 | met |
 | Differential phase margin, worst integrator and phase | schematic | at least 60 deg | 82.7 | 93.6 | 71.7 | met |
 | The same at ff, 1.98 V, -40 C (project) | schematic | at least 60 deg | | | 78.0 | met |
 | Common-mode phase margin | schematic | at least 45 deg | 119.6 | 125.0 | 114.3 | met |
@@ -84,9 +88,13 @@ mismatch samples (seeds 1 to 4) at each corner; the other rows are nominal. The 
 | cmfb or vbcm to a switching phase line (integ2) | extraction | at most 0.5 fF | 0.45 | | | met |
 | Summing node to own less opposite output (integ2) | extraction | at most 6 fF | 4.28 | | | met |
 | Difference between the two sides of any node (integ2) | extraction | at most 2 fF | 0.91 | | | met |
-| Passband ripple, 0.3 to 3.4 kHz (model) | model | at most 0.3 dB | | | | pending |
-| Model against transistors at 1 kHz | model | -0.1 to 0.1 dB | | | | pending |
-| Logic rows (bench, reset, route, setup, hold) | | | | | | pending |
+| Passband ripple, 0.3 to 3.4 kHz | model | at most 0.3 dB | 0.174 | 0.175 | 0.174 | met |
+| Model minus transistors, gain at 1 kHz | model and extracted core | -0.1 to 0.1 dB | 0.003 | 0.004 | 0.005 | met |
+| Trim step at the output through ladder_ctrl's register (project) | schematic | 0.75 to 2.25 mV | 1.45 to 1.53 | 1.12 to 1.17 | 1.80 to 1.92 | met |
+| Output shift for 50 mV on vdd at codes 0 and 31 through ladder_ctrl (project) | schematic | at most 25 uV | 16.6 | 15.7 | 20.5 | met |
+| Logic bench failures, unknown outputs after reset | RTL and synthesised netlist in Icarus | 0 | 0, 0 | | | met |
+| Routing and DRC violations after the flow | routed ladder_ctrl | 0 | 0 | | | met |
+| Worst setup and hold slack, slow and fast, 5% derate | routed ladder_ctrl, extracted | at least 0 ns | 3904.2, 0.187 | | | met |
 
 The coupling rows read one extracted netlist, the same for every corner. integ2 passes the kit's
 KLayout DRC deck, Magic's full rules and LVS (netgen) in the same run. The sampled-data response from
@@ -94,7 +102,11 @@ the charge equations (`python3 sizing/ladder.py`, not a transistor run) gives 0.
 0.174 dB of ripple, 31.34 dB at 12 kHz and the zero at 8.91 kHz. In the same CI run the planted
 circuit fault `tests/faults/integ1_v2_crossed.patch` moves the 1 kHz gain to 11.58 dB, so function_tt
 catches it, and the layout fault `tests/faults/integ2_phase_under_sp.patch` takes the summing node to
-phase coupling to 1.88 fF, so coupling_inputs catches it. What is still open, with its reason, is in
+phase coupling to 1.88 fF, so coupling_inputs catches it. The model fault
+`tests/faults/integ1_zero_small.patch` (integ1's zero-forming capacitor sized from Cu instead of CI1)
+takes the model's ripple to 0.66 dB at every corner, and the logic fault
+`tests/faults/ctrl_early_release.patch` (the release one period early) fails 16 checks of the logic
+bench. Both configurations end in SIGNOFF PASS. What is still open, with its reason, is in
 `signoff/pending`, which CI prints after the verdict.
 
 ### Crossings and mismatch
@@ -108,13 +120,14 @@ design notes describe, and the deck was mended before that run.
 
 `make mismatch` runs the supply rejection and the trim command over 30 mismatch samples at ss_cold,
 with seeds 10001 to 10030 that CI never draws, on the whole filter with integ2 extracted
-(`doc/mismatch.md`):
+(`doc/mismatch.md`, run at commit 69d2320, before ladder_ctrl came into the decks; the datasheet
+shows the distributions):
 
 | Figure | Smallest | Largest | Mean | Sigma |
 |---|---|---|---|---|
-| Supply rejection at 1 kHz, code 16 | 68.45 dB | 85.07 dB | 74.91 dB | 3.71 dB |
-| Output offset after trim | 0.11 mV | 1.41 mV | 0.69 mV | 0.31 mV |
-| Output offset before trim | 0.10 mV | 5.12 mV | 2.23 mV | 1.39 mV |
+| Supply rejection at 1 kHz, code 16 | 67.85 dB | 88.38 dB | 75.34 dB | 5.03 dB |
+| Output offset after trim | 0.11 mV | 1.46 mV | 0.69 mV | 0.32 mV |
+| Output offset before trim | 0.07 mV | 5.29 mV | 2.25 mV | 1.40 mV |
 
 ## Getting started
 
@@ -145,9 +158,9 @@ list. One bench at one corner runs with `signoff sim signoff/ladder.toml BENCH -
 
 | Figure | Budget | Measured | Command |
 |---|---|---|---|
-| CPU time of every sign-off run together | 10,000 s | 9,405 s for commit a3f1f4f, then 8,846 s for a70b2ce and 10,939 s for 30f17c4 with the same circuits and benches (ladder and integ2 side by side) | `.ci/run` prints it beside the wall time |
-| Wall time of the whole CI run, 8 cores | 30 min | 1537 s (25.6 min) for commit a3f1f4f, of which 1451 s for the two sign-off runs; 1434 s for a70b2ce and 1783 s (29.7 min) for 30f17c4; 1697 s for commit 32e02c7 | `.ci/run` on a clean clone |
-| CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 73 and 80 s per simulated ms (147 and 160 s for the 2 ms passband) at commit a3f1f4f, on an otherwise idle machine; 57 to 61 before the trim DAC's unit devices and the extracted core | `make rate` (runs `scripts/rate.sh`) |
+| CPU time of every sign-off run together | 10,000 s | 12,704 s for commit 313971b, with ladder_ctrl, the model check and the flow (ladder and integ2 side by side); 9,405, 8,846 and 10,939 s for commits a3f1f4f, a70b2ce and 30f17c4 before them | `.ci/run` prints it beside the wall time |
+| Wall time of the whole CI run, 8 cores | 30 min | 2034 s (33.9 min) for commit 313971b, of which 1925 s for the two sign-off runs; 1537, 1434 and 1783 s for commits a3f1f4f, a70b2ce and 30f17c4 | `.ci/run` on a clean clone |
+| CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 73 and 80 s per simulated ms (147 and 160 s for the 2 ms passband) at commit a3f1f4f, on an otherwise idle machine; ladder_ctrl through d_cosim adds about 18% (206 s against 174 s for the passband on a shared machine) | `make rate` (runs `scripts/rate.sh`) |
 | CPU time of one trim sample (choose run and two hold runs, 3.5 ms simulated) | | 527 s at ff_hot, 212 s at tt and 181 s at ss_cold for mismatch seed 1, against 912, 364 and 260 s with the former 1.6 ms hold runs | the trim command on one sample, timed with bash's `time` |
 
 The whole-filter transient now carries about 415 transistors: the trim DAC's binary weights are 31

@@ -1,0 +1,183 @@
+# invox-ladder datasheet
+
+invox-ladder is a hard macro for the voice-band transmit path of a telephony codec on SKY130. It is a
+fully differential third-order elliptic lowpass built as a switched-capacitor leapfrog ladder, clocked
+at 128 kHz. It passes 0 to 3.4 kHz at 0 dB, has its transmission zero near 8.9 kHz and attenuates by
+about 31 dB at 12 kHz. The macro shares its 1.8 V rail with the codec's DSP, so it is designed for
+supply rejection first: every current source whose drain follows vdd is cascoded, and each OTA's
+common-mode reference is its own replica. A 5-bit trim of the output offset, set once in production,
+is part of the macro.
+
+The filter is three integrators of a fully differential two-stage Miller OTA with switched-capacitor
+common-mode feedback. Integrators 1 and 3 transfer charge on phase 1 and integrator 2 on phase 2. The
+clock phases come from an on-chip non-overlapping generator, the OTA currents from a mirror tree fed
+by iref, and the trim current from a binary-weighted DAC into the first stage of the last OTA. A small
+synchronous block, ladder_ctrl, holds the integrators in reset after power-on and registers the trim
+code.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, shared with the DSP |
+| inp, inn | input | differential signal, common mode at vcm, up to 1 Vpp differential |
+| outp, outn | output | differential output, common mode at vcm, for 2 pF per side |
+| vcm | input | analog ground, 0.9 V from the codec's reference buffer (100 ohm source) |
+| iref | input | 10 uA reference current into the macro |
+| clk | input | 128 kHz clock, 50% duty, CMOS levels |
+| rst_n | input | active low reset, held low until vdd is within range |
+| trim4 .. trim0 | input | offset trim code, offset binary, 16 is mid-scale |
+
+rst_n asserts the integrator reset at once, without a clock. After rst_n rises the reset is held for
+10 clock edges (a two-stage synchroniser, then 8 periods), so the integrators start from zero
+78 us after rst_n at 128 kHz. The trim pins are registered on the rising clock edge, read 16 while
+rst_n is low and for two edges after it rises, and reach the DAC in one step.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| Clock frequency | | 128 | | kHz |
+| Reference current iref | | 10 | | uA |
+| vcm | | 0.9 | | V |
+| Load on each output | | 2 | | pF |
+
+## Electrical characteristics
+
+The figures below come from the clean-clone CI run of commit 313971b on 2026-12-23 (`.ci/run`,
+reports in `build/signoff/ladder/`). "Extracted core" means the whole filter with integ2 as its
+extraction from the drawn layout and every other cell as its schematic; ladder_ctrl is its
+synthesised netlist, cosimulated in Icarus, except in the start-up and power rows, where it is the
+kit's transistor cells. "Model" means the real-number model with parameters from block runs at the
+same corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
+high) and ff_hot (ff, 1.98 V, 85 C, low). Rows over mismatch give the worst of four samples.
+
+| Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| Passband gain | 1 kHz, 1 Vpp differential | -0.3 to 0.3 dB | -0.003 | 0.001 | -0.010 | extracted core |
+| Passband ripple | 0.3 to 3.4 kHz | at most 0.3 dB | 0.174 | 0.175 | 0.174 | model |
+| Model minus transistors | gain at 1 kHz | -0.1 to 0.1 dB | 0.003 | 0.004 | 0.005 | model and extracted core |
+| Attenuation | 12 kHz | at least 28 dB | 30.99 | 30.98 | 31.00 | extracted core |
+| THD | 1 kHz, 1 Vpp differential | at most -60 dB (stretch) | -87.1 | -83.7 | -84.1 | extracted core |
+| Supply rejection | 50 mV at 1 kHz on vdd, code 16 | at least 50 dB | 71.6 | 70.5 | 70.6 | extracted core |
+| Supply rejection | the same at codes 0 and 31 | at least 50 dB | 67.0, 80.4 | 68.1, 84.9 | 66.4, 82.2 | extracted core |
+| Supply rejection | 50 mV at 20 kHz on vdd | at least 40 dB (stretch) | 78.0 | | | extracted core |
+| Output offset after trim | code chosen at 27 C and 1.8 V, then -40 and 85 C, 1.62 and 1.98 V | at most 5 mV | 1.44 | 1.09 | 1.23 | extracted core |
+| Output offset before trim | code 16, 27 C, 1.8 V | | 0.11 to 5.29 | 0.17 to 5.15 | 0.05 to 5.42 | extracted core |
+| Output noise, 0.3 to 3.4 kHz | 85 C, estimate by kT/C folding | at most 150 uVrms | 80.9 | 80.3 | 83.7 | extracted core |
+| Output noise, the same | integ2 as its schematic | at most 150 uVrms | 83.1 | 84.0 | 85.7 | schematic |
+| Supply power | | at most 0.8 mW at tt | 0.369 | | | extracted core |
+| Start-up | from the end of a 10 us supply ramp | at most 500 us | 0.0 | 44.6 | 21.2 | extracted core |
+| Integrator release after rst_n | | 9 to 10 periods | 9.44 | 9.44 | 9.44 | extracted core |
+| Trim step at the output | all 32 codes, through ladder_ctrl | 0.75 to 2.25 mV | 1.45 to 1.53 | 1.12 to 1.17 | 1.80 to 1.92 | schematic |
+
+Start-up is read on the samples just before each rising clock edge, so 0.0 at tt means that every
+node was inside its band at the first sample after the ramp, 5.6 us later. The control logic meets
+its own rows: no failed check in its Icarus bench and no unknown output after reset, and the routed
+block has no violation, 3,904 ns of setup slack and 0.187 ns of hold slack over the slow and fast
+corners with a 5% derate (`doc/logic.md`).
+
+## Typical curves
+
+The response of the real-number model at the three sign-off corners, with the transistor figures at
+1 and 12 kHz as points. The model's capacitors are integ1's and integ3's from their schematics and
+integ2's from its extraction, and its OTA figures come from the OTA bench at the same corner.
+
+![Response 0 to 20 kHz](response.png)
+
+![Passband detail](passband.png)
+
+Supply rejection of a 50 mV ripple on vdd, at 1 kHz with the trim at mid-scale and at both ends of its
+range, and at 20 kHz (typical only). The dashed line is the specification's 50 dB.
+
+![Supply rejection](psrr.png)
+
+The output noise density at 85 C, an estimate from .noise with kT/C folding (ngspice has no periodic
+noise analysis). Its integral from 0.3 to 3.4 kHz is the noise row of the table.
+
+![Noise density](noise.png)
+
+The output offset against the trim code on typical devices at three temperatures (`make
+trim-transfer`). The step is 1.24, 1.47 and 1.68 mV a code at -40, 27 and 85 C, because the DAC's current is
+fixed while the last OTA's gm falls with temperature.
+
+![Trim transfer](trim.png)
+
+Supply rejection and offset over 30 mismatch samples at ss_cold (`make mismatch`, commit 69d2320, seeds 10001 to 10030, ladder_ctrl not yet in the decks,
+`doc/mismatch.md`).
+
+![Mismatch](mismatch.png)
+
+## Reset and trim register
+
+ladder_ctrl is synthesised onto sky130_fd_sc_hd and routed by the stock OpenROAD flow (`doc/logic.md`).
+The whole-filter transients cosimulate its netlist in Icarus, and the start-up and power benches run
+it as the kit's transistor cells.
+
+| Event | Timing |
+|---|---|
+| rst_n falls | int_rst rises at once, trim reads 16 |
+| rst_n rises | the synchroniser lets go on the 2nd rising clock edge, then trim follows trim4..trim0 |
+| 10th rising edge after rst_n | int_rst falls and the integrators start |
+| trim pins change | the DAC takes the new code on the next rising edge, all bits at once |
+
+![ladder_ctrl routed](ladder_ctrl.png)
+
+## Production trim
+
+The offset is trimmed once, at 27 C and 1.8 V, with rst_n released and no input:
+
+1. Set the code to 16 and measure the differential output offset.
+2. Set the code to 31 (or 0) and measure again.
+3. Run `python3 -m invox.trim --offset16 A --offsetEnd B --end 31`, which fits the line through the
+   two points and prints the code whose predicted offset is nearest zero, and program it.
+
+The nominal step is 1.5 mV a code, and at 27 C the trim reaches -23.6 to +22.1 mV on typical devices. A measurement whose slope is
+outside 0.5 to 2 times the nominal, or an offset beyond 100 mV, is refused. A lot is trimmed from a
+CSV file with the header `part,offset16_mv,offset_end_mv,end_code`:
+
+    python3 -m invox.trim --lot lot.csv --codes codes.csv
+
+codes.csv holds `part,code,residual_mv,slope_mv,saturated` for every part that was accepted. A
+garbled or out-of-range row is refused with a message naming the part and gets no code, and the
+command then exits with 1, after the other parts are written. An offset beyond the trim range gets
+the end code with saturated set.
+
+On the transistors, the CI run's trim command chooses the code this way on each corner and mismatch
+sample and holds it at -40 and 85 C from 1.62 to 1.98 V, where the worst offset is 1.44 mV
+against the specification's 5 mV. On the model, `make lot` trims 1,000 parts whose OTA offsets are
+drawn with a sigma of 1.07 mV (the output spread of the mismatch run above, referred to the
+three OTAs), using the trim steps of the three temperatures above. A supply move of 0.25 mV is added
+to every part's magnitude, because the model has no supply path (the transistor trim holds moved by
+0.15 mV between 1.62 and 1.98 V).
+
+| Temperature | Supply | Parts within 5 mV | Worst |
+|---|---|---|---|
+| -40 C | 1.62 and 1.98 V | 1,000 of 1,000 | 1.99 mV |
+| 27 C | 1.62 and 1.98 V | 1,000 of 1,000 | 0.98 mV |
+| 85 C | 1.62 and 1.98 V | 1,000 of 1,000 | 2.24 mV |
+
+The lot's figures are the model's (`doc/data/lot.csv`, seed 1), with the trim steps of the
+`make trim-transfer` run and the spread of the mismatch run above. The model leaves out how the OTA
+offsets themselves move with temperature.
+
+## Real-number model
+
+`model/ladder3_model.sv` is the macro's real-number model for a system simulation in any
+SystemVerilog simulator that takes real ports (Icarus 13 is used here). Its ports are the macro's
+clk, the integrator reset (int_rst, which ladder_ctrl makes from rst_n), the registered trim code, and
+the differential input and output as reals. Its parameters are read from a file, and the model bench
+writes that file at each corner from the OTA bench and the capacitors of the netlist
+(`doc/model.md`). It agrees with the transistors on the 1 kHz gain within 0.005 dB at the three
+corners (model_gain row).
+
+## Layout
+
+integ2, the middle integrator, is drawn with its OTA, CMFB, switches and common-centroid capacitor
+array, and every whole-filter figure above simulates its extraction (`doc/layout.md`). integ1 and
+integ3 are schematics with wire loads taken from integ2's extraction. ladder_ctrl is a routed block of
+50 um by 50 um.
+
+![integ2](integ2.png)
