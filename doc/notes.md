@@ -342,9 +342,11 @@ with or without it. abstol, vntol, gmin, chgtol, itl4, bypass and gear changed t
 run with the trim DAC taken out took the same iterations at 65% of the time, so the DAC's 100
 devices cost about a third of every whole-filter transient. Its units stay repeated devices, because
 one device of 2^k fingers spreads the weights by up to 20% at ss and ff. Once ladder_ctrl came into the decks
-through d_cosim, ngspice printed "Override trtol to 7 for xspice 'A' devices": it sets trtol back to
-7 in any deck with an XSPICE device, so the saving holds only in the start-up and power benches,
-which run the logic as transistors, and the cosimulated decks run as before.
+through d_cosim, ngspice printed "Override trtol to 7 for xspice 'A' devices": with an XSPICE device
+in the deck it takes xtrtol in place of trtol, and the cosimulated logic sets xtrtol to 7 (its default
+of 1 tripled the CPU time). The saving therefore holds only in the start-up and power benches, which
+run the logic as transistors, and the cosimulated decks run at 7 as before. xtrtol 14 has not been
+tried.
 
 **The cosimulated logic can't be rerun after a reset.** The supply-rejection bench at the trim code
 ends ran two transients in one ngspice, with alterparam and reset between them. After the reset the
