@@ -7,7 +7,7 @@ TABLE_CORNERS := tt_27 ss_-40 ss_85 ff_85 ff_-40
 TABLES := $(foreach c,$(TABLE_CORNERS),$(foreach d,$(DEVICES),build/tables/$(c)/$(d).csv))
 DELAYS := $(foreach c,$(TABLE_CORNERS),build/tables/$(c)/delay.csv)
 
-.PHONY: all setup tables response rate test crossings mismatch clean gds picture logic
+.PHONY: all setup tables response rate test crossings mismatch trim-transfer lot clean gds picture flow flow-picture logic
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: tables
@@ -57,6 +57,23 @@ mismatch: setup gds logic
 	$(MISMATCH) -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1; status=$$?; \
 	tail -n 3 build/mismatch.log; \
 	$(PYTHON) scripts/mismatch.py --samples $(SAMPLES) --command "$(MISMATCH)" --status $$status doc/mismatch.md
+
+# Outside CI: the trim path on tt devices at -40, 27 and 85 C, for the datasheet's trim transfer
+TRANSFER := tt_cold tt tt_hot
+
+trim-transfer: setup
+	@mkdir -p build/trim_transfer
+	for corner in $(TRANSFER); do \
+	  signoff sim sweeps/trim_transfer.toml trim_path --corner $$corner --out build/trim_transfer/$$corner \
+	    > build/trim_transfer/$$corner.log 2>&1 || exit 1; tail -n 4 build/trim_transfer/$$corner.log | head -n 1; \
+	done
+	$(PYTHON) scripts/trim_transfer.py build/trim_transfer doc/data/trim_transfer.csv --corners "$(TRANSFER)"
+
+# Outside CI: the production trim of a simulated lot of 1,000 parts on the real-number model, with
+# the model's parameters from its bench at tt and the OTA offsets drawn from the mismatch runs' spread
+lot: setup gds
+	signoff sim signoff/ladder.toml model --corner tt --out build/lot/model > build/lot.log 2>&1 || (cat build/lot.log; exit 1)
+	$(PYTHON) scripts/lot.py --params build/lot/model/spec/model/tt/model_parameters.txt --folder build/lot/run
 
 tables: $(TABLES) $(DELAYS)
 $(TABLES) $(DELAYS): | setup
@@ -108,6 +125,17 @@ build/logic/ladder_ctrl_cosim.vvp build/logic/ladder_ctrl_cosim.model &: benches
 # the picture in doc/layout.md, committed with its script
 picture: build/gds/integ2.gds
 	klayout -zz -r doc/integ2_png.py -rd gds=build/gds/integ2.gds -rd out=doc/integ2.png
+
+# ladder_ctrl through the stock flow into build/flow, and the picture of the routed block
+FLOW_GDS := build/flow/results/sky130hd/ladder_ctrl/base/6_final.gds
+
+flow: $(FLOW_GDS)
+
+$(FLOW_GDS): rtl/ladder_ctrl.sv $(wildcard flow/*) | setup
+	flow/run.sh build/flow
+
+flow-picture: $(FLOW_GDS)
+	klayout -zz -r doc/ladder_ctrl_png.py -rd gds=$(FLOW_GDS) -rd out=doc/ladder_ctrl.png
 
 clean:
 	rm -rf build

@@ -329,3 +329,67 @@ inside vcm, the top buses are reordered so that rst_b, which holds still while t
 beside them, and a project row (coupling_cmfb) bounds their coupling to any switching phase line at
 0.5 fF. The drawn core now gives 0.31 fF (cmfb to p1) and 0.45 fF (vbcm to p1e_b).
 
+
+**Transient tolerance.** The whole-filter transients ran at 73 to 80 CPU s per simulated ms. The
+truncation-error tolerance trtol was raised from ngspice's 7 to 14 in the shared fixture. At tt, one
+run of each against the other with the same seeds gave: 1 kHz gain -0.0028 and -0.0071 dB, THD -85.2
+and -81.9 dB, 12 kHz attenuation 30.986 and 30.990 dB, supply rejection of two mismatch samples 71.98
+and 73.27 dB against 72.32 and 72.58 dB, untrimmed offsets 0.462 and 1.025 mV against 0.475 and 1.026
+mV, trimmed 0.452 and 0.828 mV against 0.453 and 0.824 mV. The passband transient took 114 s in place
+of 153 s and a trim sample about 30% less. On ff devices at -40 C (the trim bench's cold holds) it
+saved nothing: each clock edge takes about 80 steps down to 17 ps and 14 Newton iterations a step,
+with or without it. abstol, vntol, gmin, chgtol, itl4, bypass and gear changed that by under 10%. A
+run with the trim DAC taken out took the same iterations at 65% of the time, so the DAC's 100
+devices cost about a third of every whole-filter transient. Its units stay repeated devices, because
+one device of 2^k fingers spreads the weights by up to 20% at ss and ff. Once ladder_ctrl came into the decks
+through d_cosim, ngspice printed "Override trtol to 7 for xspice 'A' devices": with an XSPICE device
+in the deck it takes xtrtol in place of trtol, and the cosimulated logic sets xtrtol to 7 (its default
+of 1 tripled the CPU time). The saving therefore holds only in the start-up and power benches, which
+run the logic as transistors, and the cosimulated decks run at 7 as before. xtrtol 14 has not been
+tried.
+
+**The cosimulated logic can't be rerun after a reset.** The supply-rejection bench at the trim code
+ends ran two transients in one ngspice, with alterparam and reset between them. After the reset the
+d_cosim instance printed "This VVP simulation has already run and can not be reused" and ran with no
+inputs or outputs, so the second transient had no reset and no trim code, and at ff_hot it ran for
+over 20 minutes. Each code now has its own deck (psrr_code0 and psrr_code31), one transient each.
+
+## Model
+
+**A missing integrating unit is too weak a fault.** From the charge equations, CI1 or CI3 at 6.38 Cu
+(one unit short) gives 0.145 or 0.236 dB of ripple, under the 0.3 dB limit, so it could not be the
+planted model fault. The fault sizes integ1's Cz for 0.119 Cu instead of 0.119 CI1, which gives 0.66
+dB of ripple in the model at every corner.
+
+**Cz memory during reset.** The first model stored the far end of each zero-forming capacitor as the
+solved target at each edge, even while reset held the outputs, so the first period after release
+started from a wrong charge. Each integrator now reads the far end's present voltage, and in reset
+the solved value is the other output's reset level.
+
+**Stale compiled model.** The model command first reused any compiled model already in its folder,
+so a reused folder ran older sources. It now compiles once per process per folder and deletes the
+old file first.
+
+**Icarus 13 limits.** It refuses unpacked string array parameters and has no `string.getc`, so the
+parameter names are a function with a case statement and `substr`.
+
+**Feedback factor counted the OTA gate twice.** The first beta added the OTA's input capacitance to a
+total that already held it. The settling residue is under 1e-15 either way, and it was mended before
+any figure was taken.
+
+## Control logic
+
+**Hold cells outnumber the logic.** The inputs are checked against a change right at the clock edge,
+with 0.1 ns of uncertainty and 0.1 ns of margin, so the flow's repair added 8 hold buffers and sized
+the 12 port buffers as delay buffers: 42 cells for 18 of logic, with 0.187 ns of hold slack at the
+fast corner.
+
+**The flow reports slack only as the worst over both corners.** Its metrics give no figure for each
+corner, so `flow/slack.tcl` runs in the final report's session and writes the worst slack of each.
+
+**The first reset test could not see an unreset trim register.** trim_in started at 0, so such a
+register took a known value at the first edge, before any reset. trim_in now starts unknown, as the
+DSP's pins are before its own reset.
+
+**`edge` is a SystemVerilog keyword.** A variable of that name gives only a bare syntax error in
+Icarus.
