@@ -124,7 +124,7 @@ build/logic/ladder_ctrl_cosim.vvp build/logic/ladder_ctrl_cosim.model &: benches
 
 # the picture in doc/layout.md, committed with its script
 picture: build/gds/integ2.gds
-	klayout -zz -r doc/integ2_png.py -rd gds=build/gds/integ2.gds -rd out=doc/integ2.png
+	klayout -zz -r doc/layout_png.py -rd gds=build/gds/integ2.gds -rd out=doc/integ2.png -rd style=core -rd size=900
 
 # ladder_ctrl through the stock flow into build/flow, and the picture of the routed block
 FLOW_GDS := build/flow/results/sky130hd/ladder_ctrl/base/6_final.gds
@@ -135,7 +135,7 @@ $(FLOW_GDS): rtl/ladder_ctrl.sv $(wildcard flow/*) | setup
 	flow/run.sh build/flow
 
 flow-picture: $(FLOW_GDS)
-	klayout -zz -r doc/ladder_ctrl_png.py -rd gds=$(FLOW_GDS) -rd out=doc/ladder_ctrl.png
+	klayout -zz -r doc/layout_png.py -rd gds=$(FLOW_GDS) -rd out=doc/ladder_ctrl.png -rd style=routed -rd size=600
 
 clean:
 	rm -rf build

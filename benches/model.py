@@ -44,14 +44,10 @@ def main():
         "model_gain_1k_db": float(decibels[-2]),
         "model_atten_12k_db": float(-decibels[-1]),
     }
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise model.ModelError(f"{name} is not finite")
     low, high = int(np.argmin(decibels[:len(passband)])), int(np.argmax(decibels[:len(passband)]))
     print(f"model: passband 300 to 3400 Hz every 50 Hz, lowest {decibels[low]:.4f} dB at {passband[low]:.0f} Hz, "
           f"highest {decibels[high]:.4f} dB at {passband[high]:.0f} Hz (sampled V3, without the output's hold)")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    model.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Gain at 1 kHz of the real-number model against the transistor passband at the same corner."""
-import math
 import os
 import pathlib
 import sys
@@ -72,13 +71,9 @@ def main():
     measured = transistor_gain(folder, header, netlist)
     figures = {"gain_error_db": modelled - measured, "model_gain_1k_db": modelled,
                "transistor_gain_1k_db": measured}
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise model.ModelError(f"{name} is not finite")
     print("model_check: model with OTA gains " + ", ".join(f"{otas[k]['gain_db']:.2f}" for k in (1, 2, 3))
           + " dB; both outputs measured over 1 to 2 ms, the model's V3 held for a period as the circuit holds it")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    model.print_figures(figures)
 
 
 if __name__ == "__main__":

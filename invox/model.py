@@ -565,6 +565,15 @@ def corner_parameters(folder, header, netlist, trim_step):
     return values, otas, differences
 
 
+def print_figures(figures):
+    """Prints each figure as "name = value" for sign-off, after checking that every one is finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
 def feedback_factor(values, k):
     """beta of integrator k in its transfer phase, as the model computes it."""
     v = values

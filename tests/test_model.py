@@ -393,3 +393,15 @@ def test_capacitor_mismatch_is_seen(tmp_path):
     header.write_text(HEADER.read_text().replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=on"))
     with pytest.raises(model.ModelError):
         model.capacitor_mismatch(header)
+
+
+def test_print_figures_prints_each_value(capsys):
+    model.print_figures({"ripple_db": 0.17449, "model_gain_1k_db": -0.5})
+    assert capsys.readouterr().out == "ripple_db = 0.1745\nmodel_gain_1k_db = -0.5000\n"
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_print_figures_refuses_a_figure_that_is_not_finite(capsys, bad):
+    with pytest.raises(model.ModelError, match="gain_error_db"):
+        model.print_figures({"ripple_db": 0.1, "gain_error_db": bad})
+    assert capsys.readouterr().out == ""

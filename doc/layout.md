@@ -4,7 +4,7 @@ integ2, the middle integrator, is drawn whole by `layout/integ2.py`, which write
 `build/gds/integ2.gds` (`make gds`). The script places every device and wire by hand. Transistors,
 taps and MIM capacitors are drawn by small functions in it, and the OTA's nulling resistor comes from
 Magic's own generator (`layout/devices.tcl`, run into `build/magic`). `doc/integ2.png` is drawn from
-the GDS by `doc/integ2_png.py` (`make picture`).
+the GDS by `doc/layout_png.py` (`make picture`).
 
 ![integ2](integ2.png)
 
