@@ -5,10 +5,11 @@
 * the d_cosim model, written by make logic with the path of the compiled netlist
 .include $ROOT/build/logic/ladder_ctrl_cosim.model
 
-* Any XSPICE device makes ngspice cut trtol from 7 to 1, which costs a whole-filter transient three
-* to four times its CPU time. Every bench was settled and checked at 7, so it is put back.
+* With an XSPICE device in the deck ngspice takes xtrtol in place of trtol, and its default of 1
+* costs a whole-filter transient three to four times its CPU time. 14 is the trtol that the shared
+* fixture sets for the decks without XSPICE devices (ladder_fixture_common.spice, doc/notes.md).
 .control
-set xtrtol=7
+set xtrtol=14
 .endc
 
 .subckt ladder_ctrl vdd vss clk rst_n trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 int_rst trim4 trim3 trim2 trim1 trim0

@@ -10,11 +10,9 @@
 
 * Looser than the default reltol and trtol on purpose. reltol 2e-3 against 1e-3 moved the 1 kHz gain
 * by under 0.001 dB and psrr by under 0.7 dB, at 40% of the CPU time. trtol 14 against 7 moved, at tt,
-* the 1 kHz gain by 0.004 dB, the 12 kHz attenuation by 0.003 dB, psrr by 0.7 dB at most and the trim
-* offsets by 0.013 mV at most, at 70% of the CPU time (doc/notes.md). It saves nothing on ff devices
-* at -40 C, where the steps are set by the phase edges. With an XSPICE device in the deck ngspice
-* takes xtrtol in place of trtol, and the cosimulated logic sets that to 7, so trtol 14 acts only with
-* ladder_ctrl as transistors (start-up and power).
+* the 1 kHz gain by 0.004 dB, the 12 kHz attenuation by 0.005 dB, psrr by 1.3 dB at most and the trim
+* offsets by 0.013 mV at most (0.06 mV in the ff, -40 C holds), at 70% of the CPU time. The
+* cosimulated decks get it through xtrtol (ladder_ctrl_cosim.spice).
 .options reltol=2e-3 trtol=14
 
 * supply with its ripple
