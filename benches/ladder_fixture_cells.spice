@@ -3,8 +3,13 @@
 .include $ROOT/build/logic/ladder_ctrl.spice
 .include $ROOT/benches/ladder_fixture_common.spice
 
-* Breakpoints at 0.8, 1.6 and 2.4 ns after each clock edge, for ngspice's time grid only (the source
-* drives nothing). Without them the steps that suit the analog blocks stepped over the flops'
-* internal switching just after an edge, the counter's flops let data through on the falling edge,
-* and the start-up bench saw the release a period late at tt and 14 periods late at ss_cold.
+* The kit's flops need both of the following to keep their state at the clock edges, checked
+* against the trapezoidal rule at trtol 1 (doc/notes.md). Without them the synchroniser's first flop
+* fell back to 0 with its input high, the counter skipped or counted on falling edges, or data raced
+* through both synchroniser flops on one edge, and the release came early, late or never.
+
+* gear at the default trtol, in place of the fixture's trapezoidal rule at 14
+.options trtol=7 method=gear
+
+* breakpoints 0.8, 1.6 and 2.4 ns after each clock edge, for the time grid only (drives nothing)
 vgrid grid 0 pulse(0 1 0 0.8n 0.8n 0.8n 3.90625u)

@@ -344,9 +344,44 @@ devices cost about a third of every whole-filter transient. Its units stay repea
 one device of 2^k fingers spreads the weights by up to 20% at ss and ff. Once ladder_ctrl came into the decks
 through d_cosim, ngspice printed "Override trtol to 7 for xspice 'A' devices": with an XSPICE device
 in the deck it takes xtrtol in place of trtol, and the cosimulated logic sets xtrtol to 7 (its default
-of 1 tripled the CPU time). The saving therefore holds only in the start-up and power benches, which
-run the logic as transistors, and the cosimulated decks run at 7 as before. xtrtol 14 has not been
-tried.
+of 1 tripled the CPU time). The saving therefore held only in the start-up and power benches, which
+run the logic as transistors, and CI took 12,704 CPU s against its cap of 10,000.
+
+xtrtol is now 14 as well. Against 7, with the same seeds (`signoff sim`, 8 runs at once on 8 cores):
+
+| Run | xtrtol 7 | xtrtol 14 |
+|---|---|---|
+| passband and stopband at tt, CPU s | 189, 180 | 129, 133 |
+| gain_1k, atten_12k, thd_1k at tt | -0.0027 dB, 30.987 dB, -87.2 dB | -0.0071 dB, 30.992 dB, -81.0 dB |
+| psrr_code0 at tt | 67.04 dB | 68.22 dB |
+| trim, ff_hot sample 1, CPU s of the choose run, cold hold, hot hold | 158, 641, 89 | 110, 675, 63 |
+| trim, ff_hot samples 1 and 2, offsets at -40 C, 1.62 and 1.98 V | +0.427, +0.280; -0.388, -0.494 mV | +0.483, +0.349; -0.416, -0.519 mV |
+| trim, ff_hot samples 1 and 2, trimmed worst | 0.919, 0.539 mV | 0.917, 0.540 mV |
+
+The looser tolerance moves the cold holds on ff devices by up to 0.06 mV, more than at tt, and lifts
+the THD floor of the 1 kHz record from -87 to -81 dB, both far inside their rows (5 mV, -60 dB). It
+saves nothing in those cold holds.
+
+KLU in place of ngspice's default sparse solver took a quarter off the cold holds with the offsets
+within 0.01 mV, and nothing at tt. In the power deck, which runs ladder_ctrl as kit transistors, it
+took 94 CPU s for the first 50 us against 16 s, with twelve times the Newton iterations, so it was
+not kept.
+
+**Longer NMOS in the phase generator's drivers.** The Newton failures in cold ff gates (above) come
+from the 1 and 4 um nfet_01v8 at 0.15 um. In copies of the first 0.2 ms of an ff_hot, -40 C trim hold
+(sample 1) with the generator's NMOS lengthened:
+
+| Phase generator NMOS | CPU s | Newton iterations |
+|---|---|---|
+| as before, 0.15 um | 105 | 110,001 |
+| every 0.15 um NMOS at 0.18 um | 19 | 12,618 |
+| the 1 and 4 um NMOS of the drivers and the clock buffer at 0.18 um | 20 | 11,730 |
+| the 4 um NMOS of the output drivers alone at 0.18 um | 51 | 59,199 |
+
+The drivers and the clock buffer (pg_drv) now have 0.18 um NMOS. The phase rows moved by under
+0.4 ns (shortest gap 19.75 to 20.12 ns at ff_hot, slowest edge 1.074 to 1.083 ns at ss_cold), the
+offset at the end of that 0.2 ms by 0.02 mV, and an ff_hot trim sample took 236 CPU s in place of
+about 900.
 
 **The cosimulated logic can't be rerun after a reset.** The supply-rejection bench at the trim code
 ends ran two transients in one ngspice, with alterparam and reset between them. After the reset the
@@ -390,6 +425,27 @@ corner, so `flow/slack.tcl` runs in the final report's session and writes the wo
 **The first reset test could not see an unreset trim register.** trim_in started at 0, so such a
 register took a known value at the first edge, before any reset. trim_in now starts unknown, as the
 DSP's pins are before its own reset.
+
+**Kit flops on the analog time grid.** In the start-up deck the transistor ladder_ctrl released the
+integrators 13.44 periods after rst_n at tt, with the trapezoidal rule at the fixture's trtol 14 and
+breakpoints after each clock edge. The saved flop outputs of the first 0.16 ms showed why: the
+synchroniser's first flop fell from 1 to 0 on a rising edge with its input high, which cleared the
+counter. We ran the same 0.16 ms with other integration settings and read the edges of the
+synchroniser, the counter and int_rst:
+
+| Setting | tt | ff_hot | CPU s at tt |
+|---|---|---|---|
+| trapezoidal, trtol 14, breakpoints | release at 13.44 periods | not run | 33 |
+| trapezoidal, trtol 7, breakpoints | counter skips, int_rst falls and rises again | not run | 42 |
+| trapezoidal, trtol 1, breakpoints | 9.44 | 9.44 | 95 |
+| gear, trtol 14, breakpoints | both synchroniser flops take rst_n on one edge, 8.44 | not run | 43 |
+| gear, trtol 7, breakpoints | 9.44 | 9.44 | 64 |
+| gear, trtol 7, no breakpoints | 9.44 | counter's first flop toggles on both edges, no release | 57 |
+
+The trapezoidal rule at trtol 1 is the reference. The transistor-logic fixture now runs gear at
+trtol 7 and keeps the breakpoints, which agrees with it at both corners. The whole start-up bench
+then gave a release of 9.44 periods at tt, ss_cold and ff_hot, and took about 450 CPU s a corner
+against 166 to 208 s before.
 
 **`edge` is a SystemVerilog keyword.** A variable of that name gives only a bare syntax error in
 Icarus.
