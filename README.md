@@ -35,7 +35,7 @@ whole-filter bench simulates its extraction.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 313971b on 2026-12-23 (`.ci/run` with an
+The figures below come from the clean-clone CI run of commit a89c453 on 2026-12-24 (`.ci/run` with an
 empty HOME, reports in `build/signoff/ladder/` and `build/signoff/integ2/`). ladder_ctrl runs as its
 synthesised netlist cosimulated in Icarus in the whole-filter transients, and as the kit's transistor
 cells in the start-up and power benches. The datasheet (`doc/datasheet.md`) gives the main figures
@@ -52,20 +52,20 @@ mismatch samples (seeds 1 to 4) at each corner; the other rows are nominal. The 
 
 | Row | Source | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|---|
-| Passband gain at 1 kHz (function_tt, gain_1k) | extracted core | -0.3 to 0.3 dB | -0.003 | 0.001 | -0.010 | met |
-| THD at 1 kHz, 1 Vpp (stretch) | extracted core | at most -60 dB | -87.1 | -83.7 | -84.1 | met |
+| Passband gain at 1 kHz (function_tt, gain_1k) | extracted core | -0.3 to 0.3 dB | -0.007 | 0.002 | -0.011 | met |
+| THD at 1 kHz, 1 Vpp (stretch) | extracted core | at most -60 dB | -77.5 | -73.5 | -75.6 | met |
 | Attenuation at 12 kHz | extracted core | at least 28 dB | 30.99 | 30.98 | 31.00 | met |
-| Supply rejection at 1 kHz, code 16, worst of 4 samples | extracted core | at least 50 dB | 71.6 | 70.5 | 70.6 | met |
-| Supply rejection at 1 kHz, codes 0 and 31 (project) | extracted core | at least 50 dB | 67.0, 80.4 | 68.1, 84.9 | 66.4, 82.2 | met |
-| Supply rejection at 20 kHz, worst of 4 samples (stretch) | extracted core | at least 40 dB | 78.0 | not run | not run | met |
-| Output offset after trim, worst of 4 samples | extracted core | at most 5 mV | 1.44 | 1.09 | 1.23 | met |
-| Output offset before trim (no limit) | extracted core | | 0.11 to 5.29 | 0.17 to 5.15 | 0.05 to 5.42 | printed |
+| Supply rejection at 1 kHz, code 16, worst of 4 samples | extracted core | at least 50 dB | 72.5 | 69.9 | 71.5 | met |
+| Supply rejection at 1 kHz, codes 0 and 31 (project) | extracted core | at least 50 dB | 70.0, 76.0 | 69.6, 76.5 | 63.2, 72.9 | met |
+| Supply rejection at 20 kHz, worst of 4 samples (stretch) | extracted core | at least 40 dB | 76.6 | not run | not run | met |
+| Output offset after trim, worst of 4 samples | extracted core | at most 5 mV | 0.81 | 0.71 | 0.92 | met |
+| Output offset before trim (no limit) | extracted core | | 0.02 to 0.99 | 0.07 to 0.95 | 0.13 to 1.04 | printed |
 | In-band noise at 85 C, each corner's process and supply (estimate) | extracted core | at most 150 uVrms | 80.9 | 80.3 | 83.7 | met |
 | The same, integ2 as its schematic (project, estimate) | schematic | at most 150 uVrms | 83.1 | 84.0 | 85.7 | met |
 | Supply power | extracted core | at most 0.8 mW at tt | 0.369 | | | met |
-| Start-up to within the bands (ladder_ctrl as transistors) | extracted core | at most 500 us | 0.0 | 44.6 | 21.2 | met |
+| Start-up to within the bands (ladder_ctrl as transistors) | extracted core | at most 500 us | 52.5 | 44.6 | 21.2 | met |
 | Integrator release after rst_n, in clock periods (project) | extracted core | 9 to 10 | 9.44 | 9.44 | 9.44 | met |
-| Output common-mode error of the integrators (project) | extracted core | at most 5 mV | 1.52 | 0.93 | 1.87 | met |
+| Output common-mode error of the integrators (project) | extracted core | at most 5 mV | 1.52 | 0.92 | 1.88 | met |
 | Differential phase margin, worst integrator and phase | schematic | at least 60 deg | 82.7 | 93.6 | 71.7 | met |
 | The same at ff, 1.98 V, -40 C (project) | schematic | at least 60 deg | | | 78.0 | met |
 | Common-mode phase margin | schematic | at least 45 deg | 119.6 | 125.0 | 114.3 | met |
@@ -75,26 +75,34 @@ mismatch samples (seeds 1 to 4) at each corner; the other rows are nominal. The 
 | OTA unity-gain frequency (project) | schematic | at least 1.2 MHz | 2.44 | 3.12 (2.00 at 85 C) | 2.23 | met |
 | OTA input-pair and tail saturation margins (project) | schematic | at least 0.05 V | 0.91, 0.178 | 0.60, 0.144 | 1.22, 0.210 | met |
 | Switch on-resistance, 0.4 to 1.4 V (project) | schematic | at most 5 kohm | 0.96 | 3.35 | 0.66 | met |
-| Non-overlap gaps of the clock phases (project) | schematic | 10 to 100 ns | 25.0 to 46.4 | 34.7 to 65.8 | 19.8 to 36.9 | met |
-| Early phases off before the late ones (project) | schematic | at least 5 ns | 12.9 | 19.8 | 9.9 | met |
-| Slowest 10 to 90% phase edge into 0.5 pF (project) | schematic | at most 5 ns | 0.91 | 1.07 | 0.86 | met |
+| Non-overlap gaps of the clock phases (project) | schematic | 10 to 100 ns | 25.1 to 46.3 | 34.7 to 65.9 | 20.1 to 36.8 | met |
+| Early phases off before the late ones (project) | schematic | at least 5 ns | 13.2 | 20.0 | 10.1 | met |
+| Slowest 10 to 90% phase edge into 0.5 pF (project) | schematic | at most 5 ns | 0.93 | 1.08 | 0.86 | met |
 | Trim DAC step, all 32 codes, signed (project) | schematic | 96 to 178 nA | 122.1 | 111.3 | 132.0 | met |
 | Trim DAC step spread against the mean step (project) | schematic | at most 1% | 0.012 | 0.023 | 0.022 | met |
 | Trim DAC change for 50 mV on vdd (project) | schematic | at most 2 nA | 0.48 | 0.46 | 0.50 | met |
 | Trim step at the output, all 32 codes, signed (project) | schematic | 0.75 to 2.25 mV | 1.45 to 1.53 | 1.12 to 1.17 | 1.80 to 1.92 | met |
 | Output shift for 50 mV on vdd at codes 0 and 31 (project) | schematic | at most 25 uV | 16.4 | 15.5 | 21.6 | met |
-| Charge-transfer ratio Cu/CI2 against 1/6.0456 (integ2 configuration) | extracted core | within 0.5% | -0.081% | -0.111% | -0.086% | met |
+| Charge-transfer ratio Cu/CI2 against 1/6.0456 (integ2 configuration) | extracted core | within 0.5% | -0.042% | -0.093% | -0.115% | met |
 | Summing node to V1, V3 or a phase line (integ2) | extraction | at most 1 fF | 0.35 | | | met |
 | cmfb or vbcm to a switching phase line (integ2) | extraction | at most 0.5 fF | 0.45 | | | met |
 | Summing node to own less opposite output (integ2) | extraction | at most 6 fF | 4.28 | | | met |
 | Difference between the two sides of any node (integ2) | extraction | at most 2 fF | 0.91 | | | met |
 | Passband ripple, 0.3 to 3.4 kHz | model | at most 0.3 dB | 0.174 | 0.175 | 0.174 | met |
-| Model minus transistors, gain at 1 kHz | model and extracted core | -0.1 to 0.1 dB | 0.003 | 0.004 | 0.005 | met |
+| Model minus transistors, gain at 1 kHz | model and extracted core | -0.1 to 0.1 dB | 0.007 | 0.003 | 0.007 | met |
 | Trim step at the output through ladder_ctrl's register (project) | schematic | 0.75 to 2.25 mV | 1.45 to 1.53 | 1.12 to 1.17 | 1.80 to 1.92 | met |
-| Output shift for 50 mV on vdd at codes 0 and 31 through ladder_ctrl (project) | schematic | at most 25 uV | 16.6 | 15.7 | 20.5 | met |
+| Output shift for 50 mV on vdd at codes 0 and 31 through ladder_ctrl (project) | schematic | at most 25 uV | 16.5 | 15.8 | 18.2 | met |
 | Logic bench failures, unknown outputs after reset | RTL and synthesised netlist in Icarus | 0 | 0, 0 | | | met |
 | Routing and DRC violations after the flow | routed ladder_ctrl | 0 | 0 | | | met |
 | Worst setup and hold slack, slow and fast, 5% derate | routed ladder_ctrl, extracted | at least 0 ns | 3904.2, 0.187 | | | met |
+
+Against the CI run of commit 313971b, THD reads about 10 dB higher (worse) and supply rejection at
+code 31 4 to 9 dB lower, both still far inside their limits. Two changes came in between: the
+cosimulated decks run at xtrtol 14 in place of 7, which alone moved THD at tt from -87.2 to -81.0 dB
+(so at this level THD follows the truncation tolerance as much as the circuit), and the phase
+generator's drivers got 0.18 um NMOS (design notes, "Longer NMOS in the phase generator's drivers").
+The offsets moved because ladder_ctrl now follows the ladder in the netlist, so each seed draws the
+analog devices' mismatch as it did before ladder_ctrl came in.
 
 The coupling rows read one extracted netlist, the same for every corner. integ2 passes the kit's
 KLayout DRC deck, Magic's full rules and LVS (netgen) in the same run. The sampled-data response from
@@ -120,7 +128,7 @@ design notes describe, and the deck was mended before that run.
 
 `make mismatch` runs the supply rejection and the trim command over 30 mismatch samples at ss_cold,
 with seeds 10001 to 10030 that CI never draws, on the whole filter with integ2 extracted
-(`doc/mismatch.md`, run at commit 69d2320, before ladder_ctrl came into the decks; the datasheet
+(`doc/mismatch.md`, run at commit 69d2320, before ladder_ctrl came into the decks and the phase generator's drivers got 0.18 um NMOS; the datasheet
 shows the distributions):
 
 | Figure | Smallest | Largest | Mean | Sigma |
@@ -158,35 +166,32 @@ list. One bench at one corner runs with `signoff sim signoff/ladder.toml BENCH -
 
 | Figure | Budget | Measured | Command |
 |---|---|---|---|
-| CPU time of every sign-off run together | 10,000 s | 12,704 s for commit 313971b, with ladder_ctrl, the model check and the flow (ladder and integ2 side by side); 9,405, 8,846 and 10,939 s for commits a3f1f4f, a70b2ce and 30f17c4 before them | `.ci/run` prints it beside the wall time |
-| Wall time of the whole CI run, 8 cores | 30 min | 2034 s (33.9 min) for commit 313971b, of which 1925 s for the two sign-off runs; 1537, 1434 and 1783 s for commits a3f1f4f, a70b2ce and 30f17c4 | `.ci/run` on a clean clone |
-| CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 73 and 80 s per simulated ms (147 and 160 s for the 2 ms passband) at commit a3f1f4f, on an otherwise idle machine; ladder_ctrl through d_cosim adds about 18% (206 s against 174 s for the passband on a shared machine) | `make rate` (runs `scripts/rate.sh`) |
-| CPU time of one trim sample (choose run and two hold runs, 3.5 ms simulated) | | 527 s at ff_hot, 212 s at tt and 181 s at ss_cold for mismatch seed 1, against 912, 364 and 260 s with the former 1.6 ms hold runs | the trim command on one sample, timed with bash's `time` |
+| CPU time of every sign-off run together | 10,000 s | 9,383 s for commit a89c453 (ladder and integ2 side by side); 12,704 s for commit 313971b before the phase generator's drivers and xtrtol changed | `.ci/run` prints it beside the wall time |
+| Wall time of the whole CI run, 8 cores | 30 min | 1570 s (26.2 min) for commit a89c453, of which 1429 s for the two sign-off runs; 2034 s for commit 313971b | `.ci/run` on a clean clone |
+| CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 56, 58, 62 and 69 s per simulated ms (117 to 143 s for the 2.08 ms passband) in four runs one after another at commit a89c453, with nothing else of ours running | `make rate` (runs `scripts/rate.sh`) |
+| CPU time of one trim sample (choose run and two hold runs, 3.7 ms simulated) | | 240 to 261 s at ff_hot, 248 to 262 s at tt and 265 to 271 s at ss_cold in the CI run of a89c453, against 1005 to 1035, 361 to 380 and 332 to 350 s in that of 313971b | the trim command's run folders in that run |
 
-The whole-filter transient now carries about 415 transistors: the trim DAC's binary weights are 31
+The whole-filter transient carries about 415 transistors: the trim DAC's binary weights are 31
 repeated unit sinks, and the extracted integ2 holds 84 MOSFETs (the schematic has 59, the rest are
-split fingers and matching dummies) and 361 wire capacitors. That raised the transient's cost by about
-a quarter, so the rate row stays pending. About 80% of the time goes to evaluating the BSIM4 devices
-at 4 to 5 Newton iterations a time point, and the bench lengths are those of the architecture.
+split fingers and matching dummies) and 361 wire capacitors. About 80% of the time goes to evaluating
+the BSIM4 devices at 4 to 5 Newton iterations a time point, and the bench lengths are those of the
+architecture. The rate spreads by a fifth from run to run on this machine, so it sits on its budget,
+not under it, and the rate row stays pending.
 
-The trim command dominates the CI run. On ff devices at -40 C its hold transient costs about six
-times what the same deck costs at 85 C, because the phase generator's nfet_01v8 pull-downs of 1 um and
-wider (the mismatch draw lowering their threshold, the cold raising their mobility) stop Newton from
-converging as their outputs settle after each clock edge. ngspice then spends 100 iterations before
-it cuts the step. No solver setting helped, so the hold runs were shortened instead: a supply step
-moves the offset only through the supply rejection, so each hold run now stops 0.15 ms after it and
-the command simulates 3.5 ms a sample instead of 4.8. Three CI runs of the same circuits and benches
-took 8,846 to 10,939 CPU s, so the cap is not held with margin and stays pending. Even the 9,405 s run
-left only about 600 s for
-the model, its check, ladder_ctrl on kit transistors and the logic flow, which the architecture costs
-at about 1,060 s, so more must be saved before they come in. The design notes give the runs behind
-these figures and the simulator settings that were tried.
+The trim command used to dominate the CI run. On ff devices at -40 C its hold transient cost about
+six times what the same deck cost at 85 C, because Newton could not converge on the phase generator's
+1 and 4 um nfet_01v8 at 0.15 um as their outputs settled after each clock edge. With those NMOS at
+0.18 um, the same run takes a ninth of the iterations, and an ff_hot trim sample costs what a tt one
+does. The cosimulated decks also run at xtrtol 14, the trtol that the other whole-filter decks had
+already taken. The start-up bench is now the longest run (536 to 562 s a corner), because the kit's
+flops keep their states at the clock edges only with gear at trtol 7 and breakpoints after each edge.
+The design notes give the runs behind these figures and the settings that were tried.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: ota, cmfb, tg, phase_gen, bias, trim_dac (leaf cells), integ1..3 and ladder3 |
+| `cells/` | one hand-written SPICE subcircuit a block: ota, cmfb, tg, phase_gen, bias, trim_dac, trim_buf (leaf cells), integ1..3 and ladder3 |
 | `benches/` | ngspice decks and the post scripts and command benches that measure them |
 | `invox/` | shared Python: charge equations, noise folding, measurements, trim procedure, table reader |
 | `sizing/` | sizing scripts that print each device's size and its reason from the gm/ID and delay tables |

@@ -46,7 +46,7 @@ rst_n is low and for two edges after it rises, and reach the DAC in one step.
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone CI run of commit 313971b on 2026-12-23 (`.ci/run`,
+The figures below come from the clean-clone CI run of commit a89c453 on 2026-12-24 (`.ci/run`,
 reports in `build/signoff/ladder/`). "Extracted core" means the whole filter with integ2 as its
 extraction from the drawn layout and every other cell as its schematic; ladder_ctrl is its
 synthesised netlist, cosimulated in Icarus, except in the start-up and power rows, where it is the
@@ -56,25 +56,27 @@ high) and ff_hot (ff, 1.98 V, 85 C, low). Rows over mismatch give the worst of f
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Passband gain | 1 kHz, 1 Vpp differential | -0.3 to 0.3 dB | -0.003 | 0.001 | -0.010 | extracted core |
+| Passband gain | 1 kHz, 1 Vpp differential | -0.3 to 0.3 dB | -0.007 | 0.002 | -0.011 | extracted core |
 | Passband ripple | 0.3 to 3.4 kHz | at most 0.3 dB | 0.174 | 0.175 | 0.174 | model |
-| Model minus transistors | gain at 1 kHz | -0.1 to 0.1 dB | 0.003 | 0.004 | 0.005 | model and extracted core |
+| Model minus transistors | gain at 1 kHz | -0.1 to 0.1 dB | 0.007 | 0.003 | 0.007 | model and extracted core |
 | Attenuation | 12 kHz | at least 28 dB | 30.99 | 30.98 | 31.00 | extracted core |
-| THD | 1 kHz, 1 Vpp differential | at most -60 dB (stretch) | -87.1 | -83.7 | -84.1 | extracted core |
-| Supply rejection | 50 mV at 1 kHz on vdd, code 16 | at least 50 dB | 71.6 | 70.5 | 70.6 | extracted core |
-| Supply rejection | the same at codes 0 and 31 | at least 50 dB | 67.0, 80.4 | 68.1, 84.9 | 66.4, 82.2 | extracted core |
-| Supply rejection | 50 mV at 20 kHz on vdd | at least 40 dB (stretch) | 78.0 | | | extracted core |
-| Output offset after trim | code chosen at 27 C and 1.8 V, then -40 and 85 C, 1.62 and 1.98 V | at most 5 mV | 1.44 | 1.09 | 1.23 | extracted core |
-| Output offset before trim | code 16, 27 C, 1.8 V | | 0.11 to 5.29 | 0.17 to 5.15 | 0.05 to 5.42 | extracted core |
+| THD | 1 kHz, 1 Vpp differential | at most -60 dB (stretch) | -77.5 | -73.5 | -75.6 | extracted core |
+| Supply rejection | 50 mV at 1 kHz on vdd, code 16 | at least 50 dB | 72.5 | 69.9 | 71.5 | extracted core |
+| Supply rejection | the same at codes 0 and 31 | at least 50 dB | 70.0, 76.0 | 69.6, 76.5 | 63.2, 72.9 | extracted core |
+| Supply rejection | 50 mV at 20 kHz on vdd | at least 40 dB (stretch) | 76.6 | | | extracted core |
+| Output offset after trim | code chosen at 27 C and 1.8 V, then -40 and 85 C, 1.62 and 1.98 V | at most 5 mV | 0.81 | 0.71 | 0.92 | extracted core |
+| Output offset before trim | code 16, 27 C, 1.8 V | | 0.02 to 0.99 | 0.07 to 0.95 | 0.13 to 1.04 | extracted core |
 | Output noise, 0.3 to 3.4 kHz | 85 C, estimate by kT/C folding | at most 150 uVrms | 80.9 | 80.3 | 83.7 | extracted core |
 | Output noise, the same | integ2 as its schematic | at most 150 uVrms | 83.1 | 84.0 | 85.7 | schematic |
 | Supply power | | at most 0.8 mW at tt | 0.369 | | | extracted core |
-| Start-up | from the end of a 10 us supply ramp | at most 500 us | 0.0 | 44.6 | 21.2 | extracted core |
+| Start-up | from the end of a 10 us supply ramp | at most 500 us | 52.5 | 44.6 | 21.2 | extracted core |
 | Integrator release after rst_n | | 9 to 10 periods | 9.44 | 9.44 | 9.44 | extracted core |
 | Trim step at the output | all 32 codes, through ladder_ctrl | 0.75 to 2.25 mV | 1.45 to 1.53 | 1.12 to 1.17 | 1.80 to 1.92 | schematic |
 
-Start-up is read on the samples just before each rising clock edge, so 0.0 at tt means that every
-node was inside its band at the first sample after the ramp, 5.6 us later. The control logic meets
+Start-up is read on the samples just before each rising clock edge, from the end of the supply ramp
+until every node stays inside its band. THD at this level follows the simulator's truncation
+tolerance as much as the circuit: the tolerance alone moved it by 6 dB at tt (design notes,
+"Transient tolerance"). The control logic meets
 its own rows: no failed check in its Icarus bench and no unknown output after reset, and the routed
 block has no violation, 3,904 ns of setup slack and 0.187 ns of hold slack over the slow and fast
 corners with a 5% derate (`doc/logic.md`).
@@ -105,7 +107,7 @@ fixed while the last OTA's gm falls with temperature.
 
 ![Trim transfer](trim.png)
 
-Supply rejection and offset over 30 mismatch samples at ss_cold (`make mismatch`, commit 69d2320, seeds 10001 to 10030, ladder_ctrl not yet in the decks,
+Supply rejection and offset over 30 mismatch samples at ss_cold (`make mismatch`, commit 69d2320, seeds 10001 to 10030, ladder_ctrl not yet in the decks and the phase generator's drivers still at 0.15 um,
 `doc/mismatch.md`).
 
 ![Mismatch](mismatch.png)
@@ -146,12 +148,13 @@ command then exits with 1, after the other parts are written. An offset beyond t
 the end code with saturated set.
 
 On the transistors, the CI run's trim command chooses the code this way on each corner and mismatch
-sample and holds it at -40 and 85 C from 1.62 to 1.98 V, where the worst offset is 1.44 mV
+sample and holds it at -40 and 85 C from 1.62 to 1.98 V, where the worst offset is 0.92 mV
 against the specification's 5 mV. On the model, `make lot` trims 1,000 parts whose OTA offsets are
 drawn with a sigma of 1.07 mV (the output spread of the mismatch run above, referred to the
 three OTAs), using the trim steps of the three temperatures above. A supply move of 0.25 mV is added
 to every part's magnitude, because the model has no supply path (the transistor trim holds moved by
-0.15 mV between 1.62 and 1.98 V).
+0.15 mV between 1.62 and 1.98 V when the lot was run, and by at most 0.12 mV in the CI run of
+a89c453).
 
 | Temperature | Supply | Parts within 5 mV | Worst |
 |---|---|---|---|
