@@ -9,10 +9,11 @@
 .include $ROOT/cells/ladder3.spice
 
 * Looser than the default reltol and trtol on purpose. reltol 2e-3 against 1e-3 moved the 1 kHz gain
-* by under 0.001 dB and psrr by under 0.7 dB, at 40% of the CPU time. trtol 14 against 7 moved, at tt,
-* the 1 kHz gain by 0.004 dB, the 12 kHz attenuation by 0.005 dB, psrr by 1.3 dB at most and the trim
-* offsets by 0.013 mV at most (0.06 mV in the ff, -40 C holds), at 70% of the CPU time. The
-* cosimulated decks get it through xtrtol (ladder_ctrl_cosim.spice).
+* by under 0.001 dB and psrr by under 0.7 dB, at 40% of the CPU time. trtol 14 takes 70% of the CPU
+* time of 7; the cosimulated decks get it through xtrtol (ladder_ctrl_cosim.spice). The trapezoidal
+* rule then rings by about 1 mV through the holds. Against trtol 1 the 1 kHz gain moved by 0.003 dB,
+* THD by 2 dB and psrr at the code ends by up to 5 dB, and against 7 the trim offsets by 0.06 mV.
+* Damping with xmu or gear reads psrr 9 dB too high, so it is not used here (doc/notes.md).
 .options reltol=2e-3 trtol=14
 
 * supply with its ripple

@@ -98,9 +98,11 @@ mismatch samples (seeds 1 to 4) at each corner; the other rows are nominal. The 
 
 Against the CI run of commit 313971b, THD reads about 10 dB higher (worse) and supply rejection at
 code 31 4 to 9 dB lower, both still far inside their limits. Two changes came in between: the
-cosimulated decks run at xtrtol 14 in place of 7, which alone moved THD at tt from -87.2 to -81.0 dB
-(so at this level THD follows the truncation tolerance as much as the circuit), and the phase
-generator's drivers got 0.18 um NMOS (design notes, "Longer NMOS in the phase generator's drivers").
+cosimulated decks run at xtrtol 14 in place of 7, and the phase generator's drivers got 0.18 um NMOS
+(design notes, "Longer NMOS in the phase generator's drivers"). Reference runs at xtrtol 1 after
+this CI run gave THD -79.7 dB and supply rejection at code 31 71.1 dB at tt, and 65.5 and 71.6 dB at
+codes 0 and 31 at ff_hot, so the figures near 70 dB carry up to 5 dB of numerical scatter and the
+earlier, better THD and code 31 figures were partly numerical (design notes, "Transient tolerance").
 The offsets moved because ladder_ctrl now follows the ladder in the netlist, so each seed draws the
 analog devices' mismatch as it did before ladder_ctrl came in.
 

@@ -74,9 +74,10 @@ high) and ff_hot (ff, 1.98 V, 85 C, low). Rows over mismatch give the worst of f
 | Trim step at the output | all 32 codes, through ladder_ctrl | 0.75 to 2.25 mV | 1.45 to 1.53 | 1.12 to 1.17 | 1.80 to 1.92 | schematic |
 
 Start-up is read on the samples just before each rising clock edge, from the end of the supply ramp
-until every node stays inside its band. THD at this level follows the simulator's truncation
-tolerance as much as the circuit: the tolerance alone moved it by 6 dB at tt (design notes,
-"Transient tolerance"). The control logic meets
+until every node stays inside its band. Supply rejection near 70 dB and THD near -78 dB carry
+a few dB of numerical scatter. Runs at a truncation tolerance 14 times tighter gave THD -79.7 dB
+and 71.1 dB of supply rejection at code 31 at tt (design notes, "Transient tolerance"). The control
+logic meets
 its own rows: no failed check in its Icarus bench and no unknown output after reset, and the routed
 block has no violation, 3,904 ns of setup slack and 0.187 ns of hold slack over the slow and fast
 corners with a 5% derate (`doc/logic.md`).

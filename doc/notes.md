@@ -272,7 +272,9 @@ against the plain rule (`signoff sim signoff/ladder.toml BENCH --corner tt`, one
 
 Above about 85 dB the psrr figure is numerical: at a 50 ns maximum step sample 1 gives 97.6 dB
 (trapezoidal) and 94.5 dB (xmu = 0.4), and sample 4 gives 88.0 dB with either, so the 500 ns figures
-err low and the true worst at tt is near 88 dB. The verdicts against 50 dB do not move.
+err low and the true worst at tt is near 88 dB. The verdicts against 50 dB do not move. Those runs
+were of an earlier circuit at trtol 7; the ringing at trtol 14 and the reference runs at 1 are under
+"Transient tolerance".
 
 ## Layout
 
@@ -347,7 +349,8 @@ in the deck it takes xtrtol in place of trtol, and the cosimulated logic sets xt
 of 1 tripled the CPU time). The saving therefore held only in the start-up and power benches, which
 run the logic as transistors, and CI took 12,704 CPU s against its cap of 10,000.
 
-xtrtol is now 14 as well. Against 7, with the same seeds (`signoff sim`, 8 runs at once on 8 cores):
+xtrtol is now 14 as well. Against 7, with the same seeds and the phase generator as it was then
+(`signoff sim`, 8 runs at once on 8 cores):
 
 | Run | xtrtol 7 | xtrtol 14 |
 |---|---|---|
@@ -358,9 +361,28 @@ xtrtol is now 14 as well. Against 7, with the same seeds (`signoff sim`, 8 runs 
 | trim, ff_hot samples 1 and 2, offsets at -40 C, 1.62 and 1.98 V | +0.427, +0.280; -0.388, -0.494 mV | +0.483, +0.349; -0.416, -0.519 mV |
 | trim, ff_hot samples 1 and 2, trimmed worst | 0.919, 0.539 mV | 0.917, 0.540 mV |
 
-The looser tolerance moves the cold holds on ff devices by up to 0.06 mV, more than at tt, and lifts
-the THD floor of the 1 kHz record from -87 to -81 dB, both far inside their rows (5 mV, -60 dB). It
-saves nothing in those cold holds.
+At 14 the trapezoidal rule rings by about 1 mV from one time point to the next through every hold
+(rms about a quadratic fit of each half period from 1.0 to 1.1 ms of the passband record, median
+over the half periods: 0.68 mV at tt and 0.49 mV at ff_hot, against 38 uV at xtrtol 7 and 7 uV at 1).
+The figures that look for small signals moved the most, so after the CI run of a89c453 we ran them
+against the trapezoidal rule at xtrtol 1 as the reference, and tried two damped methods:
+
+| Figure | xtrtol 1 | 3 | 7 | 14 (CI) | 14, xmu 0.45 | 14, gear | 1, xmu 0.45 |
+|---|---|---|---|---|---|---|---|
+| psrr_code0, ff_hot (dB) | 65.52 | | 64.37 | 63.15 | 65.93 | 66.85 | |
+| psrr_code31, ff_hot (dB) | 71.63 | 74.04 | 78.81 | 72.86 | 82.40 | 81.40 | 80.52 |
+| psrr_code31, tt (dB) | 71.12 | | | 76.04 | | | |
+| thd_1k, tt (dB) | -79.7 | | | -77.5 | | | |
+| gain_1k, tt (dB) | -0.010 | | | -0.007 | | | |
+| CPU s of psrr_code31 at ff_hot | 562 | 373 | 149 | 118 | 116 | 193 | 630 |
+
+The trapezoidal rule approaches the reference as the tolerance shrinks, but not smoothly, so a
+figure near 70 dB carries a few dB of numerical scatter at any tolerance we can afford. The damped
+methods clean the waveforms and agree with each other, yet read supply rejection at code 31 about
+9 dB better than the reference even at xtrtol 1, so they are biased and were not taken. xtrtol 14
+stays: against the reference it reads THD 2 dB worse, supply rejection at code 0 2.4 dB worse and
+at code 31 1.2 dB better at ff_hot and 4.9 dB better at tt, all 20 dB or more inside the rows. The
+trim offsets of xmu 0.45 and of xtrtol 7 agreed with xtrtol 14 within 0.005 mV at tt.
 
 KLU in place of ngspice's default sparse solver took a quarter off the cold holds with the offsets
 within 0.01 mV, and nothing at tt. In the power deck, which runs ladder_ctrl as kit transistors, it
