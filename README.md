@@ -168,8 +168,8 @@ list. One bench at one corner runs with `signoff sim signoff/ladder.toml BENCH -
 
 | Figure | Budget | Measured | Command |
 |---|---|---|---|
-| CPU time of every sign-off run together | 10,000 s | 9,383 s for commit a89c453 (ladder and integ2 side by side); 12,704 s for commit 313971b before the phase generator's drivers and xtrtol changed | `.ci/run` prints it beside the wall time |
-| Wall time of the whole CI run, 8 cores | 30 min | 1570 s (26.2 min) for commit a89c453, of which 1429 s for the two sign-off runs; 2034 s for commit 313971b | `.ci/run` on a clean clone |
+| CPU time of every sign-off run together | 10,000 s | 9,383 s for commit a89c453 and 10,206 s for commit 40abf48, which changed only comments, documents and the pending list (ladder and integ2 side by side); 12,704 s for commit 313971b before the phase generator's drivers and xtrtol changed | `.ci/run` prints it beside the wall time |
+| Wall time of the whole CI run, 8 cores | 30 min | 1570 s (26.2 min) for commit a89c453 and 1748 s (29.1 min) for commit 40abf48, of which 1429 and 1587 s for the two sign-off runs; 2034 s for commit 313971b | `.ci/run` on a clean clone |
 | CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 56, 58, 62 and 69 s per simulated ms (117 to 143 s for the 2.08 ms passband) in four runs one after another at commit a89c453, with nothing else of ours running | `make rate` (runs `scripts/rate.sh`) |
 | CPU time of one trim sample (choose run and two hold runs, 3.7 ms simulated) | | 240 to 261 s at ff_hot, 248 to 262 s at tt and 265 to 271 s at ss_cold in the CI run of a89c453, against 1005 to 1035, 361 to 380 and 332 to 350 s in that of 313971b | the trim command's run folders in that run |
 
@@ -187,7 +187,9 @@ six times what the same deck cost at 85 C, because Newton could not converge on 
 does. The cosimulated decks also run at xtrtol 14, the trtol that the other whole-filter decks had
 already taken. The start-up bench is now the longest run (536 to 562 s a corner), because the kit's
 flops keep their states at the clock edges only with gear at trtol 7 and breakpoints after each edge.
-The design notes give the runs behind these figures and the settings that were tried.
+The two runs of the same simulations differ by 9% in CPU time, as the rate does from run to run,
+so the 10,000 s cap is met in one and missed in the other and stays pending. The design notes give
+the runs behind these figures and the settings that were tried.
 
 ## Layout of the repository
 

@@ -384,6 +384,14 @@ stays: against the reference it reads THD 2 dB worse, supply rejection at code 0
 at code 31 1.2 dB better at ff_hot and 4.9 dB better at tt, all 20 dB or more inside the rows. The
 trim offsets of xmu 0.45 and of xtrtol 7 agreed with xtrtol 14 within 0.005 mV at tt.
 
+Two more settings were tried after the CI run of a89c453, whose repeat at 40abf48 (comments and
+documents only) took 10,206 CPU s against 9,383. Device bypass (bypass = 1) took 28% off 0.4 ms of
+the passband at tt, but read psrr_code31 at ff_hot as 55.8 dB against the reference's 71.6 dB and
+moved the trim offsets at tt by 0.1 to 0.3 mV, so it was not kept. In the start-up deck the
+trapezoidal rule at trtol 14 with xmu 0.45 and the clock-edge breakpoints kept the flops' edges
+right in the first 0.16 ms at tt, ss_cold and ff_hot, at 47, 51 and 57 CPU s, against 64 and 65 s
+at tt and ff_hot with gear at 7. It has not been run over the whole bench, so it is not taken yet.
+
 KLU in place of ngspice's default sparse solver took a quarter off the cold holds with the offsets
 within 0.01 mV, and nothing at tt. In the power deck, which runs ladder_ctrl as kit transistors, it
 took 94 CPU s for the first 50 us against 16 s, with twelve times the Newton iterations, so it was
