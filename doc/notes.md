@@ -390,7 +390,8 @@ the passband at tt, but read psrr_code31 at ff_hot as 55.8 dB against the refere
 moved the trim offsets at tt by 0.1 to 0.3 mV, so it was not kept. In the start-up deck the
 trapezoidal rule at trtol 14 with xmu 0.45 and the clock-edge breakpoints kept the flops' edges
 right in the first 0.16 ms at tt, ss_cold and ff_hot, at 47, 51 and 57 CPU s, against 64 and 65 s
-at tt and ff_hot with gear at 7. It has not been run over the whole bench, so it is not taken yet.
+at tt and ff_hot with gear at 7, and it was taken (Control logic, "Kit flops on the analog time
+grid").
 
 KLU in place of ngspice's default sparse solver took a quarter off the cold holds with the offsets
 within 0.01 mV, and nothing at tt. In the power deck, which runs ladder_ctrl as kit transistors, it
@@ -471,11 +472,16 @@ synchroniser, the counter and int_rst:
 | gear, trtol 14, breakpoints | both synchroniser flops take rst_n on one edge, 8.44 | not run | 43 |
 | gear, trtol 7, breakpoints | 9.44 | 9.44 | 64 |
 | gear, trtol 7, no breakpoints | 9.44 | counter's first flop toggles on both edges, no release | 57 |
+| trapezoidal, trtol 14, xmu 0.45, breakpoints | 9.44 | 9.44 (and at ss_cold) | 47 |
 
-The trapezoidal rule at trtol 1 is the reference. The transistor-logic fixture now runs gear at
-trtol 7 and keeps the breakpoints, which agrees with it at both corners. The whole start-up bench
-then gave a release of 9.44 periods at tt, ss_cold and ff_hot, and took about 450 CPU s a corner
-against 166 to 208 s before.
+The trapezoidal rule at trtol 1 is the reference. The transistor-logic fixture first ran gear at
+trtol 7 with the breakpoints: a release of 9.44 periods at every corner, but about 450 CPU s a
+start-up run against 166 to 208 s before, and 1,640 s for the three in CI. It now runs the
+trapezoidal rule at the fixture's trtol 14, damped by xmu 0.45, with the breakpoints. The whole
+start-up bench gave a release of 9.44 periods at tt, ss_cold and ff_hot at 282 to 307 CPU s a
+corner, start-up times of 68.08, 44.64 and 21.2 us (52.45, 44.64 and 21.2 with gear), and the power
+bench 0.36895 mW at tt against 0.36888 mW. The damping that reads small supply-rejection figures
+too high in the analog decks (above) does not touch these figures.
 
 **`edge` is a SystemVerilog keyword.** A variable of that name gives only a bare syntax error in
 Icarus.
