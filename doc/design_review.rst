@@ -147,7 +147,8 @@ those sections, the cells and benches as they stood, and the sign-off command's 
      - CPU seconds and wall time printed by ``.ci/run``, kept in the README's performance table (9,383 s
        and 26.2 minutes on 8 cores for commit a89c453, once the phase generator's drivers had 0.18 um
        NMOS, which Newton solves in a ninth of the iterations on ff devices at -40 C; 10,206 s and
-       29.1 minutes for a repeat with the same simulations, so the cap is still pending)
+       29.1 minutes for a repeat with the same simulations, and 10,257 s and 26.9 minutes for 2a1d3ba,
+       so the cap is still pending)
    * - 20
      - A V2 wire across a summing node couples under 1 fF, far below the ratio row's 0.5% (30 fF), so a
        layout fault planted that way is never caught, and the summing node's coupling to the opposite

@@ -35,7 +35,7 @@ whole-filter bench simulates its extraction.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit a89c453 on 2026-12-24 (`.ci/run` with an
+The figures below come from the clean-clone CI run of commit 2a1d3ba on 2026-12-24 (`.ci/run` with an
 empty HOME, reports in `build/signoff/ladder/` and `build/signoff/integ2/`). ladder_ctrl runs as its
 synthesised netlist cosimulated in Icarus in the whole-filter transients, and as the kit's transistor
 cells in the start-up and power benches. The datasheet (`doc/datasheet.md`) gives the main figures
@@ -63,7 +63,7 @@ mismatch samples (seeds 1 to 4) at each corner; the other rows are nominal. The 
 | In-band noise at 85 C, each corner's process and supply (estimate) | extracted core | at most 150 uVrms | 80.9 | 80.3 | 83.7 | met |
 | The same, integ2 as its schematic (project, estimate) | schematic | at most 150 uVrms | 83.1 | 84.0 | 85.7 | met |
 | Supply power | extracted core | at most 0.8 mW at tt | 0.369 | | | met |
-| Start-up to within the bands (ladder_ctrl as transistors) | extracted core | at most 500 us | 52.5 | 44.6 | 21.2 | met |
+| Start-up to within the bands (ladder_ctrl as transistors) | extracted core | at most 500 us | 68.1 | 44.6 | 21.2 | met |
 | Integrator release after rst_n, in clock periods (project) | extracted core | 9 to 10 | 9.44 | 9.44 | 9.44 | met |
 | Output common-mode error of the integrators (project) | extracted core | at most 5 mV | 1.52 | 0.92 | 1.88 | met |
 | Differential phase margin, worst integrator and phase | schematic | at least 60 deg | 82.7 | 93.6 | 71.7 | met |
@@ -99,12 +99,14 @@ mismatch samples (seeds 1 to 4) at each corner; the other rows are nominal. The 
 Against the CI run of commit 313971b, THD reads about 10 dB higher (worse) and supply rejection at
 code 31 4 to 9 dB lower, both still far inside their limits. Two changes came in between: the
 cosimulated decks run at xtrtol 14 in place of 7, and the phase generator's drivers got 0.18 um NMOS
-(design notes, "Longer NMOS in the phase generator's drivers"). Reference runs at xtrtol 1 after
-this CI run gave THD -79.7 dB and supply rejection at code 31 71.1 dB at tt, and 65.5 and 71.6 dB at
+(design notes, "Longer NMOS in the phase generator's drivers"). Reference runs at xtrtol 1 of the
+same circuit gave THD -79.7 dB and supply rejection at code 31 71.1 dB at tt, and 65.5 and 71.6 dB at
 codes 0 and 31 at ff_hot, so the figures near 70 dB carry up to 5 dB of numerical scatter and the
 earlier, better THD and code 31 figures were partly numerical (design notes, "Transient tolerance").
 The offsets moved because ladder_ctrl now follows the ladder in the netlist, so each seed draws the
-analog devices' mismatch as it did before ladder_ctrl came in.
+analog devices' mismatch as it did before ladder_ctrl came in. The CI runs of a89c453 and 40abf48
+gave every figure of this table the same, except start-up at tt (52.5 us) and power (0.36888 mW),
+whose decks then integrated the transistor logic with gear.
 
 The coupling rows read one extracted netlist, the same for every corner. integ2 passes the kit's
 KLayout DRC deck, Magic's full rules and LVS (netgen) in the same run. The sampled-data response from
@@ -168,8 +170,8 @@ list. One bench at one corner runs with `signoff sim signoff/ladder.toml BENCH -
 
 | Figure | Budget | Measured | Command |
 |---|---|---|---|
-| CPU time of every sign-off run together | 10,000 s | 9,383 s for commit a89c453 and 10,206 s for commit 40abf48, which changed only comments, documents and the pending list (ladder and integ2 side by side); 12,704 s for commit 313971b before the phase generator's drivers and xtrtol changed | `.ci/run` prints it beside the wall time |
-| Wall time of the whole CI run, 8 cores | 30 min | 1570 s (26.2 min) for commit a89c453 and 1748 s (29.1 min) for commit 40abf48, of which 1429 and 1587 s for the two sign-off runs; 2034 s for commit 313971b | `.ci/run` on a clean clone |
+| CPU time of every sign-off run together | 10,000 s | 9,383 s for commit a89c453, 10,206 s for commit 40abf48 (the same simulations) and 10,257 s for commit 2a1d3ba (start-up and power 644 s cheaper, every other bench about 15% dearer on a slower run), ladder and integ2 side by side; 12,704 s for commit 313971b before the phase generator's drivers and xtrtol changed | `.ci/run` prints it beside the wall time |
+| Wall time of the whole CI run, 8 cores | 30 min | 1570, 1748 and 1611 s (26.2, 29.1 and 26.9 min) for commits a89c453, 40abf48 and 2a1d3ba, of which 1429, 1587 and 1466 s for the two sign-off runs; 2034 s for commit 313971b | `.ci/run` on a clean clone |
 | CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 56, 58, 62 and 69 s per simulated ms (117 to 143 s for the 2.08 ms passband) in four runs one after another at commit a89c453, with nothing else of ours running | `make rate` (runs `scripts/rate.sh`) |
 | CPU time of one trim sample (choose run and two hold runs, 3.7 ms simulated) | | 240 to 261 s at ff_hot, 248 to 262 s at tt and 265 to 271 s at ss_cold in the CI run of a89c453, against 1005 to 1035, 361 to 380 and 332 to 350 s in that of 313971b | the trim command's run folders in that run |
 
@@ -181,15 +183,16 @@ architecture. The rate spreads by a fifth from run to run on this machine, so it
 not under it, and the rate row stays pending.
 
 The trim command used to dominate the CI run. On ff devices at -40 C its hold transient cost about
-six times what the same deck cost at 85 C, because Newton could not converge on the phase generator's
-1 and 4 um nfet_01v8 at 0.15 um as their outputs settled after each clock edge. With those NMOS at
-0.18 um, the same run takes a ninth of the iterations, and an ff_hot trim sample costs what a tt one
-does. The cosimulated decks also run at xtrtol 14, the trtol that the other whole-filter decks had
-already taken. The start-up bench is now the longest run (536 to 562 s a corner), because the kit's
-flops keep their states at the clock edges only with gear at trtol 7 and breakpoints after each edge.
-The two runs of the same simulations differ by 9% in CPU time, as the rate does from run to run,
-so the 10,000 s cap is met in one and missed in the other and stays pending. The design notes give
-the runs behind these figures and the settings that were tried.
+six times what the same deck cost at 85 C, because Newton could not converge on the phase
+generator's 1 and 4 um nfet_01v8 at 0.15 um as their outputs settled after each clock edge. With
+those NMOS at 0.18 um, the same run takes a ninth of the iterations, and an ff_hot trim sample costs
+what a tt one does. The cosimulated decks also run at xtrtol 14, the trtol that the other whole-
+filter decks had already taken. The same benches take up to a fifth more CPU time in one run than in
+another on this machine, as the rate does, so the 10,000 s cap is met in one of the three runs and
+missed in two, and stays pending. The start-up bench runs the logic as kit transistors, whose flops
+need breakpoints after each clock edge and a damped trapezoidal rule (design notes, "Kit flops on
+the analog time grid"). The design notes give the runs behind these figures and the settings that
+were tried.
 
 ## Layout of the repository
 

@@ -46,7 +46,7 @@ rst_n is low and for two edges after it rises, and reach the DAC in one step.
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone CI run of commit a89c453 on 2026-12-24 (`.ci/run`,
+The figures below come from the clean-clone CI run of commit 2a1d3ba on 2026-12-24 (`.ci/run`,
 reports in `build/signoff/ladder/`). "Extracted core" means the whole filter with integ2 as its
 extraction from the drawn layout and every other cell as its schematic; ladder_ctrl is its
 synthesised netlist, cosimulated in Icarus, except in the start-up and power rows, where it is the
@@ -69,7 +69,7 @@ high) and ff_hot (ff, 1.98 V, 85 C, low). Rows over mismatch give the worst of f
 | Output noise, 0.3 to 3.4 kHz | 85 C, estimate by kT/C folding | at most 150 uVrms | 80.9 | 80.3 | 83.7 | extracted core |
 | Output noise, the same | integ2 as its schematic | at most 150 uVrms | 83.1 | 84.0 | 85.7 | schematic |
 | Supply power | | at most 0.8 mW at tt | 0.369 | | | extracted core |
-| Start-up | from the end of a 10 us supply ramp | at most 500 us | 52.5 | 44.6 | 21.2 | extracted core |
+| Start-up | from the end of a 10 us supply ramp | at most 500 us | 68.1 | 44.6 | 21.2 | extracted core |
 | Integrator release after rst_n | | 9 to 10 periods | 9.44 | 9.44 | 9.44 | extracted core |
 | Trim step at the output | all 32 codes, through ladder_ctrl | 0.75 to 2.25 mV | 1.45 to 1.53 | 1.12 to 1.17 | 1.80 to 1.92 | schematic |
 
@@ -155,7 +155,7 @@ drawn with a sigma of 1.07 mV (the output spread of the mismatch run above, refe
 three OTAs), using the trim steps of the three temperatures above. A supply move of 0.25 mV is added
 to every part's magnitude, because the model has no supply path (the transistor trim holds moved by
 0.15 mV between 1.62 and 1.98 V when the lot was run, and by at most 0.12 mV in the CI run of
-a89c453).
+2a1d3ba).
 
 | Temperature | Supply | Parts within 5 mV | Worst |
 |---|---|---|---|

@@ -391,7 +391,9 @@ moved the trim offsets at tt by 0.1 to 0.3 mV, so it was not kept. In the start-
 trapezoidal rule at trtol 14 with xmu 0.45 and the clock-edge breakpoints kept the flops' edges
 right in the first 0.16 ms at tt, ss_cold and ff_hot, at 47, 51 and 57 CPU s, against 64 and 65 s
 at tt and ff_hot with gear at 7, and it was taken (Control logic, "Kit flops on the analog time
-grid").
+grid"). The CI run of 2a1d3ba with it took 10,257 CPU s: start-up and power 644 s less than at
+a89c453, but every other bench about 15% more, so the CPU seconds of a CI run on this machine spread
+by about a fifth for the same simulations.
 
 KLU in place of ngspice's default sparse solver took a quarter off the cold holds with the offsets
 within 0.01 mV, and nothing at tt. In the power deck, which runs ladder_ctrl as kit transistors, it
