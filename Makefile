@@ -21,9 +21,13 @@ response: setup all gds logic
 	signoff sim signoff/ladder.toml passband --corner tt
 	signoff sim signoff/ladder.toml stopband --corner tt
 
-# CPU seconds per simulated millisecond of the whole-filter transient at tt
+# CPU seconds per simulated millisecond of the whole-filter transient at tt, side by side with the
+# same bench of BASE in a worktree (782473d holds the trim path before it was made lean); BASE= alone
+# times this tree only
+BASE := 782473d
+
 rate: setup gds logic
-	scripts/rate.sh
+	scripts/rate.sh $(BASE)
 
 # pytest, then every configuration's sign-off side by side, then what is still open
 test: setup all gds logic

@@ -1,7 +1,6 @@
 * whole-filter fixture shared by the transient benches, included by one of the two variants that
 * bring ladder_ctrl (ladder_fixture.spice or ladder_fixture_cells.spice)
-* integ2 and trim_buf are listed cells, so the sign-off netlist brings them and this file never
-* includes them
+* integ2 is a listed cell, so the sign-off netlist brings it and this file never includes it
 * set by the bench: ain (V per side), fin, ripple (V on vdd), fripple, vstart and tramp (supply ramp),
 * vdd2 from tsupply on, release (s), trim code bits b4..b0 until tcode and c4..c0 after it
 .include $ROOT/cells/integ1.spice

@@ -1,5 +1,5 @@
-trim_path_ctrl: trim_path.sp with the code entering at ladder_ctrl's trim pins, registered, and buffered to the DAC
-* ladder_ctrl is cosimulated (d_cosim) and drives the DAC through trim_buf, as in ladder3.
+trim_path_ctrl: trim_path.sp with the code entering at ladder_ctrl's trim pins, registered, into the DAC
+* ladder_ctrl is cosimulated (d_cosim) and drives the DAC's input inverters, as in ladder3.
 * The OTA sits as in integ3 under reset: each output is tied back to the opposite input
 * through the reset switches, so the differential output is its input-referred offset.
 * That offset reaches the filter output with a gain of 1.0 (gain below).
@@ -70,9 +70,13 @@ rb2 b2src trim2 1k
 rb1 b1src trim1 1k
 rb0 b0src trim0 1k
 
-* register and buffers
-xctrl vdd 0 clk rst_n trim4 trim3 trim2 trim1 trim0 int_rst q4 q3 q2 q1 q0 ladder_ctrl
-xtbuf vdd 0 q4 q3 q2 q1 q0 t4 t3 t2 t1 t0 trim_buf
+* register, and the trim lines of ladder3
+xctrl vdd 0 clk rst_n trim4 trim3 trim2 trim1 trim0 int_rst t4 t3 t2 t1 t0 ladder_ctrl
+cwt4 t4 0 10f
+cwt3 t3 0 10f
+cwt2 t2 0 10f
+cwt1 t1 0 10f
+cwt0 t0 0 10f
 
 * bias, trim DAC and the last OTA with its CMFB, wired as in ladder3 and integ3
 xbias vdd 0 iref ib1 ib2 ib3 ibt bias

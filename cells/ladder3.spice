@@ -22,9 +22,9 @@ x1 vdd vss inp inn v1p v1n v2p v2n outp outn vcm ib1 p1e p1e_b p1 p1_b p2e p2e_b
 x2 vdd vss v1p v1n v2p v2n outp outn vcm ib2 p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b integ2
 x3 vdd vss v1p v1n v2p v2n outp outn vcm ib3 tp tn p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b integ3
 
-* control logic after the ladder, so that the analog devices keep their mismatch draws for a seed
-xctrl vdd vss clk rst_n trim4 trim3 trim2 trim1 trim0 int_rst q4 q3 q2 q1 q0 ladder_ctrl
-xtbuf vdd vss q4 q3 q2 q1 q0 t4 t3 t2 t1 t0 trim_buf
+* Control logic after the ladder, so that the analog devices keep their mismatch draws for a seed.
+* Its registered code goes straight to the trim DAC, whose input inverters are its only load.
+xctrl vdd vss clk rst_n trim4 trim3 trim2 trim1 trim0 int_rst t4 t3 t2 t1 t0 ladder_ctrl
 
 * wiring of the phase and reset nets across the three integrators
 cwp1 p1 vss 100f
@@ -37,4 +37,11 @@ cwp2e p2e vss 100f
 cwp2eb p2e_b vss 100f
 cwrst rst vss 100f
 cwrstb rst_b vss 100f
+
+* trim lines from ladder_ctrl to the DAC, about 100 um each
+cwt4 t4 vss 10f
+cwt3 t3 vss 10f
+cwt2 t2 vss 10f
+cwt1 t1 vss 10f
+cwt0 t0 vss 10f
 .ends ladder3

@@ -19,34 +19,22 @@ xpb1 vbc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={
 xcd vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 cvbc vbc vss 5f
 
-* Unit sinks are 1/16: long for matching, gm/ID about 13 (sizing/trim_dac.py). Bit k is
-* 2^k separate unit instances, never one device of 2^k fingers, because the kit scales its
-* corner threshold shift with total device width and that spread the weights by up to 20%
-* at ss and ff.
+* Unit sinks are 1/16: long for matching, gm/ID about 13 (sizing/trim_dac.py). Bit k is one
+* instance of the unit with m = mult = 2^k. m multiplies the current by 2^k in one device
+* evaluation, and the kit divides its mismatch sigma by sqrt(l w mult), so the bit draws once with
+* the spread of 2^k separate units. The kit shifts the threshold at ss and ff by the finger width,
+* which stays the unit's 1 um, so every weight moves with its unit (one device of 2^k fingers did
+* not: it spread the weights by up to 20% at ss and ff). The layout draws 2^k separate units a bit.
 * Cascodes are one device a bit, 4/1 per unit of weight, so every bit runs at one density.
 * Their own width-binned shift only moves the sinks' Vds, and at 4 um a unit it holds every
-* weight within 0.01% at tt, ss_cold and ff_hot (1 um a unit gave 0.12% at ss_cold, and a
-* cascode per unit would cost 26 more devices for no better ratio). The wide cascodes also
-* sit deeper in weak inversion, which lifts the sinks' Vds to about 0.25 V at ss_cold.
-* Switches are 1/0.5 in triode or near it, with leakage far below a unit.
+* weight within 0.01% at tt, ss_cold and ff_hot. The wide cascodes also sit deeper in weak
+* inversion, which lifts the sinks' Vds to about 0.25 V at ss_cold.
+* Switches are 1/0.5 in triode or near it, with leakage far below a unit. The two inverters of a
+* bit are its only drivers: the first is the one small gate that ladder_ctrl's register sees, and
+* the pair gives the steering switches both polarities.
 
-* bit 4: 16 unit sinks, cascode, steering pair
-xs4_0 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs4_1 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs4_2 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs4_3 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs4_4 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs4_5 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs4_6 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs4_7 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs4_8 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs4_9 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs4_10 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs4_11 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs4_12 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs4_13 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs4_14 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs4_15 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* bit 4
+xs4 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=16 mult=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xc4 c4 vbc a4 vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
 xbn4 tb4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xbp4 tb4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
@@ -55,15 +43,8 @@ xdp4 td4 tb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} 
 xwp4 tp td4 c4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xwn4 tn tb4 c4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
-* bit 3: 8 unit sinks, cascode, steering pair
-xs3_0 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs3_1 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs3_2 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs3_3 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs3_4 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs3_5 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs3_6 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs3_7 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* bit 3
+xs3 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=8 mult=8 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xc3 c3 vbc a3 vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
 xbn3 tb3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xbp3 tb3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
@@ -72,11 +53,8 @@ xdp3 td3 tb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} 
 xwp3 tp td3 c3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xwn3 tn tb3 c3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
-* bit 2: 4 unit sinks, cascode, steering pair
-xs2_0 a2 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs2_1 a2 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs2_2 a2 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs2_3 a2 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* bit 2
+xs2 a2 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=4 mult=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xc2 c2 vbc a2 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 xbn2 tb2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xbp2 tb2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
@@ -85,9 +63,8 @@ xdp2 td2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} 
 xwp2 tp td2 c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xwn2 tn tb2 c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
-* bit 1: 2 unit sinks, cascode, steering pair
-xs1_0 a1 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xs1_1 a1 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* bit 1
+xs1 a1 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=2 mult=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xc1 c1 vbc a1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 xbn1 tb1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xbp1 tb1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
@@ -96,8 +73,8 @@ xdp1 td1 tb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} 
 xwp1 tp td1 c1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xwn1 tn tb1 c1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
-* bit 0: 1 unit sink, cascode, steering pair
-xs0_0 a0 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* bit 0
+xs0 a0 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xc0 c0 vbc a0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xbn0 tb0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xbp0 tb0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
@@ -123,33 +100,19 @@ xqc pcr vbc qa vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2
 xqd pcr pcr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 cpcr pcr vss 5f
 
-* return reference: 4 unit sinks and a cascode of the bits' density, so the 32 Iu returned
-* track the 32 units sunk at every corner (one 4-finger device was 4 to 5% off at ss and ff)
-xrs0 ra ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrs1 ra ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrs2 ra ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrs3 ra ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* Return reference: 4 units and a cascode of the bits' density, so the 32 Iu returned track the
+* 32 units sunk at every corner (one 4-finger device was 4 to 5% off at ss and ff). The units are
+* one instance with m = mult = 4, as the bits are.
+xrs ra ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=4 mult=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xrsc rg vbc ra vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 xrb rm rg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xrbc rg pcr rm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 crg rg vss 5f
 
-* 16 Iu into each of tp and tn, four copies of the reference stack each. Separate
-* instances, not nf, because the kit bins corner shifts by total width.
-xrp0 rp0 rg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrpc0 tp pcr rp0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrp1 rp1 rg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrpc1 tp pcr rp1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrp2 rp2 rg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrpc2 tp pcr rp2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrp3 rp3 rg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrpc3 tp pcr rp3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrn0 rn0 rg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrnc0 tn pcr rn0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrn1 rn1 rg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrnc1 tn pcr rn1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrn2 rn2 rg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrnc2 tn pcr rn2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrn3 rn3 rg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xrnc3 tn pcr rn3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* 16 Iu into each of tp and tn: four units of the reference stack a side, each stack device one
+* instance with m = mult = 4, so its width bin and its mismatch are those of four separate copies
+xrp rp rg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=4 mult=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xrpc tp pcr rp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=4 mult=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xrn rn rg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=4 mult=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xrnc tn pcr rn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=4 mult=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 .ends trim_dac

@@ -15,8 +15,8 @@ STEP = 1.5e-3          # output trim step
 GM_FIRST_STAGE = 82.9e-6
 UNIT_WIDTH, UNIT_LENGTH = 1.0, 16.0
 BITS = 5
-# the kit scales its corner threshold shift with total device width, so every ratio is a count
-# of identical unit instances; the cascodes only need the units' density
+# the kit shifts its threshold at the corners by finger width, so every ratio is a count of units of
+# one width, each weight one instance with m = mult = its units; the cascodes only need the density
 CASCODE_WIDTH, CASCODE_LENGTH = 4.0, 1.0
 RETURN_UNITS = 4
 BIAS_WIDTH, BIAS_LENGTH, BIAS_UNITS = 0.42, 8.0, 4
@@ -37,16 +37,18 @@ def at_density(table, length, density):
 
 
 def structure():
-    """Rows of (part, unit sinks, cascode width, current in units) and the MOSFET count."""
+    """Rows of (part, units, cascode width, current in units) and the MOSFET count.
+
+    Each bit, the dummy and the return reference is one sink instance with m = mult = units."""
     rows = [(f"bit {k}", 2 ** k, CASCODE_WIDTH * 2 ** k, 2 ** k) for k in reversed(range(BITS))]
     rows.append(("dummy to tn", 1, CASCODE_WIDTH, 1))
     rows.append(("return reference", RETURN_UNITS, CASCODE_WIDTH * RETURN_UNITS, RETURN_UNITS))
-    sinks = sum(row[1] for row in rows)
+    sinks = len(rows)
     bit_rest = BITS * (1 + 4 + 2)      # cascode, two inverters, steering pair
     dummy_rest = 2                     # cascode, switch held on
     reference = 1                      # diode of 1 um fingers
     cascode_bias = 4                   # 4 Iu sink, PMOS pair, narrow diode
-    return_bias = 3 + 3 + 2 * 2 * RETURN_UNITS  # lvt gate diode leg, mirror with cascode, 2 x 4 copies
+    return_bias = 3 + 3 + 2 * 2        # lvt gate diode leg, mirror with cascodes, a source and cascode a side
     count = sinks + bit_rest + dummy_rest + reference + cascode_bias + return_bias
     return rows, count
 
@@ -56,16 +58,16 @@ def main():
     print(f"unit current Iu = {unit * 1e9:.1f} nA: a code step moves I(tp) - I(tn) by 2 Iu = step x gm1 "
           f"= {STEP * 1e3} mV x {GM_FIRST_STAGE * 1e6:.1f} uS (the iu default of the cell)")
     print(f"32 units in all (16 8 4 2 1 and a dummy), {32 * unit * 1e6:.2f} uA sunk from tp and tn together")
-    print(f"unit sink: nfet_01v8 w={UNIT_WIDTH} l={UNIT_LENGTH}, repeated as separate instances "
-          "(long for area and low Vgs mismatch weight)")
+    print(f"unit sink: nfet_01v8 w={UNIT_WIDTH} l={UNIT_LENGTH}, a weight of k units one instance with "
+          "m = mult = k (long for area and low Vgs mismatch weight)")
     rows, count = structure()
-    print(f"{'part':<18}{'unit sinks':>11}{'cascode w':>11}{'current':>10}")
+    print(f"{'part':<18}{'units':>11}{'cascode w':>11}{'current':>10}")
     for part, sinks, width, units in rows:
         print(f"{part:<18}{sinks:>11}{width:>11g}{units * unit * 1e9:>8.0f} nA")
     print(f"cascodes: one a bit at {CASCODE_WIDTH:g} um per unit of weight, l={CASCODE_LENGTH}, so every "
           "bit's cascode runs at the same density and the sinks share one Vds")
-    print(f"common-mode return: pfet_01v8 w=1 l=4 under pfet_01v8_lvt w=1 l=1 cascodes, four copies of a "
-          f"4 Iu stack into each of tp and tn ({16 * unit * 1e6:.2f} uA a side), so the last OTA's loads "
+    print(f"common-mode return: pfet_01v8 w=1 l=4 under pfet_01v8_lvt w=1 l=1 cascodes, m = mult = 4, the "
+          f"4 Iu stack four times into each of tp and tn ({16 * unit * 1e6:.2f} uA a side), so the last OTA's loads "
           "carry no trim current")
     print(f"reference diode: w={REFERENCE / unit * UNIT_WIDTH:.2f} l={UNIT_LENGTH} in 1 um fingers, "
           "same density as the units")

@@ -19,14 +19,27 @@ def devices():
     return found
 
 
-def test_every_bit_is_repeated_unit_instances():
+def test_every_bit_is_one_unit_instance_of_its_weight():
     for k in range(sizing.BITS):
-        sinks = [d for d in devices() if re.fullmatch(rf"xs{k}_\d+", d[0])]
-        assert len(sinks) == 2 ** k
-        for name, nodes, params in sinks:
-            assert nodes[0] == f"a{k}" and nodes[1] == "ibt"
-            assert (params["w"], params["l"]) == ("1", "16")
-            assert "nf" not in params and "m" not in params, name
+        sinks = [d for d in devices() if re.fullmatch(rf"xs{k}", d[0])]
+        assert len(sinks) == 1
+        name, nodes, params = sinks[0]
+        assert nodes[0] == f"a{k}" and nodes[1] == "ibt"
+        assert (params["w"], params["l"]) == ("1", "16")
+        assert "nf" not in params, name
+        # m alone would share one draw among the units at a single unit's sigma
+        assert params.get("m", "1") == params.get("mult", "1") == str(2 ** k), name
+
+
+def test_multiplied_devices_carry_mult_too():
+    for name, nodes, params in devices():
+        assert params.get("m", "1") == params.get("mult", "1"), name
+
+
+def test_trim_path_fits_its_transistor_budget():
+    # the DAC's own inverters are the only drivers of the trim path
+    assert len(devices()) <= 60
+    assert not (ROOT / "cells" / "trim_buf.spice").exists()
 
 
 def test_cascodes_keep_the_unit_density():
