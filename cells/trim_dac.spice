@@ -29,18 +29,16 @@ cvbc vbc vss 5f
 * Their own width-binned shift only moves the sinks' Vds, and at 4 um a unit it holds every
 * weight within 0.01% at tt, ss_cold and ff_hot. The wide cascodes also sit deeper in weak
 * inversion, which lifts the sinks' Vds to about 0.25 V at ss_cold.
-* Switches are 1/0.5 in triode or near it, with leakage far below a unit. The two inverters of a
-* bit are its only drivers: the first is the one small gate that ladder_ctrl's register sees, and
-* the pair gives the steering switches both polarities.
+* Switches are 1/0.5 in triode or near it, with leakage far below a unit. ladder_ctrl's register
+* drives the tp switch of a bit and one minimum inverter, which drives the tn switch, so the five
+* inverters are the trim path's only drivers.
 
 * bit 4
 xs4 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=16 mult=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xc4 c4 vbc a4 vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
 xbn4 tb4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xbp4 tb4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xdn4 td4 tb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-xdp4 td4 tb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xwp4 tp td4 c4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xwp4 tp t4 c4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xwn4 tn tb4 c4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * bit 3
@@ -48,9 +46,7 @@ xs3 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=8 mult=8 ad={1*0.29} as={1
 xc3 c3 vbc a3 vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
 xbn3 tb3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xbp3 tb3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xdn3 td3 tb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-xdp3 td3 tb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xwp3 tp td3 c3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xwp3 tp t3 c3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xwn3 tn tb3 c3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * bit 2
@@ -58,9 +54,7 @@ xs2 a2 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=4 mult=4 ad={1*0.29} as={1
 xc2 c2 vbc a2 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 xbn2 tb2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xbp2 tb2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xdn2 td2 tb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-xdp2 td2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xwp2 tp td2 c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xwp2 tp t2 c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xwn2 tn tb2 c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * bit 1
@@ -68,9 +62,7 @@ xs1 a1 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=2 mult=2 ad={1*0.29} as={1
 xc1 c1 vbc a1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 xbn1 tb1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xbp1 tb1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xdn1 td1 tb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-xdp1 td1 tb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xwp1 tp td1 c1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xwp1 tp t1 c1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xwn1 tn tb1 c1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * bit 0
@@ -78,15 +70,13 @@ xs0 a0 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={
 xc0 c0 vbc a0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xbn0 tb0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xbp0 tb0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xdn0 td0 tb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-xdp0 td0 tb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xwp0 tp td0 c0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xwp0 tp t0 c0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xwn0 tn tb0 c0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
-* dummy unit, always to tn, so that code 16 is balanced
+* Dummy unit, always to tn, so that code 16 is balanced. Its cascode goes straight to tn, because a
+* switch held on would drop only tens of microvolts.
 xsd ad ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xcdm cd vbc ad vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xwd tn vdd cd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xcdm tn vbc ad vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * Common-mode return. The sinks always take 32 Iu from tp and tn together, which would
 * otherwise come from the last OTA's loads and lift its output common mode by about 20 mV.

@@ -15,7 +15,7 @@ timed() {
   local tree=$1 name=$2
   ( cd "$tree"
     TIMEFORMAT=%U
-    { time signoff sim signoff/ladder.toml passband --corner tt --out "$root/build/rate/$name" \
+    { time signoff sim signoff/ladder.toml passband --corner tt --out "$root/build/rate/runs/$name" \
         > "$root/build/rate/$name.log" 2>&1; } 2> "$root/build/rate/$name.cpu" )
 }
 
@@ -29,7 +29,7 @@ rate() {
 }
 
 if [ -z "$base" ]; then
-  timed "$root" current
+  timed "$root" current || true
   rate current "$root"
   exit 0
 fi
@@ -50,8 +50,8 @@ timed "$tree" base &
 base_pid=$!
 timed "$root" current &
 current_pid=$!
-wait $base_pid
-wait $current_pid
+wait $base_pid || true
+wait $current_pid || true
 
 rate base "$tree"
 rate current "$root"
