@@ -23,7 +23,7 @@ x2 vdd vss v1p v1n v2p v2n outp outn vcm ib2 p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b
 x3 vdd vss v1p v1n v2p v2n outp outn vcm ib3 tp tn p1e p1e_b p1 p1_b p2e p2e_b p2 p2_b rst rst_b integ3
 
 * Control logic after the ladder, so that the analog devices keep their mismatch draws for a seed.
-* Its registered code goes straight to the trim DAC's switches and inverters.
+* Its registered code goes straight to the trim DAC's switches.
 xctrl vdd vss clk rst_n trim4 trim3 trim2 trim1 trim0 int_rst t4 t3 t2 t1 t0 ladder_ctrl
 
 * wiring of the phase and reset nets across the three integrators

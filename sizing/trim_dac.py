@@ -44,7 +44,7 @@ def structure():
     rows.append(("dummy to tn", 1, CASCODE_WIDTH, 1))
     rows.append(("return reference", RETURN_UNITS, CASCODE_WIDTH * RETURN_UNITS, RETURN_UNITS))
     sinks = len(rows)
-    bit_rest = BITS * (1 + 2 + 2)      # cascode, inverter, steering pair
+    bit_rest = BITS * (1 + 2)          # cascode, steering pair
     dummy_rest = 1                     # cascode
     reference = 1                      # diode of 1 um fingers
     cascode_bias = 4                   # 4 Iu sink, PMOS pair, narrow diode
