@@ -21,9 +21,10 @@ xload_n tn pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad={12*0.29} as={12*0.29}
 * Their mirror sets the load gates, so the loads supply the pair and any trim current while the drivers run at 5 times the replica current.
 xcms_p vbcm tp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
 xcms_n vbcm tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
-* The replica diode carries 2/5 of one driver's current at 2/5 of a sink's width, so its gate
-* voltage is the one that the sinks need. It is the CMFB's reference vbcm, and the output common
-* mode then sits at vcm whatever the corner.
+* The replica diode carries 2/5 of one driver's current and is the CMFB's reference vbcm, so the
+* output common mode sits at vcm whatever the corner. It is 16/38 of a sink rather than 2/5, so it
+* runs at 5% less current per width. That offsets the drivers' lower Vsd and the sinks' higher Vds,
+* and the sinks then need the diode's own gate voltage. At equal density the outputs sit 3 mV lower.
 xcmx vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 xcmi pg vbcm vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 xpg pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
@@ -32,7 +33,7 @@ xpg pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad={12*0.29} as={12*0.29} pd=
 xdrv_p outp tp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
 xdrv_n outn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 ad={50*0.29} as={50*0.29} pd={2*(50+0.29)} ps={2*(50+0.29)}
 
-* sinks, driven by the common-mode feedback, 5/2 of the replica diode
+* sinks, driven by the common-mode feedback, 2.375 times the replica diode
 xsink_p outp cmfb vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad={38*0.29} as={38*0.29} pd={2*(38+0.29)} ps={2*(38+0.29)}
 xsink_n outn cmfb vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad={38*0.29} as={38*0.29} pd={2*(38+0.29)} ps={2*(38+0.29)}
 
