@@ -30,39 +30,41 @@ cvbc vbc vss 5f
 * weight within 0.01% at tt, ss_cold and ff_hot. The wide cascodes also sit deeper in weak
 * inversion, which lifts the sinks' Vds to about 0.25 V at ss_cold.
 * A bit steers through an NMOS to tp and a low-threshold PMOS to tn, both gated by its code line,
-* so ladder_ctrl's register drives the switches directly and the path needs no inverters. The one
-* that is on passes the bit in triode or near it, with c at 0.75 V or more at ss_cold, and the one
-* that is off sees its gate 0.7 V or more beyond its source, so its leakage is far below a unit.
+* so ladder_ctrl's register drives the switches directly and the path needs no inverters. The NMOS
+* (1/0.5) passes its bit as a follower, c at vdd less its Vgs. The PMOS has only tn, about 0.86 V
+* at ss_cold, as its Vsg, and is 4/0.35 so that it passes the top bit in triode through the dips of
+* tn while the OTA transfers (1/0.5 lost the bit there, and psrr at code 0 fell to 55 dB). An off
+* switch sees its gate 0.7 V or more beyond its source, so its leakage is far below a unit.
 
 * bit 4
 xs4 a4 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=16 mult=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xc4 c4 vbc a4 vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)}
 xwp4 tp t4 c4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xwn4 c4 t4 tn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xwn4 c4 t4 tn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * bit 3
 xs3 a3 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=8 mult=8 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xc3 c3 vbc a3 vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
 xwp3 tp t3 c3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xwn3 c3 t3 tn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xwn3 c3 t3 tn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * bit 2
 xs2 a2 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=4 mult=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xc2 c2 vbc a2 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 xwp2 tp t2 c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xwn2 c2 t2 tn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xwn2 c2 t2 tn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * bit 1
 xs1 a1 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=2 mult=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xc1 c1 vbc a1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 xwp1 tp t1 c1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xwn1 c1 t1 tn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xwn1 c1 t1 tn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * bit 0
 xs0 a0 ibt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xc0 c0 vbc a0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xwp0 tp t0 c0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xwn0 c0 t0 tn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xwn0 c0 t0 tn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * Dummy unit, always to tn, so that code 16 is balanced. Its cascode goes straight to tn, because a
 * switch held on would drop only tens of microvolts.
