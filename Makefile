@@ -40,6 +40,8 @@ test: setup all gds logic
 CROSSINGS := ss_cold_typ ss_hot_low ff_hot_low ff_cold_high ss_cold_rc_low ff_hot_rc_high
 BENCHES := tg phase_gen ota stability trim_dac trim_path common_mode
 JOBS := 2
+# the commit that a page generated from a run names, marked when the tree holds uncommitted changes
+COMMIT = $(shell git describe --always --dirty)
 
 crossings: setup logic
 	@mkdir -p build/crossings
@@ -49,7 +51,7 @@ crossings: setup logic
 	    > build/crossings/$$corner.log 2>&1; echo $$? > build/crossings/$$corner.status; \
 	  tail -n 1 build/crossings/$$corner.log; \
 	done
-	$(PYTHON) scripts/crossings.py --corners "$(CROSSINGS)" --benches "$(BENCHES)" doc/crossings.md
+	$(PYTHON) scripts/crossings.py --corners "$(CROSSINGS)" --benches "$(BENCHES)" --commit $(COMMIT) doc/crossings.md
 
 # Outside CI: supply rejection and the trim over mismatch samples at ss_cold, with seeds that CI
 # never draws (--seed 1 gives 10001 onwards, CI's are 1 to 4), then doc/mismatch.md
@@ -60,7 +62,7 @@ mismatch: setup gds logic
 	@mkdir -p build
 	$(MISMATCH) -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1; status=$$?; \
 	tail -n 3 build/mismatch.log; \
-	$(PYTHON) scripts/mismatch.py --samples $(SAMPLES) --command "$(MISMATCH)" --status $$status doc/mismatch.md
+	$(PYTHON) scripts/mismatch.py --samples $(SAMPLES) --command "$(MISMATCH)" --status $$status --commit $(COMMIT) doc/mismatch.md
 
 # Outside CI: the trim path on tt devices at -40, 27 and 85 C, for the datasheet's trim transfer
 TRANSFER := tt_cold tt tt_hot
