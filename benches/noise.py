@@ -15,6 +15,8 @@ from invox import charge, measure, noise  # noqa: E402
 
 INTEGRATORS = (1, 2, 3)
 BAND_HZ = (300.0, 3400.0)
+# the band of Table III in "Design Techniques for MOS Switched Capacitor Ladder Filters"
+BAND_3K_HZ = (300.0, 3000.0)
 REFERENCE_HZ = 1e3
 SWEEP = "dec 20 10 1g"
 VCM = 0.9
@@ -358,6 +360,14 @@ def ota_figures(freq, gain, thermal, flicker, reference_hz=REFERENCE_HZ, band=BA
     return figures
 
 
+def band_totals(temp, otas, ladder):
+    """The estimate (uVrms) over the row's band and over the narrower band that ends at 3 kHz."""
+    totals = [noise.total_uvrms(temp, otas, ladder, f_lo=low, f_hi=high) for low, high in (BAND_HZ, BAND_3K_HZ)]
+    if not all(math.isfinite(total) and total > 0 for total in totals):
+        raise BenchError(f"totals {totals} are not finite positive figures")
+    return tuple(totals)
+
+
 # run
 
 def read_temperature(header):
@@ -435,11 +445,10 @@ def main(argv):
     ktc = noise.ktc_by_integrator(temp, ladder, **band)
     parts = [noise.ota_uvrms(k, *otas[k - 1], ladder=ladder, **band) for k in INTEGRATORS]
     whites = [noise.ota_uvrms(k, *otas[k - 1][:2], 0.0, ladder=ladder, **band) for k in INTEGRATORS]
-    total = noise.total_uvrms(temp, otas, ladder, **band)
-    if not (math.isfinite(total) and total > 0):
-        raise BenchError(f"total {total} is not a finite positive figure")
+    total, total_3k = band_totals(temp, otas, ladder)
 
     print(f"noise_uvrms = {total:.2f}")
+    print(f"noise_3k_uvrms = {total_3k:.2f}")
     source = "schematic" if schematic else "extracted integ2, schematic integ1 and integ3"
     print(f"noise: estimate from .noise with kT/C folding on the {source}, since ngspice has no periodic "
           f"noise analysis; "

@@ -266,3 +266,22 @@ def test_temperature_must_match_header(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(bench.BenchError):
         bench.read_temperature(header)
+
+
+# the two bands
+
+OTAS = [(35e-9, 7e6, 36e3), (35e-9, 14e6, 36e3), (35e-9, 6e6, 36e3)]
+
+
+def test_narrow_band_reads_lower():
+    from invox import charge, noise
+    ladder = charge.Ladder()
+    total, total_3k = bench.band_totals(85.0, OTAS, ladder)
+    assert bench.BAND_HZ == (300.0, 3400.0) and bench.BAND_3K_HZ == (300.0, 3000.0)
+    assert total == pytest.approx(noise.total_uvrms(85.0, OTAS, ladder), rel=1e-12)
+    assert 0 < total_3k < total
+    # the part from 3 to 3.4 kHz adds in power to the narrow band, so neither edge is swapped or moved
+    top = noise.total_uvrms(85.0, OTAS, ladder, f_lo=3000.0, f_hi=3400.0)
+    assert total_3k ** 2 + top ** 2 == pytest.approx(total ** 2, rel=2e-3)
+    with pytest.raises(ValueError):
+        noise.total_uvrms(85.0, OTAS, ladder, f_lo=3000.0, f_hi=300.0)
