@@ -138,6 +138,77 @@ def thd_db(time, values, freq, t0, t1, harmonics=(2, 3, 4, 5), clock_hz=CLOCK_HZ
     return float(10 * np.log10(power / fundamental ** 2))
 
 
+# held samples
+
+# a time point this close after an edge still counts as before it (the simulator's breakpoint rounding)
+EDGE_TOLERANCE_S = 1e-12
+
+
+def edge_times(t0, t1, edge=0.0, clock_hz=CLOCK_HZ):
+    """Clock edges at edge + k / clock_hz that lie after t0 and up to t1."""
+    if not clock_hz > 0:
+        raise ValueError("clock frequency must be positive")
+    period = 1 / clock_hz
+    first = int(np.floor((t0 - edge) / period + 1e-6)) + 1
+    last = int(np.floor((t1 - edge) / period + 1e-6))
+    if last < first:
+        raise ValueError(f"no clock edge between {t0} and {t1} s")
+    return edge + period * np.arange(first, last + 1)
+
+
+def held_samples(time, values, t0, t1, edge=0.0, clock_hz=CLOCK_HZ):
+    """Edge times and the value held just before each edge in (t0, t1].
+
+    The trapezoidal rule alternates a hold from one time point to the next (several mV at 3 Vpp with
+    the fixture's tolerances), so each sample is the mean of the last two time points at or before
+    its edge, which cancels that alternation. Both points must lie in the half period before the edge.
+    """
+    time, values = _series(time, values)
+    instants = edge_times(t0, t1, edge, clock_hz)
+    half = 0.5 / clock_hz
+    if time[0] > instants[0] - half or time[-1] < instants[-1] - EDGE_TOLERANCE_S:
+        raise ValueError(f"data from {time[0]} to {time[-1]} s do not hold the edges from "
+                         f"{instants[0]} to {instants[-1]} s")
+    last = np.searchsorted(time, instants + EDGE_TOLERANCE_S, side="right") - 1
+    before = last - 1
+    if np.any(before < 0) or np.any(time[before] <= instants - half):
+        raise ValueError("fewer than two time points in the half period before a clock edge")
+    return instants, (values[last] + values[before]) / 2
+
+
+def _held_phasors(time, values, freq, t0, t1, orders, edge, clock_hz, tolerance):
+    check_whole_periods(t0, t1, freq, clock_hz, tolerance)
+    instants, samples = held_samples(time, values, t0, t1, edge, clock_hz)
+    for order in orders:
+        if order * freq >= clock_hz / 2:
+            raise ValueError(f"harmonic {order} of {freq} Hz is not below half the clock")
+    phasors = [2 * np.mean(samples * np.exp(-2j * np.pi * order * freq * instants)) for order in orders]
+    return phasors, samples
+
+
+def held_tone(time, values, freq, t0, t1, edge=0.0, clock_hz=CLOCK_HZ, tolerance=1e-3):
+    """Amplitude and phase (rad) of the held samples at freq, as tone() gives them for a whole record."""
+    (phasor,), _ = _held_phasors(time, values, freq, t0, t1, [1], edge, clock_hz, tolerance)
+    return float(abs(phasor)), float(np.angle(phasor))
+
+
+def held_thd_db(time, values, freq, t0, t1, harmonics=range(2, 10), edge=0.0, clock_hz=CLOCK_HZ,
+                tolerance=1e-3):
+    """Total harmonic distortion (dB) of the held samples from the given harmonics of freq."""
+    harmonics = list(harmonics)
+    if not harmonics or len(set(harmonics)) != len(harmonics) or \
+            not all(isinstance(order, (int, np.integer)) and order >= 2 for order in harmonics):
+        raise ValueError(f"harmonics {harmonics} must be distinct whole numbers from 2 up")
+    phasors, samples = _held_phasors(time, values, freq, t0, t1, [1] + harmonics, edge, clock_hz, tolerance)
+    fundamental = abs(phasors[0])
+    if fundamental <= 1e-6 * np.max(np.abs(samples)):
+        raise ValueError(f"no fundamental at {freq} Hz in the held samples")
+    power = sum(abs(phasor) ** 2 for phasor in phasors[1:])
+    if power == 0:
+        raise ValueError("harmonics are exactly zero")
+    return float(10 * np.log10(power / fundamental ** 2))
+
+
 def _amplitude(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
         raise TypeError(f"{name} must be a number, not {value!r}")
