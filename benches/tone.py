@@ -15,6 +15,10 @@ PERIOD = measure.PERIOD
 # settling it had then
 RELEASE = 10 * PERIOD
 TONE_WINDOW = (128 * PERIOD + RELEASE, 256 * PERIOD + RELEASE)
+# The fixture's clock rises at whole periods, and phase 1, in which integ3 transfers to the output,
+# starts about 90 ns after each rising edge, so the settled output is the value just before it.
+RISING_EDGE = 0.0
+HARMONICS = range(2, 10)
 
 
 def passband(folder):
@@ -27,6 +31,24 @@ def passband(folder):
         "gain_1k_db": measure.gain_db(vin, vout),
         "thd_1k_db": measure.thd_db(time, out, 1e3, *window),
     }
+
+
+def swing(folder):
+    """Level, held range of each output and THD to the ninth harmonic on the held samples and the whole record."""
+    time, inp, inn, outp, outn = load(folder, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
+    window = TONE_WINDOW
+    out = outp - outn
+    figures = {
+        "in_vpp": 2 * measure.tone(time, inp - inn, 1e3, *window)[0],
+        "out_held_vpp": 2 * measure.held_tone(time, out, 1e3, *window, edge=RISING_EDGE)[0],
+        "thd_held_db": measure.held_thd_db(time, out, 1e3, *window, harmonics=HARMONICS, edge=RISING_EDGE),
+        "thd_whole_db": measure.thd_db(time, out, 1e3, *window, harmonics=HARMONICS),
+    }
+    for name, values in (("outp", outp), ("outn", outn)):
+        held = measure.held_samples(time, values, *window, edge=RISING_EDGE)[1]
+        figures[f"{name}_held_min_v"] = float(held.min())
+        figures[f"{name}_held_max_v"] = float(held.max())
+    return figures
 
 
 def stopband(folder):
@@ -56,6 +78,8 @@ def main():
         figures = passband(folder)
     elif bench == "stopband":
         figures = stopband(folder)
+    elif bench == "swing":
+        figures = swing(folder)
     elif bench == "psrr":
         # window of 128 clock periods from 0.8 ms after rst_n's old release, clear of the start-up step
         ripple, vout = psrr(folder, 1e3, (0.8e-3 + RELEASE, 1.8e-3 + RELEASE))

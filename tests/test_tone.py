@@ -117,3 +117,55 @@ def test_each_deck_runs_past_its_window():
     for bench, end in ends.items():
         stops = re.findall(r"^tran \S+ (\S+)m ", (ROOT / "benches" / f"{bench}.sp").read_text(), re.M)
         assert stops and all(float(stop) * 1e-3 >= end - 1e-12 for stop in stops), bench
+
+
+# the output swing on held samples
+
+PERIOD = 1 / 128e3
+
+
+def held_wave(folder, amplitude, clip, stop=2.078125e-3, glitch=0.3):
+    """A 1 kHz output clipped at clip volts differential and held, taking each new sample 50 ns after
+    a rising edge with a glitch of glitch times the sample for 200 ns; 0.25 V a side in."""
+    edges = np.arange(0, stop + PERIOD / 2, PERIOD)
+    time = np.unique(np.concatenate([np.arange(0, stop + STEP / 2, STEP), edges]))
+    index = np.floor((time - 50e-9) / PERIOD).astype(int)
+    held = np.clip(amplitude * np.sin(2 * math.pi * 1e3 * edges[index] + 0.4), -clip, clip)
+    since = time - edges[index] - 50e-9
+    out = np.where(since < 200e-9, held * (1 + glitch), held)
+    vin = 0.25 * np.sin(2 * math.pi * 1e3 * time)
+    write_wave(folder / "wave.txt", ["v(inp)", "v(inn)", "v(outp)", "v(outn)"],
+               [time, 0.9 + vin, 0.9 - vin, 0.9 + out / 2, 0.9 - out / 2])
+
+
+def test_swing_known_answer(tmp_path):
+    # a sine of 1.5 V clipped at 1.2 V, 0.8 of its peak: THD to the ninth harmonic -20.96 dB, fundamental 0.8959 of the peak
+    held_wave(tmp_path, 1.5, 1.2)
+    code, figures = run("swing", tmp_path)
+    assert code == 0
+    assert figures["in_vpp"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["out_held_vpp"] == pytest.approx(2 * 1.5 * 0.89591, rel=2e-3)
+    assert figures["thd_held_db"] == pytest.approx(-20.96, abs=0.5)
+    assert (figures["outp_held_min_v"], figures["outp_held_max_v"]) == (pytest.approx(0.3, abs=1e-4),
+                                                                        pytest.approx(1.5, abs=1e-4))
+    assert (figures["outn_held_min_v"], figures["outn_held_max_v"]) == (pytest.approx(0.3, abs=1e-4),
+                                                                        pytest.approx(1.5, abs=1e-4))
+    assert math.isfinite(figures["thd_whole_db"])
+
+
+def test_swing_whole_record_reads_the_glitches(tmp_path):
+    held_wave(tmp_path, 1.0, 10.0, glitch=0.5)
+    code, figures = run("swing", tmp_path)
+    assert code == 0 and figures["thd_held_db"] < -100 and figures["thd_whole_db"] > -70
+
+
+def test_swing_refuses_short_missing_and_garbled(tmp_path):
+    held_wave(tmp_path, 1.5, 1.2, stop=1.9e-3)
+    assert run("swing", tmp_path)[0] != 0
+    held_wave(tmp_path, 1.5, 1.2)
+    wave = tmp_path / "wave.txt"
+    lines = wave.read_text().splitlines()
+    wave.write_text("\n".join([lines[0].replace("v(outn)", "v(out)")] + lines[1:]) + "\n")
+    assert run("swing", tmp_path)[0] != 0
+    wave.write_text("\n".join(lines[:5000] + [lines[5000].replace("e", "x", 1)] + lines[5001:]) + "\n")
+    assert run("swing", tmp_path)[0] != 0
