@@ -7,7 +7,7 @@ TABLE_CORNERS := tt_27 ss_-40 ss_85 ff_85 ff_-40
 TABLES := $(foreach c,$(TABLE_CORNERS),$(foreach d,$(DEVICES),build/tables/$(c)/$(d).csv))
 DELAYS := $(foreach c,$(TABLE_CORNERS),build/tables/$(c)/delay.csv)
 
-.PHONY: all setup tables response rate test crossings mismatch trim-transfer lot clean gds picture flow flow-picture logic
+.PHONY: all setup tables response rate test crossings mismatch trim-transfer swing lot clean gds picture flow flow-picture logic
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: tables
@@ -68,6 +68,14 @@ trim-transfer: setup
 	    > build/trim_transfer/$$corner.log 2>&1 || exit 1; tail -n 4 build/trim_transfer/$$corner.log | head -n 1; \
 	done
 	$(PYTHON) scripts/trim_transfer.py build/trim_transfer doc/data/trim_transfer.csv --corners "$(TRANSFER)"
+
+# Outside CI: the passband deck from 1 Vpp differential in steps of 0.25 Vpp at each corner, two levels
+# at a time, until THD on the held samples passes 1%, then doc/swing.md, the levels in
+# doc/data/swing.csv and the interpolated 1% level of each corner in doc/data/swing_limit.csv
+SWING_CORNERS := tt ss_cold ff_hot
+
+swing: setup gds logic
+	$(PYTHON) scripts/swing.py --corners "$(SWING_CORNERS)" -j $(JOBS) doc/data/swing.csv doc/data/swing_limit.csv doc/swing.md
 
 # Outside CI: the production trim of a simulated lot of 1,000 parts on the real-number model, with
 # the model's parameters from its bench at tt and the OTA offsets drawn from the mismatch runs' spread
