@@ -21,6 +21,8 @@ MISMATCH_ROWS = ("psrr_1k", "offset_trimmed", "offset_untrimmed")
 NOISE_LINE = re.compile(r"^noise: OTA ([123]) .*; white ([0-9.]+) nV/rtHz, bandwidth ([0-9.]+) MHz, "
                         r"flicker corner ([0-9.]+) kHz;", re.M)
 NOISE_HEAD = re.compile(r"^noise: estimate .*; (-?[0-9.]+) C, Cu ([0-9.]+) pF,", re.M)
+# the noise command's two figures and their bands
+NOISE_BANDS = (("noise_uvrms", "0.3 to 3.4 kHz"), ("noise_3k_uvrms", "0.3 to 3 kHz"))
 
 
 class DataError(Exception):
@@ -280,10 +282,105 @@ def draw_mismatch(data, out):
     save(pyplot, fig, out / "mismatch.png")
 
 
+def swing_levels(data):
+    """The measured levels of swing.csv by corner, each as (output Vpp, THD held, THD whole), in its order."""
+    _, rows = read_csv(data / "swing.csv")
+    found = {}
+    for row in rows:
+        if row.get("status") == "failed":
+            continue
+        if row.get("status") != "ok" or row.get("corner") not in CORNERS:
+            raise DataError(f"swing.csv: row {row} is neither a measured nor a failed level of a corner")
+        try:
+            point = tuple(float(row[name]) for name in ("out_held_vpp", "thd_held_db", "thd_whole_db"))
+        except (TypeError, ValueError):
+            raise DataError(f"swing.csv: row {row} has a missing or garbled figure") from None
+        if not all(math.isfinite(value) for value in point):
+            raise DataError(f"swing.csv: row {row} is not finite")
+        found.setdefault(row["corner"], []).append(point)
+    if not found:
+        raise DataError("swing.csv: no measured level")
+    return found
+
+
+def draw_swing(data, out):
+    levels = swing_levels(data)
+    pyplot, fig, axes = figure()
+    for corner, color in zip(CORNERS, ("tab:blue", "tab:orange", "tab:green")):
+        if corner not in levels:
+            continue
+        vpp, held, whole = zip(*levels[corner])
+        axes.plot(vpp, held, ".-", color=color, ms=4, label=f"{corner}, held samples")
+        axes.plot(vpp, whole, ".--", color=color, ms=3, lw=0.8, label=f"{corner}, whole record")
+    axes.axhline(-40, color="tab:red", lw=0.8, ls="--")
+    axes.set_xlabel("output level (Vpp differential)")
+    axes.set_ylabel("THD, harmonics 2 to 9 (dB)")
+    axes.legend(fontsize=6, ncol=2)
+    save(pyplot, fig, out / "swing.png")
+
+
+# dynamic range
+
+def dynamic_range_db(level_vrms, noise_uvrms):
+    """The 1% level (Vrms) over the in-band noise (uVrms), in dB."""
+    for value, name in ((level_vrms, "level"), (noise_uvrms, "noise")):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise DataError(f"{name} {value!r} must be a finite positive number")
+    return 20 * math.log10(level_vrms / (noise_uvrms * 1e-6))
+
+
+def read_noise_bands(runs, corners=CORNERS):
+    """Both noise figures (uVrms) of each corner's noise run at 85 C, from the runs' command logs."""
+    found = {}
+    for run in runs:
+        for corner in corners:
+            log = pathlib.Path(run) / "spec" / "noise" / f"{corner}_temp_85" / "command.log"
+            if not log.is_file():
+                continue
+            text = log.read_text()
+            figures = []
+            for name, _ in NOISE_BANDS:
+                values = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+                if len(values) != 1:
+                    raise DataError(f"{log}: {len(values)} lines of {name}, one expected")
+                try:
+                    figures.append(float(values[0]))
+                except ValueError:
+                    raise DataError(f"{log}: {name} {values[0]!r} is not a number") from None
+            if corner in found:
+                raise DataError(f"noise at {corner} is in more than one of the runs")
+            found[corner] = tuple(figures)
+    if not found:
+        raise DataError(f"no noise run at 85 C in {', '.join(str(run) for run in runs)}")
+    return found
+
+
+def dynamic_ranges(limits, noise):
+    """(corner, band, output level Vrms, noise uVrms, dynamic range dB) wherever both are known."""
+    _, rows = read_csv(limits)
+    table = []
+    for row in rows:
+        corner = row["corner"]
+        if corner not in noise:
+            continue
+        level = float(row["out_vrms_diff"])
+        for (_, band), figure in zip(NOISE_BANDS, noise[corner]):
+            table.append((corner, band, level, figure, dynamic_range_db(level, figure)))
+    if not table:
+        raise DataError(f"{limits}: no corner with a noise figure")
+    return table
+
+
+def print_ranges(args):
+    for corner, band, level, figure, value in dynamic_ranges(args.limits, read_noise_bands(args.noise)):
+        print(f"{corner}: 1% level {level:.4f} Vrms differential out, noise {figure:.2f} uVrms over {band}, "
+              f"dynamic range {value:.2f} dB")
+
+
 def draw(args):
     data, out = pathlib.Path(args.data), pathlib.Path(args.out)
     steps = [("model_response.csv", draw_response), ("transistor.csv", draw_psrr), ("noise_density.csv", draw_noise),
-             ("trim_transfer.csv", draw_trim), ("mismatch.csv", draw_mismatch)]
+             ("trim_transfer.csv", draw_trim), ("mismatch.csv", draw_mismatch), ("swing.csv", draw_swing)]
     missing = [name for name, _ in steps if not (data / name).exists()]
     for name, step in steps:
         if name not in missing:
@@ -304,9 +401,13 @@ def main(argv=None):
     plot = commands.add_parser("draw")
     plot.add_argument("--data", default="doc/data")
     plot.add_argument("--out", default="doc")
+    ranges = commands.add_parser("range", help="dynamic range at 1% THD over the noise in both bands")
+    ranges.add_argument("--limits", default="doc/data/swing_limit.csv")
+    ranges.add_argument("--noise", nargs="+", default=["build/signoff/ladder"],
+                        help="runs with the noise bench at 85 C (a sign-off run or signoff sim --out folders)")
     args = parser.parse_args(argv)
     try:
-        collect(args) if args.command == "collect" else draw(args)
+        {"collect": collect, "draw": draw, "range": print_ranges}[args.command](args)
     except (DataError, OSError, KeyError, ValueError) as error:
         sys.exit(f"plots: {error}")
 

@@ -1,3 +1,4 @@
+import math
 import pathlib
 import sys
 
@@ -77,3 +78,76 @@ def test_parameters_known_and_garbled(tmp_path):
         {"ci1": 7.38e-12, "gain1": 7599.0}
     with pytest.raises(plots.DataError):
         plots.read_parameters(write(tmp_path, "p.txt", "ci1 7.38e-12 extra\n"))
+
+
+# output swing and dynamic range
+
+SWING = """# made up for the test
+corner,ain_v,vpp_diff,status,in_vpp,out_held_vpp,outp_held_min_v,outp_held_max_v,outn_held_min_v,outn_held_max_v,thd_held_db,thd_whole_db,reason
+tt,0.2500,1.00,ok,1.0000,0.9994,0.6486,1.1482,0.6491,1.1485,-79.52,-76.70,
+tt,0.7500,3.00,ok,2.9999,2.9970,0.1457,1.6435,0.1463,1.6439,-72.84,-71.96,
+tt,0.8125,3.25,failed,,,,,,,,,"a record that ends at 1.2000 ms; timestep too small"
+ss_cold,0.2500,1.00,ok,1.0000,0.9990,0.6400,1.1400,0.6400,1.1400,-70.00,-68.00,
+"""
+LIMITS = """# made up for the test
+corner,ain_v,vpp_diff,vrms_diff,out_vrms_diff,below_ain_v,above_ain_v
+tt,0.8000,3.200,1.1314,1.1300,0.7500,0.8125
+ff_hot,0.7000,2.800,0.9899,0.9800,0.6875,0.7500
+"""
+
+
+def noise_run(folder, corner, text):
+    log = folder / "spec" / "noise" / f"{corner}_temp_85" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+
+
+def test_swing_plot_from_levels(tmp_path):
+    write(tmp_path, "swing.csv", SWING)
+    levels = plots.swing_levels(tmp_path)
+    assert levels["tt"] == [(0.9994, -79.52, -76.70), (2.9970, -72.84, -71.96)]
+    assert list(levels) == ["tt", "ss_cold"]
+    plots.draw_swing(tmp_path, tmp_path)
+    assert (tmp_path / "swing.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("change", [("-72.84", "-7x.84"), ("-72.84", "nan"), (",ok,1.0000,0.9990", ",done,1.0000,0.9990"),
+                                    ("tt,0.7500", "xx,0.7500"), (",2.9970,", ",,")])
+def test_garbled_swing_levels_fail(tmp_path, change):
+    write(tmp_path, "swing.csv", SWING.replace(*change))
+    with pytest.raises(plots.DataError):
+        plots.swing_levels(tmp_path)
+
+
+def test_dynamic_range_known_answer():
+    # 1 Vrms over 100 uVrms is 80 dB, and ten times less noise is 20 dB more
+    assert plots.dynamic_range_db(1.0, 100.0) == pytest.approx(80.0, abs=1e-9)
+    assert plots.dynamic_range_db(1.0, 10.0) == pytest.approx(100.0, abs=1e-9)
+    assert plots.dynamic_range_db(2.0, 100.0) == pytest.approx(86.0206, abs=1e-4)
+    for level, noise in ((0.0, 80.0), (1.0, -80.0), (float("nan"), 80.0), ("1", 80.0)):
+        with pytest.raises(plots.DataError):
+            plots.dynamic_range_db(level, noise)
+
+
+def test_dynamic_range_from_runs(tmp_path):
+    noise_run(tmp_path / "a", "tt", NOISE.replace("noise_uvrms = 80.91\n", "noise_uvrms = 80.91\nnoise_3k_uvrms = 73.43\n"))
+    noise_run(tmp_path / "b", "ff_hot", "noise_uvrms = 83.70\nnoise_3k_uvrms = 75.97\n")
+    noise = plots.read_noise_bands([tmp_path / "a", tmp_path / "b"])
+    assert noise == {"tt": (80.91, 73.43), "ff_hot": (83.70, 75.97)}
+    table = plots.dynamic_ranges(write(tmp_path, "limits.csv", LIMITS), noise)
+    assert [(corner, band) for corner, band, *_ in table] == [
+        ("tt", "0.3 to 3.4 kHz"), ("tt", "0.3 to 3 kHz"), ("ff_hot", "0.3 to 3.4 kHz"), ("ff_hot", "0.3 to 3 kHz")]
+    assert table[0][4] == pytest.approx(20 * math.log10(1.13 / 80.91e-6), abs=1e-9)
+    # the narrower band has less noise, so more range
+    assert table[1][4] > table[0][4]
+
+
+def test_noise_bands_missing_or_garbled_fail(tmp_path):
+    noise_run(tmp_path / "a", "tt", NOISE)
+    with pytest.raises(plots.DataError):
+        plots.read_noise_bands([tmp_path / "a"])
+    noise_run(tmp_path / "b", "tt", "noise_uvrms = 80.91\nnoise_3k_uvrms = 7e.43\n")
+    with pytest.raises(plots.DataError):
+        plots.read_noise_bands([tmp_path / "b"])
+    with pytest.raises(plots.DataError):
+        plots.read_noise_bands([tmp_path / "none"])
