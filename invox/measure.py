@@ -159,9 +159,10 @@ def edge_times(t0, t1, edge=0.0, clock_hz=CLOCK_HZ):
 def held_samples(time, values, t0, t1, edge=0.0, clock_hz=CLOCK_HZ):
     """Edge times and the value held just before each edge in (t0, t1].
 
-    The trapezoidal rule alternates a hold from one time point to the next (several mV at 3 Vpp with
-    the fixture's tolerances), so each sample is the mean of the last two time points at or before
-    its edge, which cancels that alternation. Both points must lie in the half period before the edge.
+    At the fixture's xtrtol of 14 the trapezoidal rule alternates the filter output from one time point
+    to the next through every hold, by about 6 mV differential at 1 Vpp and 15 mV at 3 Vpp. Each
+    sample is therefore the mean of the last two time points at or before its edge, which cancels the
+    alternation. Both points must lie in the half period before the edge.
     """
     time, values = _series(time, values)
     instants = edge_times(t0, t1, edge, clock_hz)

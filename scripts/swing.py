@@ -189,8 +189,8 @@ def markdown(corners, results, limits, source):
         "edge, because integ3 transfers to the output in phase 1, which starts about 90 ns after that edge, "
         "so the value there has had the whole of phase 2 to settle after the termination sampling. Each "
         "sample is the mean of the last two time points before the edge, which cancels the trapezoidal "
-        "rule's alternation from one time point to the next (several mV at 3 Vpp). The whole-record THD "
-        "also holds the transfer glitches.",
+        "rule's alternation from one time point to the next (about 15 mV differential at 3 Vpp). The "
+        "whole-record THD also holds the transfer and termination glitches.",
         "",
     ]
     text += ["## 1% level", "",
