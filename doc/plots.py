@@ -312,7 +312,7 @@ def draw_swing(data, out):
         vpp, held, whole = zip(*levels[corner])
         axes.plot(vpp, held, ".-", color=color, ms=4, label=f"{corner}, held samples")
         axes.plot(vpp, whole, ".--", color=color, ms=3, lw=0.8, label=f"{corner}, whole record")
-    axes.axhline(-40, color="tab:red", lw=0.8, ls="--")
+    axes.axhline(-40, color="tab:red", lw=0.8, ls="--", label="1% THD")
     axes.set_xlabel("output level (Vpp differential)")
     axes.set_ylabel("THD, harmonics 2 to 9 (dB)")
     axes.legend(fontsize=6, ncol=2)
