@@ -133,6 +133,57 @@ passband deck at tt, with the OTA before its final version, ngspice took the sam
 and 7.5% more time (122 s against 131 s, with the matrix load at 83.8 s against 90.4 s, in one pair
 of runs side by side).
 
+**A lean trim path.** The trim DAC's 100 MOSFETs and trim_buf's 20 cost a third of every
+whole-filter transient, because ngspice pays about the same for each kit MOSFET whatever it does. In
+0.4 ms of the passband deck at tt (one thread, three runs side by side) the circuit with the old path
+took 25.1 s, with the first lean DAC (59 devices) 20.3 s and with no DAC at all 15.8 s, so 0.077 s a
+device in both steps. The device count therefore went down in three steps, each time with every
+trim_dac, trim_path and trim_path_ctrl row at the three corners.
+
+1. Each bit, the reference of the common-mode return and each of its outputs is one instance of the
+   unit with m = mult = 2^k. m carries the bits' current in one evaluation, and the kit divides its
+   threshold mismatch by sqrt(l w mult), so the bit still draws the spread of its units, and its
+   threshold shift at ss and ff follows the 1 um finger. The figures at the corners came out as
+   before to the last digit (step 122.12 nA at tt). Over 100 mismatch samples at tt the mid-scale
+   current spread by 22.1 nA sigma against 23.2 nA with separate units, full scale by 22.4 against
+   24.0 nA and the net current on tp and tn by 40.2 against 39.8 nA (`signoff sim
+   signoff/ladder.toml trim_dac --corner tt --samples 100`, schematic). trim_buf went and the DAC's
+   own two inverters a bit drove the switches (59 devices). `make rate` gave 0.857 of the old CPU.
+2. One inverter a bit, the register driving the tp switch, and the dummy's cascode straight to tn
+   (48 devices): 0.832.
+3. The tn switch became a low-threshold PMOS on the same code line as the NMOS to tp, so the path has
+   no inverter at all (38 devices): 0.792 and 0.796 in two runs (the second with four other decks
+   running).
+
+**PMOS steering switch at ss_cold.** With the PMOS switches at 1/0.5, psrr at code 0 fell from 69.6
+to 54.9 dB at ss_cold, while every DC row of the DAC and the trim path still held. At code 0 every
+bit passes through its PMOS, whose only gate drive is tn (0.86 V at ss_cold, against a low-threshold
+PMOS threshold of about 0.75 V with its body at vdd), so the 1 uA top bit sat 0.11 V below tn at DC
+and was lost whenever tn dipped while the last OTA transferred. The dips follow vdd, so the lost
+charge came out as supply ripple. The trim_dac and trim_path benches hold tp and tn still, which is
+why they passed. At 4/0.35 the switch passes the bit in triode through the dips, and psrr at code 0
+reads 70.2 dB at ss_cold (`signoff sim signoff/ladder.toml psrr_code0 --corner ss_cold`, integ2
+extracted).
+
+**OTA replica diode density.** The OTA's comment said that the replica diode xcmx is 2/5 of a sink's
+width, but it is 16 um against 38 um, so it runs at 5% less current per width than a sink. That is
+the trim of `sizing/ota.py` (SINK_TRIM = 0.95), which offsets the drivers' lower Vsd against their
+replicas and the sinks' higher Vds against the diode, and only the comments were wrong. Both
+equal-density sizes were tried with integ2 redrawn and extracted (`signoff sim signoff/ladder.toml
+common_mode --corner C` on trial netlists of 782473d). cm_error, the worst of the three integrators:
+
+| Replica diode and sinks | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 16 and 38 um (kept) | 1.52 mV | 0.92 mV | 1.88 mV |
+| 15.2 and 38 um | 3.89 mV | 2.80 mV | 4.86 mV |
+| 16 and 40 um | 3.83 mV | 2.74 mV | 4.81 mV |
+
+Equal density moves every output about 3 mV down and leaves 0.15 mV of the 5 mV row at ff_hot, and
+the 15.2 um diode also cuts the drivers' current by 5% (55.8 against 58.2 uA at tt). The sizes stay,
+so integ2 was not redrawn, and the comments now give the real ratio and its reason. The common-mode
+bench gave the same three figures after the comment change, and the integ2 configuration passed
+again.
+
 ## Benches and measurements
 
 **Transient CPU rate.** The first whole-filter transient took 290 s per simulated millisecond at a
@@ -275,6 +326,21 @@ Above about 85 dB the psrr figure is numerical: at a 50 ns maximum step sample 1
 err low and the true worst at tt is near 88 dB. The verdicts against 50 dB do not move. Those runs
 were of an earlier circuit at trtol 7; the ringing at trtol 14 and the reference runs at 1 are under
 "Transient tolerance".
+
+**Held samples read the simulator.** The output is a sample-and-hold waveform, so the swing
+sweep reads THD on the value just before each rising clock edge. integ3 transfers in phase 1, which
+starts about 94 ns after that edge, and phase 2 (the termination sampling) has recovered to within
+0.07 mV rms at 1 Vpp and 0.47 mV rms at 3 Vpp by then. At the fixtures' trtol of 14 the trapezoidal
+rule makes the held output alternate from one time point to the next, by about 6 mV differential at
+1 Vpp and 15 mV at 3 Vpp, and which point falls last before an edge changes from period to period. A
+single point before the edge read -45.8 dB at 1 Vpp, and one 200 ns before it read -57.7 dB at 3 Vpp
+at tt, which is where an earlier -57.6 dB at 3 Vpp came from. Each held sample is now the mean of the
+last two time points at or before the edge, which cancels the alternation: -79.5 and -72.8 dB, within
+3 dB of the whole record. Before the falling edge instead it reads -77.0 and -74.1 dB.
+
+**Lock check after the lock grew.** signoff/integ2.toml failed its lock check once the shared lock
+held signoff/cheb5.limits.toml and the project did not. The lock is copied whole, so the file came in
+with the same rsync as the others, and the integ2 sign-off passed.
 
 ## Layout
 
