@@ -183,3 +183,67 @@ those sections, the cells and benches as they stood, and the sign-off command's 
      - a wrong statement in the datasheet
      - a make target runs the trim path on tt devices at -40, 27 and 85 C
      - ``make trim-transfer`` (``sweeps/trim_transfer.toml``), whose data and plot are in the datasheet
+
+Third round
+-----------
+
+Once the specification was built, the plan gained a lean trim path for CPU headroom, the output level
+at 1% THD and the fifth-order Chebyshev variant on the same cells. One reader who had no part in it
+read the specification, the whole plan, the cells, benches, charge equations and design notes, and
+checked numbers by hand and on the project's charge equations and tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The variant and ladder3 don't fit under 10,000 CPU s together at today's rate: ladder5 needs
+       about 37 ms of transient plus start-ups (2,900 to 3,500 s), and a 45-device trim path still
+       leaves ladder3 at 6,700 to 8,000 s, 9,600 to 11,500 s in all.
+     - breaks the 10,000 CPU s cap
+     - a trim path of at most 60 MOSFETs (now 38, with no inverters) and a whole-filter transient at
+       most 0.82 of the old one's CPU side by side; the variant's benches set from its first timed
+       transient, its trim row and then its psrr samples leaving CI first if the total passes 10,000 s
+     - ``make rate`` against 782473d, side by side (0.792 and 0.796 of the old CPU); the CPU total
+       and each bench's seconds printed by ``.ci/run``; the variant itself is still open in
+       ``signoff/pending``
+   * - 25
+     - A current-division ladder with bare saturated legs puts the top bit 0.17% high (4.8% of an LSB
+       at the 15 to 16 step, 6.9% at ff_hot) against the 1% trim_dnl row, and the common-mode return
+       needs its cascodes for trim_cm.
+     - misses a row
+     - each bit one instance of the 1/16 unit with m = mult = 2^k behind the present cascodes, which
+       keeps the unit's width bin and draws the spread of 2^k units
+     - trim_dac rows (trim_dnl, trim_cm), trim_path and trim_path_ctrl rows at every corner before the
+       cell entered a whole-filter deck; the trim_dac and trim_path benches at the six crossings
+       (``doc/crossings.md``); 100 mismatch samples with and without the multiplier in the design
+       notes; ``tests/test_trim_dac_cell.py``
+   * - 26
+     - THD at 3 Vpp read on the whole record with harmonics 2 to 5 is diluted by the transfer glitches,
+       and a level given only as ain or only as Vpp invites a factor of 2.
+     - mislabels a figure
+     - ``make swing`` prints each level as ain and as Vpp differential, each output's lowest and
+       highest held sample, and THD to the ninth harmonic on the held samples and on the record; the
+       dynamic range is quoted only from the measured 1% point
+     - ``doc/swing.md`` and the datasheet's plot; ``tests/test_held.py`` on a clipped sine of known
+       THD. The held samples themselves needed a fix: at trtol 14 a single time point reads the
+       simulator's alternation (design notes, "Held samples read the simulator")
+   * - 27
+     - The variant's slowest pole pair (3.72 kHz, Q 3.25, 278 us) leaves 0.95% of a step ringing in a
+       window 0.8 ms after the release.
+     - misreads figures
+     - the variant's windows and code steps open 1.55 ms after the event before them
+     - not yet built: the variant is open in ``signoff/pending``, and this finding comes with its
+       benches
+   * - 28
+     - Drawing integ1 and integ3 disarms both circuit faults, whose patches edit schematics that
+       signoff no longer simulates once the cells have layout keys.
+     - blocks the step that draws them
+     - that step moves the faults into slips that the drawing script and the schematic carry alike, or
+       into a cell that stays a schematic
+     - not yet due: integ1 and integ3 are schematics, and the ladder run catches both faults on them
