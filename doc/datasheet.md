@@ -46,7 +46,7 @@ rst_n is low and for two edges after it rises, and reach the DAC in one step.
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone CI run of commit 2a1d3ba on 2026-12-24 (`.ci/run`,
+The figures below come from the clean-clone CI run of commit 7c3be7b on 2026-12-24 (`.ci/run`,
 reports in `build/signoff/ladder/`). "Extracted core" means the whole filter with integ2 as its
 extraction from the drawn layout and every other cell as its schematic; ladder_ctrl is its
 synthesised netlist, cosimulated in Icarus, except in the start-up and power rows, where it is the
@@ -56,27 +56,34 @@ high) and ff_hot (ff, 1.98 V, 85 C, low). Rows over mismatch give the worst of f
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Passband gain | 1 kHz, 1 Vpp differential | -0.3 to 0.3 dB | -0.007 | 0.002 | -0.011 | extracted core |
+| Passband gain | 1 kHz, 1 Vpp differential | -0.3 to 0.3 dB | -0.007 | 0.001 | -0.011 | extracted core |
 | Passband ripple | 0.3 to 3.4 kHz | at most 0.3 dB | 0.174 | 0.175 | 0.174 | model |
-| Model minus transistors | gain at 1 kHz | -0.1 to 0.1 dB | 0.007 | 0.003 | 0.007 | model and extracted core |
+| Model minus transistors | gain at 1 kHz | -0.1 to 0.1 dB | 0.008 | 0.004 | 0.007 | model and extracted core |
 | Attenuation | 12 kHz | at least 28 dB | 30.99 | 30.98 | 31.00 | extracted core |
-| THD | 1 kHz, 1 Vpp differential | at most -60 dB (stretch) | -77.5 | -73.5 | -75.6 | extracted core |
-| Supply rejection | 50 mV at 1 kHz on vdd, code 16 | at least 50 dB | 72.5 | 69.9 | 71.5 | extracted core |
-| Supply rejection | the same at codes 0 and 31 | at least 50 dB | 70.0, 76.0 | 69.6, 76.5 | 63.2, 72.9 | extracted core |
-| Supply rejection | 50 mV at 20 kHz on vdd | at least 40 dB (stretch) | 76.6 | | | extracted core |
-| Output offset after trim | code chosen at 27 C and 1.8 V, then -40 and 85 C, 1.62 and 1.98 V | at most 5 mV | 0.81 | 0.71 | 0.92 | extracted core |
-| Output offset before trim | code 16, 27 C, 1.8 V | | 0.02 to 0.99 | 0.07 to 0.95 | 0.13 to 1.04 | extracted core |
+| THD | 1 kHz, 1 Vpp differential | at most -60 dB (stretch) | -82.3 | -73.2 | -76.6 | extracted core |
+| Supply rejection | 50 mV at 1 kHz on vdd, code 16 | at least 50 dB | 73.4 | 73.8 | 72.3 | extracted core |
+| Supply rejection | the same at codes 0 and 31 | at least 50 dB | 67.0, 75.2 | 70.2, 79.1 | 65.9, 79.5 | extracted core |
+| Supply rejection | 50 mV at 20 kHz on vdd | at least 40 dB (stretch) | 74.6 | | | extracted core |
+| Output offset after trim | code chosen at 27 C and 1.8 V, then -40 and 85 C, 1.62 and 1.98 V | at most 5 mV | 0.78 | 0.55 | 0.86 | extracted core |
+| Output offset before trim | code 16, 27 C, 1.8 V | | 0.85 to 2.65 | 0.95 to 2.58 | 0.74 to 2.73 | extracted core |
 | Output noise, 0.3 to 3.4 kHz | 85 C, estimate by kT/C folding | at most 150 uVrms | 80.9 | 80.3 | 83.7 | extracted core |
-| Output noise, the same | integ2 as its schematic | at most 150 uVrms | 83.1 | 84.0 | 85.7 | schematic |
+| Output noise, 0.3 to 3 kHz | 85 C, the same estimate | | 73.4 | 72.8 | 76.0 | extracted core |
+| Output noise, 0.3 to 3.4 kHz | integ2 as its schematic | at most 150 uVrms | 83.1 | 84.0 | 85.7 | schematic |
 | Supply power | | at most 0.8 mW at tt | 0.369 | | | extracted core |
 | Start-up | from the end of a 10 us supply ramp | at most 500 us | 68.1 | 44.6 | 21.2 | extracted core |
 | Integrator release after rst_n | | 9 to 10 periods | 9.44 | 9.44 | 9.44 | extracted core |
 | Trim step at the output | all 32 codes, through ladder_ctrl | 0.75 to 2.25 mV | 1.45 to 1.53 | 1.12 to 1.17 | 1.80 to 1.92 | schematic |
+| Output level at 1% THD | 1 kHz, held samples, input level | | 3.46 Vpp | 3.19 Vpp | 3.37 Vpp | extracted core, `make swing` |
+| Dynamic range | 1% level over the noise at 85 C, 0.3 to 3.4 kHz | | 83.5 dB | 82.9 dB | 83.0 dB | extracted core |
+| Dynamic range | the same, 0.3 to 3 kHz | | 84.4 dB | 83.7 dB | 83.8 dB | extracted core |
 
 Start-up is read on the samples just before each rising clock edge, from the end of the supply ramp
 until every node stays inside its band. Supply rejection near 70 dB and THD near -78 dB carry
 a few dB of numerical scatter. Runs at a truncation tolerance 14 times tighter gave THD -79.7 dB
-and 71.1 dB of supply rejection at code 31 at tt (design notes, "Transient tolerance"). The control
+and 71.1 dB of supply rejection at code 31 at tt on the circuit of 2a1d3ba (design notes, "Transient
+tolerance"). The output level at 1% THD and the dynamic range come from `make swing` at commit
+2c1b927, the circuit of the CI run, with the noise of the CI run (for ss_cold the swing is at -40 C
+and the noise at 85 C). The control
 logic meets
 its own rows: no failed check in its Icarus bench and no unknown output after reset, and the routed
 block has no violation, 3,904 ns of setup slack and 0.187 ns of hold slack over the slow and fast
@@ -102,14 +109,31 @@ noise analysis). Its integral from 0.3 to 3.4 kHz is the noise row of the table.
 
 ![Noise density](noise.png)
 
+THD at 1 kHz against the output level, on the held output samples (the value just before each
+rising clock edge, where the output integrator has settled) and on the whole record, with harmonics
+2 to 9 (`make swing` at commit 2c1b927, `doc/swing.md`). Up to 3 Vpp differential THD stays between
+-60 and -81 dB; it rises steeply once a held output comes within about 0.1 V of a rail, so the 1%
+point (1.21 Vrms differential at the output at tt, 1.12 Vrms at ss_cold, 1.18 Vrms at ff_hot) is set
+by the output stage's headroom on the low supply.
+
+![THD against level](swing.png)
+
+The dynamic range is that 1% level over the in-band noise estimate, 83.5 dB at tt over 0.3 to
+3.4 kHz and 84.4 dB over 0.3 to 3 kHz. The founding paper measured its third-order elliptic ladder
+over the same 0.3 to 3 kHz band at 2.6 Vrms for 1% THD, 80 uVrms of noise and 90 dB of dynamic range,
+at 18 mW ("Design Techniques for MOS Switched Capacitor Ladder Filters", Jacobs, Allstot, Brodersen
+and Gray, Table III). invox-ladder gives up about 6 dB, all of it in swing (1.21 against 2.6 Vrms,
+from a supply of 1.62 to 1.98 V), with slightly less noise (73 uVrms) at 0.37 mW.
+
 The output offset against the trim code on typical devices at three temperatures (`make
-trim-transfer`). The step is 1.24, 1.47 and 1.68 mV a code at -40, 27 and 85 C, because the DAC's current is
+trim-transfer` at commit b5a732d). The step is 1.25, 1.47 and 1.69 mV a code at -40, 27 and 85 C, because the DAC's current is
 fixed while the last OTA's gm falls with temperature.
 
 ![Trim transfer](trim.png)
 
-Supply rejection and offset over 30 mismatch samples at ss_cold (`make mismatch`, commit 69d2320, seeds 10001 to 10030, ladder_ctrl not yet in the decks and the phase generator's drivers still at 0.15 um,
-`doc/mismatch.md`).
+Supply rejection and offset over 30 mismatch samples at ss_cold (`make mismatch` at commit edc8738,
+the circuit of the CI run, seeds 10001 to 10030, `doc/mismatch.md`). The worst sample rejects the
+supply by 66.6 dB and is trimmed to 1.20 mV.
 
 ![Mismatch](mismatch.png)
 
@@ -149,21 +173,20 @@ command then exits with 1, after the other parts are written. An offset beyond t
 the end code with saturated set.
 
 On the transistors, the CI run's trim command chooses the code this way on each corner and mismatch
-sample and holds it at -40 and 85 C from 1.62 to 1.98 V, where the worst offset is 0.92 mV
+sample and holds it at -40 and 85 C from 1.62 to 1.98 V, where the worst offset is 0.86 mV
 against the specification's 5 mV. On the model, `make lot` trims 1,000 parts whose OTA offsets are
-drawn with a sigma of 1.07 mV (the output spread of the mismatch run above, referred to the
+drawn with a sigma of 0.83 mV (the output spread of the mismatch run above, referred to the
 three OTAs), using the trim steps of the three temperatures above. A supply move of 0.25 mV is added
 to every part's magnitude, because the model has no supply path (the transistor trim holds moved by
-0.15 mV between 1.62 and 1.98 V when the lot was run, and by at most 0.12 mV in the CI run of
-2a1d3ba).
+at most 0.11 mV between 1.62 and 1.98 V in the CI run of 7c3be7b).
 
 | Temperature | Supply | Parts within 5 mV | Worst |
 |---|---|---|---|
-| -40 C | 1.62 and 1.98 V | 1,000 of 1,000 | 1.99 mV |
+| -40 C | 1.62 and 1.98 V | 1,000 of 1,000 | 1.73 mV |
 | 27 C | 1.62 and 1.98 V | 1,000 of 1,000 | 0.98 mV |
-| 85 C | 1.62 and 1.98 V | 1,000 of 1,000 | 2.24 mV |
+| 85 C | 1.62 and 1.98 V | 1,000 of 1,000 | 2.23 mV |
 
-The lot's figures are the model's (`doc/data/lot.csv`, seed 1), with the trim steps of the
+The lot's figures are the model's (`make lot` at commit b5a732d, `doc/data/lot.csv`, seed 1), with the trim steps of the
 `make trim-transfer` run and the spread of the mismatch run above. The model leaves out how the OTA
 offsets themselves move with temperature.
 
