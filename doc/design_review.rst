@@ -147,8 +147,8 @@ those sections, the cells and benches as they stood, and the sign-off command's 
      - CPU seconds and wall time printed by ``.ci/run``, kept in the README's performance table (9,383 s
        and 26.2 minutes on 8 cores for commit a89c453, once the phase generator's drivers had 0.18 um
        NMOS, which Newton solves in a ninth of the iterations on ff devices at -40 C; 10,206 s and
-       29.1 minutes for a repeat with the same simulations, and 10,257 s and 26.9 minutes for 2a1d3ba,
-       so the cap is still pending)
+       29.1 minutes for a repeat with the same simulations, and 10,257 s and 26.9 minutes for 2a1d3ba;
+       with the lean trim path of finding 24, 6,668 s and 18.0 minutes for 7c3be7b, under the cap)
    * - 20
      - A V2 wire across a summing node couples under 1 fF, far below the ratio row's 0.5% (30 fF), so a
        layout fault planted that way is never caught, and the summing node's coupling to the opposite
@@ -209,9 +209,9 @@ checked numbers by hand and on the project's charge equations and tables.
      - a trim path of at most 60 MOSFETs (now 38, with no inverters) and a whole-filter transient at
        most 0.82 of the old one's CPU side by side; the variant's benches set from its first timed
        transient, its trim row and then its psrr samples leaving CI first if the total passes 10,000 s
-     - ``make rate`` against 782473d, side by side (0.792 and 0.796 of the old CPU); the CPU total
-       and each bench's seconds printed by ``.ci/run``; the variant itself is still open in
-       ``signoff/pending``
+     - ``make rate`` against 782473d, side by side (0.800 of the old CPU at 7c3be7b); the CPU total
+       (6,668 s in the CI run of 7c3be7b) and each bench's seconds printed by ``.ci/run``; the
+       variant itself is still open in ``signoff/pending``
    * - 25
      - A current-division ladder with bare saturated legs puts the top bit 0.17% high (4.8% of an LSB
        at the 15 to 16 step, 6.9% at ff_hot) against the 1% trim_dnl row, and the common-mode return

@@ -152,8 +152,9 @@ trim_dac, trim_path and trim_path_ctrl row at the three corners.
 2. One inverter a bit, the register driving the tp switch, and the dummy's cascode straight to tn
    (48 devices): 0.832.
 3. The tn switch became a low-threshold PMOS on the same code line as the NMOS to tp, so the path has
-   no inverter at all (38 devices): 0.792 and 0.796 in two runs (the second with four other decks
-   running).
+   no inverter at all (38 devices): 0.792. With the PMOS switches widened as the next note tells,
+   0.796 beside four other decks and 0.800 with nothing else running (commit 7c3be7b), and the CI
+   run of 7c3be7b took 6,668 CPU s against 9,383 to 10,257 s with the old path.
 
 **PMOS steering switch at ss_cold.** With the PMOS switches at 1/0.5, psrr at code 0 fell from 69.6
 to 54.9 dB at ss_cold, while every DC row of the DAC and the trim path still held. At code 0 every
