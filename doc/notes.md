@@ -131,7 +131,8 @@ the whole DAC, which the production trim measures, not a weight error.
 The cell grew from 71 to 100 MOSFETs, so the whole filter has 390 with the final OTA. On the 2 ms
 passband deck at tt, with the OTA before its final version, ngspice took the same 144,000 iterations
 and 7.5% more time (122 s against 131 s, with the matrix load at 83.8 s against 90.4 s, in one pair
-of runs side by side).
+of runs side by side). The separate instances have since become one multiplied instance a bit, with
+the same weights at every corner (next note).
 
 **A lean trim path.** The trim DAC's 100 MOSFETs and trim_buf's 20 cost a third of every
 whole-filter transient, because ngspice pays about the same for each kit MOSFET whatever it does. In
