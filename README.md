@@ -189,8 +189,8 @@ list. One bench at one corner runs with `signoff sim signoff/ladder.toml BENCH -
 
 | Figure | Budget | Measured | Command |
 |---|---|---|---|
-| CPU time of every sign-off run together | 8,000 s (10,000 s with the variant) | 6,668 s for commit 7c3be7b, ladder and integ2 side by side; 9,383 to 10,257 s in three runs of the 120-device trim path (commits a89c453, 40abf48, 2a1d3ba) | `.ci/run` prints it beside the wall time |
-| Wall time of the whole CI run, 8 cores | 30 min | 1077 s (18.0 min) for commit 7c3be7b, of which 946 s for the two sign-off runs; 1570 to 1748 s with the old trim path | `.ci/run` on a clean clone |
+| CPU time of every sign-off run together | 8,000 s (10,000 s with the variant) | 6,668 s for commit 7c3be7b and 7,261 s for 9f21cc9 (the same simulations, only documents changed), ladder and integ2 side by side; 9,383 to 10,257 s in three runs of the 120-device trim path (commits a89c453, 40abf48, 2a1d3ba) | `.ci/run` prints it beside the wall time |
+| Wall time of the whole CI run, 8 cores | 30 min | 1077 and 1171 s (18.0 and 19.5 min) for commits 7c3be7b and 9f21cc9, of which 946 and 1027 s for the two sign-off runs; 1570 to 1748 s with the old trim path | `.ci/run` on a clean clone |
 | CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 49 s per simulated ms (101 s for the 2.08 ms passband) at commit 7c3be7b with nothing else running; 58 s at 2c1b927 beside four other decks | `make rate` |
 | The same, against the circuit of 782473d side by side | at most 0.82 | 0.800 at commit 7c3be7b with nothing else running, 0.796 at 2c1b927 beside four other decks, 0.792 before the PMOS switches were widened | `make rate` (`BASE=782473d`) |
 | CPU time of one trim sample (choose run and two hold runs, 3.7 ms simulated) | | 202 to 214 s at every corner in the CI run of 7c3be7b, against 240 to 271 s in that of a89c453 | the trim command's run folders in that run |
