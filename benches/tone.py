@@ -20,10 +20,15 @@ TONE_WINDOW = (128 * PERIOD + RELEASE, 256 * PERIOD + RELEASE)
 RISING_EDGE = 0.0
 HARMONICS = range(2, 10)
 
+# The fifth-order variant's slowest pole pair (3.72 kHz, Q 3.25) rings with a 278 us time constant,
+# and its envelope after a step falls under 0.1% at 1.63 ms (sizing/ladder5.py), so its windows
+# open 212 periods (1.656 ms) after the release
+SETTLE5 = 212 * PERIOD
+TONE_WINDOW5 = (SETTLE5 + RELEASE, SETTLE5 + 128 * PERIOD + RELEASE)
 
-def passband(folder):
+
+def passband(folder, window=TONE_WINDOW):
     time, inp, inn, outp, outn = load(folder, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
-    window = TONE_WINDOW
     vin = measure.tone(time, inp - inn, 1e3, *window)[0]
     out = outp - outn
     vout = measure.tone(time, out, 1e3, *window)[0]
@@ -76,6 +81,8 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     if bench == "passband":
         figures = passband(folder)
+    elif bench == "cheb5_passband":
+        figures = passband(folder, TONE_WINDOW5)
     elif bench == "stopband":
         figures = stopband(folder)
     elif bench == "swing":

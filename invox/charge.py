@@ -74,8 +74,13 @@ class Ladder:
         if not self.clock_hz > 0:
             raise ValueError("clock frequency must be positive")
 
+    order = 3
+
     def with_timing(self, term1_delay_free, term3_delay_free):
         return replace(self, term1_delay_free=term1_delay_free, term3_delay_free=term3_delay_free)
+
+    def matrices(self):
+        return state_space(self)
 
 
 def _loss(ladder, integrator):
@@ -135,14 +140,16 @@ def _hold(freq, clock_hz):
 
 
 def transfer(freq_hz, column, ladder=Ladder(), hold=False):
-    """Complex response of V3 to input column `column` of B (0 Vin, 1..3 charge) at each frequency."""
+    """Complex response of the output (the last state) to input column `column` of B (0 Vin, then
+    the charge into each integrator) at each frequency."""
     freq = _frequencies(freq_hz)
-    a, b = state_space(ladder)
+    a, b = ladder.matrices()
+    size = ladder.order
     z = np.exp(2j * np.pi * freq / ladder.clock_hz)
     out = np.empty(freq.size, dtype=complex)
     for index, zk in enumerate(z):
-        state = np.linalg.solve(zk * np.eye(3) - a, zk * b[:, column])
-        out[index] = state[2]
+        state = np.linalg.solve(zk * np.eye(size) - a, zk * b[:, column])
+        out[index] = state[-1]
     if hold:
         out = out * _hold(freq, ladder.clock_hz)
     return out
@@ -154,9 +161,9 @@ def response(freq_hz, ladder=Ladder(), hold=False):
 
 
 def charge_response(freq_hz, integrator, ladder=Ladder(), hold=False):
-    """V3 per coulomb added to integrator 1, 2 or 3's summing node (V/C)."""
-    if integrator not in (1, 2, 3):
-        raise ValueError(f"integrator must be 1, 2 or 3, not {integrator!r}")
+    """Output volts per coulomb added to one integrator's summing node (V/C)."""
+    if integrator not in range(1, ladder.order + 1):
+        raise ValueError(f"integrator must be 1 to {ladder.order}, not {integrator!r}")
     return transfer(freq_hz, integrator, ladder, hold)
 
 
@@ -175,8 +182,8 @@ def ota_response(freq_hz, integrator, ladder=Ladder(), hold=False):
 
 
 def offset_gains(ladder=Ladder()):
-    """DC output offset per volt of input offset of OTA 1, 2 and 3."""
-    return tuple(float(ota_response(0.0, k, ladder)[0].real) for k in (1, 2, 3))
+    """DC output offset per volt of input offset of each OTA, first to last."""
+    return tuple(float(ota_response(0.0, k, ladder)[0].real) for k in range(1, ladder.order + 1))
 
 
 def gain_db(freq_hz, ladder=Ladder(), hold=False):
@@ -202,18 +209,19 @@ def notch_hz(ladder=Ladder(), f_lo=4e3, f_hi=20e3, points=16001):
 
 
 def simulate(vin, ladder=Ladder(), charges=None):
-    """V3 sample by sample from Vin[n] (and optional charges of shape (n, 3)), from a zero state."""
+    """The output sample by sample from Vin[n] (and optional charges of shape (n, order)), from a
+    zero state."""
     vin = np.asarray(vin, dtype=float)
     if vin.ndim != 1 or not np.all(np.isfinite(vin)):
         raise ValueError("vin must be a finite 1-D sequence")
-    drive = np.zeros((vin.size, 4))
+    drive = np.zeros((vin.size, ladder.order + 1))
     drive[:, 0] = vin
     if charges is not None:
         drive[:, 1:] = np.asarray(charges, dtype=float)
-    a, b = state_space(ladder)
-    state = np.zeros(3)
+    a, b = ladder.matrices()
+    state = np.zeros(ladder.order)
     out = np.empty(vin.size)
     for n in range(vin.size):
         state = a @ state + b @ drive[n]
-        out[n] = state[2]
+        out[n] = state[-1]
     return out
