@@ -5,6 +5,8 @@
 .include $ROOT/cells/integ3.spice
 .include $ROOT/cells/ladder3.spice
 
-.include $ROOT/benches/filter_sources.spice
+.include $ROOT/benches/filter_supply.spice
+.include $ROOT/benches/filter_input.spice
+.include $ROOT/benches/filter_logic.spice
 
 xdut vdd 0 inp inn outp outn vcm iref clk rst_n trim4 trim3 trim2 trim1 trim0 ladder3

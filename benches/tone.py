@@ -38,6 +38,21 @@ def passband(folder, window=TONE_WINDOW):
     }
 
 
+def passband5(folder, window=TONE_WINDOW5):
+    """Gain at 1 kHz and attenuation at 8 kHz, from the variant's two-tone record.
+
+    Both tones finish whole periods in the window, so neither leaks into the other's bin. THD is not
+    read here because the eighth harmonic of 1 kHz falls on the 8 kHz tone.
+    """
+    time, inp, inn, outp, outn = load(folder, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
+    vin, out = inp - inn, outp - outn
+    figures = {}
+    for freq, name, sign in ((1e3, "gain_1k_db", 1), (8e3, "atten_8k_db", -1)):
+        gain = measure.gain_db(measure.tone(time, vin, freq, *window)[0], measure.tone(time, out, freq, *window)[0])
+        figures[name] = sign * gain
+    return figures
+
+
 def swing(folder):
     """Level, held range of each output and THD to the ninth harmonic on the held samples and the whole record."""
     time, inp, inn, outp, outn = load(folder, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
@@ -82,7 +97,7 @@ def main():
     if bench == "passband":
         figures = passband(folder)
     elif bench == "cheb5_passband":
-        figures = passband(folder, TONE_WINDOW5)
+        figures = passband5(folder)
     elif bench == "stopband":
         figures = stopband(folder)
     elif bench == "swing":

@@ -169,3 +169,36 @@ def test_swing_refuses_short_missing_and_garbled(tmp_path):
     assert run("swing", tmp_path)[0] != 0
     wave.write_text("\n".join(lines[:5000] + [lines[5000].replace("e", "x", 1)] + lines[5001:]) + "\n")
     assert run("swing", tmp_path)[0] != 0
+
+
+def two_tone_wave(folder, gain_1k, gain_8k, stop=2.74e-3, delay_8k=0.0):
+    time = np.arange(0, stop + STEP / 2, STEP)
+    low = 0.25 * np.sin(2 * math.pi * 1e3 * time)
+    high = 0.2 * np.sin(2 * math.pi * 8e3 * time)
+    vin = low + high
+    out = 2 * (gain_1k * low + gain_8k * 0.2 * np.sin(2 * math.pi * 8e3 * (time - delay_8k)))
+    write_wave(folder / "wave.txt", ["v(inp)", "v(inn)", "v(outp)", "v(outn)"],
+               [time, 0.9 + vin, 0.9 - vin, 0.9 + out / 2, 0.9 - out / 2])
+
+
+def test_cheb5_passband_reads_each_tone_alone(tmp_path):
+    # 0.5 at 1 kHz is -6.02 dB; 0.01 of the 8 kHz input, shifted in time, is 40 dB down
+    two_tone_wave(tmp_path, 0.5, 0.01, delay_8k=20e-6)
+    code, figures = run("cheb5_passband", tmp_path)
+    assert code == 0
+    assert figures["gain_1k_db"] == pytest.approx(-6.0206, abs=1e-3)
+    assert figures["atten_8k_db"] == pytest.approx(40.0, abs=1e-3)
+    assert "thd_1k_db" not in figures
+
+
+def test_cheb5_passband_needs_the_late_window(tmp_path):
+    # a record that ends before the variant's window closes must fail, not read a short window
+    two_tone_wave(tmp_path, 1.0, 0.01, stop=2.2e-3)
+    code, _ = run("cheb5_passband", tmp_path)
+    assert code != 0
+
+
+def test_cheb5_passband_garbled_wave_fails(tmp_path):
+    (tmp_path / "wave.txt").write_text("time v(inp) v(inn)\n0 0.9 0.9\n")
+    code, _ = run("cheb5_passband", tmp_path)
+    assert code != 0
