@@ -7,7 +7,7 @@ TABLE_CORNERS := tt_27 ss_-40 ss_85 ff_85 ff_-40
 TABLES := $(foreach c,$(TABLE_CORNERS),$(foreach d,$(DEVICES),build/tables/$(c)/$(d).csv))
 DELAYS := $(foreach c,$(TABLE_CORNERS),build/tables/$(c)/delay.csv)
 
-.PHONY: all setup tables response rate test crossings mismatch trim-transfer swing lot clean gds picture flow flow-picture logic
+.PHONY: all setup tables response rate test crossings mismatch trim-transfer swing lot clean gds picture flow flow-picture logic cheb5-psrr
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: tables
@@ -63,6 +63,17 @@ mismatch: setup gds logic
 	$(MISMATCH) -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1; status=$$?; \
 	tail -n 3 build/mismatch.log; \
 	$(PYTHON) scripts/mismatch.py --samples $(SAMPLES) --command "$(MISMATCH)" --status $$status --commit $(COMMIT) doc/mismatch.md
+
+# Outside CI: the fifth-order variant's supply rejection over its 4 mismatch samples at ss_cold (seeds
+# 1 to 4, as a row of signoff/cheb5.toml would draw them), which its CI budget cannot carry, then
+# doc/cheb5_psrr.md
+CHEB5_PSRR := signoff sim sweeps/cheb5_psrr.toml psrr --corner ss_cold --samples 4
+
+cheb5-psrr: setup logic
+	@mkdir -p build
+	$(CHEB5_PSRR) -j 4 --out build/cheb5_psrr > build/cheb5_psrr.log 2>&1; status=$$?; \
+	tail -n 3 build/cheb5_psrr.log; \
+	$(PYTHON) scripts/cheb5_psrr.py --samples 4 --command "$(CHEB5_PSRR)" --status $$status --commit $(COMMIT) doc/cheb5_psrr.md
 
 # Outside CI: the trim path on tt devices at -40, 27 and 85 C, for the datasheet's trim transfer
 TRANSFER := tt_cold tt tt_hot

@@ -12,12 +12,26 @@ from invox import measure, settle  # noqa: E402
 PERIOD = measure.PERIOD
 RAMP_END = 10e-6
 RESET_NODES = ["v(vdd)", "v(rst_n)", "v(xdut.rst)"]
-BIAS_NODES = ["v(xdut.x1.vbcm)", "v(xdut.x2.vbcm)", "v(xdut.x3.vbcm)", "v(xdut.ib1)", "v(xdut.ib2)", "v(xdut.ib3)"]
+FINAL_PERIODS = 25
+
+# the fifth-order variant's slowest pole pair needs 212 periods after the release before its final
+# mean is read (benches/tone.py)
+SETTLE5_PERIODS = 212
+
+
+def bias_nodes(integrators):
+    return ([f"v(xdut.x{k}.vbcm)" for k in range(1, integrators + 1)]
+            + [f"v(xdut.ib{k})" for k in range(1, integrators + 1)])
 
 
 def main():
+    variant = sys.argv[1] if len(sys.argv) > 1 else "ladder3"
+    if variant not in ("ladder3", "cheb5"):
+        sys.exit(f"startup: unknown filter {variant}")
+    integrators = 5 if variant == "cheb5" else 3
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    names = ["time", "v(vcm)", "v(outp)", "v(outn)"] + BIAS_NODES + RESET_NODES
+    nodes = bias_nodes(integrators)
+    names = ["time", "v(vcm)", "v(outp)", "v(outn)"] + nodes + RESET_NODES
     columns = measure.read_columns(folder / "wave.txt", names)
     time = columns["time"]
 
@@ -27,7 +41,13 @@ def main():
 
     # judge what the next stage samples: every waveform just before each rising clock edge
     instants = np.arange(1, int(time[-1] / PERIOD) + 1) * PERIOD - 50e-9
-    final = instants >= instants[-1] - 25 * PERIOD
+    final = instants >= instants[-1] - FINAL_PERIODS * PERIOD
+    if variant == "cheb5":
+        request = settle.crossings(time, columns["v(rst_n)"], columns["v(vdd)"] / 2, 1)[0]
+        opens = request + delay + SETTLE5_PERIODS * PERIOD
+        if instants[-1] - FINAL_PERIODS * PERIOD < opens:
+            sys.exit(f"startup: the record ends at {time[-1] * 1e3:.4f} ms, before a final window that opens "
+                     f"{opens * 1e3:.4f} ms in")
 
     def sampled(name):
         return settle.sample(time, columns[name], instants)
@@ -36,7 +56,7 @@ def main():
     differential = sampled("v(outp)") - sampled("v(outn)")
     checks = [("common mode", common, 0.0, 10e-3),
               ("differential", differential, differential[final].mean(), 2e-3)]
-    for node in BIAS_NODES:
+    for node in nodes:
         values = sampled(node)
         level = values[final].mean()
         checks.append((node, values, level, 0.01 * abs(level)))

@@ -109,6 +109,13 @@ def main():
     elif bench in ("psrr_code0", "psrr_code31"):
         ripple, vout = psrr(folder, 1e3, (0.8e-3 + RELEASE, 1.8e-3 + RELEASE))
         figures = {f"{bench}_db": measure.psrr_db(ripple, vout)}
+    elif bench == "cheb5_psrr":
+        # the variant's own window, and the same record read from 0.8 and 1.55 ms after the release
+        figures = {}
+        for name, opens in (("psrr_1k_db", SETTLE5), ("psrr_window_0p8ms_db", 0.8e-3),
+                            ("psrr_window_1p55ms_db", 1.55e-3)):
+            ripple, vout = psrr(folder, 1e3, (opens + RELEASE, opens + 1e-3 + RELEASE))
+            figures[name] = measure.psrr_db(ripple, vout)
     elif bench == "psrr20k":
         ripple, vout = psrr(folder, 20e3, (0.5e-3 + RELEASE, 1.0e-3 + RELEASE))
         figures = {"psrr_20k_db": measure.psrr_db(ripple, vout)}

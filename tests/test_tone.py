@@ -202,3 +202,37 @@ def test_cheb5_passband_garbled_wave_fails(tmp_path):
     (tmp_path / "wave.txt").write_text("time v(inp) v(inn)\n0 0.9 0.9\n")
     code, _ = run("cheb5_passband", tmp_path)
     assert code != 0
+
+
+def settling_ripple_wave(path, stop, step_at, residual):
+    """50 mV at 1 kHz on vdd, 50 uV out, and a decaying 3.72 kHz ring that a late window leaves out."""
+    time = np.arange(0, stop + STEP / 2, STEP)
+    supply = 1.8 + 0.05 * np.sin(2 * math.pi * 1e3 * time)
+    ring = residual * np.exp(-(time - step_at) / 278e-6) * np.sin(2 * math.pi * 3.72e3 * time) * (time > step_at)
+    out = 50e-6 * np.sin(2 * math.pi * 1e3 * time + 0.3) + ring
+    write_wave(path, ["v(vdd)", "v(outp)", "v(outn)"], [time, supply, 0.9 + out / 2, 0.9 - out / 2])
+
+
+def test_cheb5_psrr_windows(tmp_path):
+    # without the ring every window reads the 60 dB of 50 uV against 50 mV
+    settling_ripple_wave(tmp_path / "wave.txt", 2.74e-3, 80e-6, 0.0)
+    code, figures = run("cheb5_psrr", tmp_path)
+    assert code == 0
+    for name in ("psrr_1k_db", "psrr_window_0p8ms_db", "psrr_window_1p55ms_db"):
+        assert figures[name] == pytest.approx(60.0, abs=1e-3)
+
+
+def test_cheb5_psrr_early_window_sees_the_ring(tmp_path):
+    # 2 mV of ring at 80 us moves the early reading several times as far as the late one, which stays within 0.1 dB
+    settling_ripple_wave(tmp_path / "wave.txt", 2.74e-3, 80e-6, 0.002)
+    code, figures = run("cheb5_psrr", tmp_path)
+    assert code == 0
+    early = abs(figures["psrr_window_0p8ms_db"] - 60)
+    late = abs(figures["psrr_1k_db"] - 60)
+    assert early > 3 * late and late < 0.1
+
+
+def test_cheb5_psrr_short_record_fails(tmp_path):
+    ripple_wave(tmp_path / "wave.txt", 1e3, 0.05, 50e-6, 1.88e-3)
+    code, _ = run("cheb5_psrr", tmp_path)
+    assert code != 0
