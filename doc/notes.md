@@ -555,3 +555,25 @@ too high in the analog decks (above) does not touch these figures.
 
 **`edge` is a SystemVerilog keyword.** A variable of that name gives only a bare syntax error in
 Icarus.
+
+## Fifth-order variant
+
+**The settling residual counted the pole pair once.** The third-round review put the slowest mode's
+residual at 1.55 ms under 0.1%, from exp(-t/tau) of one pole. A step excites the conjugate pair, and
+its envelope (`charge5.mode_envelope`, the pair's residues summed) is twice that: 1.99% at 0.8 ms,
+0.134% at 1.55 ms and under 0.1% only from 1.631 ms. The variant's windows and code steps therefore
+open 212 clock periods (1.656 ms) after the release or step before them, not 1.55 ms. The test on the
+charge equations holds 0.1% at 1.656 ms and records the 0.134% at 1.55 ms.
+
+**Phase edges read the time step.** The first phase_gen deck of the variant ran through the whole-filter
+fixture, whose reltol of 2e-3 and trtol of 14 let the simulator step over the edges, and read
+4.2 ns for the slowest 10 to 90% edge at tt. With the default tolerances and a 1 ns step limit the
+same edges are 1.4 to 1.5 ns. The deck now sets those options itself and reads the first clock period
+only, which halves its CPU time.
+
+**Stopband tone in the passband record.** One ladder5 transient costs about 83 CPU s per simulated
+millisecond at tt (the first timed run, 228 s for 2.73 ms with nothing else running), against 49 for
+ladder3, because it carries about 460 MOSFETs. A separate 8 kHz deck at three corners would have
+cost about 640 s of the variant's 2,500. The passband deck now drives 8 kHz at 0.8 Vpp beside 1 kHz
+at 1 Vpp, and both tones finish whole periods in the same 128-period window, so each is read from its
+own bin. THD is left out of this record because the eighth harmonic of 1 kHz falls on 8 kHz.
