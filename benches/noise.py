@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from invox import charge, measure, noise  # noqa: E402
+from invox import charge, charge5, measure, noise  # noqa: E402
 
 INTEGRATORS = (1, 2, 3)
 BAND_HZ = (300.0, 3400.0)
@@ -24,6 +24,9 @@ UNIT_SIDE_UM = 22.2107
 NEXT_STAGE_F = 2e-12
 EXTRA_PORTS = ("ota_in", "sn", "sp", "cmfb", "vbcm")
 BIAS_OUTPUTS = ("ib1", "ib2", "ib3", "ibt")
+# the fifth-order variant's cells, integrators 2 and 4 sharing one
+CHEB5_CELLS = {1: "c5i1", 2: "c5i24", 3: "c5i3", 4: "c5i24", 5: "c5i5"}
+CHEB5_BIAS_OUTPUTS = ("ib1", "ib2", "ib3", "ib4", "ib5", "ibt")
 # a fixture whose output sits further than this from vcm is railed, and its .noise means nothing
 OP_TOLERANCE_V = 0.1
 
@@ -50,14 +53,14 @@ rlow lo 0 1k noisy=0
 
 * bias tree
 iref vdd iref 10u
-xbias vdd 0 iref ib1 ib2 ib3 ibt bias
+xbias vdd 0 iref {bias_nodes} {bias}
 {dumps}
 * unit capacitor at this corner
 vcu cutop 0 dc 0 ac 1
 xcu cutop 0 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 
 * integrator under test, noise input in series with the OTA's non-inverting input
-xi{k} {nodes} noise_integ{k}
+xi{k} {nodes} noise_{name}
 vnoise ota_in{k} sn{k} dc 0 ac 1
 rdcp sp{k} o{k}p 1g noisy=0
 rdcn sn{k} o{k}n 1g noisy=0
@@ -88,28 +91,48 @@ class BenchError(Exception):
     pass
 
 
+class Filter:
+    """What the bench needs of one filter: its cells, bias tree, output loads and charge equations."""
+
+    def __init__(self, name, cells, bias, bias_outputs, loads, ladder):
+        self.name = name
+        self.cells = cells
+        self.integrators = tuple(sorted(cells))
+        self.bias = bias
+        self.bias_outputs = bias_outputs
+        self.loads = loads
+        self.ladder = ladder
+
+
 # fixture
 
 def transfer_levels(integrator):
-    """Phase and reset pins of one integrator in its transfer phase, as the fixture's hi and lo."""
-    on, off = ("p1", "p2") if integrator in (1, 3) else ("p2", "p1")
+    """Phase and reset pins of one integrator in its transfer phase, as the fixture's hi and lo.
+
+    The odd integrators transfer in phase 1 and the even ones in phase 2, in both filters.
+    """
+    on, off = ("p1", "p2") if integrator % 2 else ("p2", "p1")
     levels = {"rst": "lo", "rst_b": "hi"}
     for phase, level, inverse in ((on, "hi", "lo"), (off, "lo", "hi")):
         levels.update({phase: level, f"{phase}e": level, f"{phase}_b": inverse, f"{phase}e_b": inverse})
     return levels
 
 
-def port_nodes(integrator):
+def port_nodes(integrator, integrators=INTEGRATORS):
     """Fixture node for every port that an integrator cell may have.
 
     The other integrators' outputs and the filter input sit on hold, a DC source at vcm. They are
     AC grounds for this OTA's noise; the charge equations carry the coupling between integrators.
+    The variant's shared cell for integrators 2 and 4 names its own output vo and its inputs va
+    (the integrator ahead) and vb (the one behind).
     """
     nodes = {"vdd": "vdd", "vss": "0", "vcm": "vcm", "ib": f"ib{integrator}",
              "inp": "hold", "inn": "hold", "tp": f"t{integrator}p", "tn": f"t{integrator}n"}
     nodes.update(transfer_levels(integrator))
-    for k in INTEGRATORS:
-        for side in "pn":
+    for side in "pn":
+        nodes[f"vo{side}"] = f"o{integrator}{side}"
+        nodes[f"va{side}"] = nodes[f"vb{side}"] = "hold"
+        for k in integrators:
             nodes[f"v{k}{side}"] = f"o{integrator}{side}" if k == integrator else "hold"
     for port in EXTRA_PORTS:
         nodes[port] = f"{port}{integrator}"
@@ -146,6 +169,23 @@ def cell_text(integrator, netlist_text, cells_dir=ROOT / "cells", schematic=Fals
     return (cells_dir / f"{name}.spice").read_text()
 
 
+def variant_cell_text(name, netlist_text, cells_dir=ROOT / "cells"):
+    """A cell of the fifth-order variant, which has no drawn integrator: always read from cells/."""
+    if re.search(rf"^\.subckt\s+{name}\s", netlist_text, re.M | re.I):
+        raise BenchError(f"{name} is in the sign-off netlist, but the variant's integrators are schematics")
+    path = cells_dir / f"{name}.spice"
+    if not path.is_file():
+        raise BenchError(f"{path}: no such cell")
+    return path.read_text()
+
+
+def check_bias(name, netlist_text):
+    """The bias tree must come from the sign-off netlist exactly once."""
+    found = re.findall(rf"^\.subckt\s+{name}\s", netlist_text, re.M | re.I)
+    if len(found) != 1:
+        raise BenchError(f"{name} must be in the sign-off netlist once, found {len(found)}")
+
+
 def device_groups(text):
     """For a flat cell, each noisy device's group: True for the OTA and CMFB, False for the integrator's switches.
 
@@ -166,14 +206,14 @@ def device_groups(text):
     return groups
 
 
-def fixture_cell(text, integrator):
+def fixture_cell(text, integrator, name=None):
     """The integrator cell, renamed, with its OTA's non-inverting input, summing nodes and CMFB node
     brought out as ports. Returns the text, the port list, and for a flat cell the device groups.
 
     A schematic cell has an OTA instance, whose first input is rewired. A flat extraction has none,
     so the input devices are found by their gate on the summing node sn.
     """
-    name = f"integ{integrator}"
+    name = name or f"integ{integrator}"
     header = re.compile(rf"^\.subckt\s+{name}\s+(.+)$", re.M | re.I)
     found = header.findall(text)
     if len(found) != 1:
@@ -219,17 +259,35 @@ def output_loads(caps=charge.Capacitors()):
     return {1: caps.cz3 * caps.cu, 2: 0.0, 3: caps.cz1 * caps.cu + NEXT_STAGE_F}
 
 
-def deck(integrator, header, netlist, wave, text):
+def cheb5_output_loads():
+    """Load (F) on each of the variant's outputs in its transfer phase from outside its own cell.
+
+    Without zero-forming capacitors every coupling branch samples its input while that input holds,
+    in the other phase, so only V5 carries a load then, the next stage.
+    """
+    return {1: 0.0, 2: 0.0, 3: 0.0, 4: 0.0, 5: NEXT_STAGE_F}
+
+
+LADDER3 = Filter("ladder3", {k: f"integ{k}" for k in INTEGRATORS}, "bias", BIAS_OUTPUTS, output_loads,
+                 lambda cu: charge.Ladder(charge.Capacitors(cu=cu)))
+CHEB5 = Filter("cheb5", CHEB5_CELLS, "bias5", CHEB5_BIAS_OUTPUTS, cheb5_output_loads,
+               lambda cu: charge5.Ladder5(charge5.Capacitors5(cu=cu)))
+
+
+def deck(integrator, header, netlist, wave, text, design=LADDER3):
     """The .noise deck of one integrator, from its cell text; returns the deck and the device groups."""
-    cell, ports, groups = fixture_cell(text, integrator)
-    nodes = port_nodes(integrator)
+    name = design.cells[integrator]
+    cell, ports, groups = fixture_cell(text, integrator, name)
+    nodes = port_nodes(integrator, design.integrators)
     unknown = [port for port in ports if port not in nodes]
     if unknown:
-        raise BenchError(f"integ{integrator}: no fixture node for ports {unknown}")
-    dumps = "".join(f"r{name} {name} 0 1k noisy=0\n" for name in BIAS_OUTPUTS if name != f"ib{integrator}")
-    load = output_loads()[integrator]
+        raise BenchError(f"{name}: no fixture node for ports {unknown}")
+    dumps = "".join(f"r{output} {output} 0 1k noisy=0\n" for output in design.bias_outputs
+                    if output != f"ib{integrator}")
+    load = design.loads()[integrator]
     loads = f"cloadp o{integrator}p 0 {load:.6g}\ncloadn o{integrator}n 0 {load:.6g}\n" if load > 0 else ""
-    return DECK.format(k=integrator, header=header, netlist=netlist, cell=cell, vcm=VCM, dumps=dumps,
+    return DECK.format(k=integrator, name=name, header=header, netlist=netlist, cell=cell, vcm=VCM,
+                       bias=design.bias, bias_nodes=" ".join(design.bias_outputs), dumps=dumps,
                        unit=UNIT_SIDE_UM, nodes=" ".join(nodes[port] for port in ports), loads=loads,
                        sweep=SWEEP, wave=wave), groups
 
@@ -398,11 +456,11 @@ def read_log(text):
     return cu
 
 
-def simulate(integrator, folder, header, netlist, text):
+def simulate(integrator, folder, header, netlist, text, design=LADDER3):
     """One fixture's .noise run: the unit capacitor, the noise columns and the device groups."""
     wave = folder / f"noise_integ{integrator}.txt"
     path = folder / f"noise_integ{integrator}.sp"
-    source, groups = deck(integrator, header, netlist, wave, text)
+    source, groups = deck(integrator, header, netlist, wave, text, design)
     path.write_text(source)
     wave.unlink(missing_ok=True)
     log = folder / f"noise_integ{integrator}.log"
@@ -415,48 +473,70 @@ def simulate(integrator, folder, header, netlist, text):
     return read_log(text), read_spectra(wave), groups
 
 
+def fold(temp, units, otas, design=LADDER3):
+    """The filter's ladder at the simulated unit capacitor, and the estimate over both bands.
+
+    units and otas hold one entry per integrator, first to last. Returns the ladder and the totals.
+    """
+    count = len(design.integrators)
+    if len(units) != count or len(otas) != count:
+        raise BenchError(f"{design.name} needs {count} integrators, got {len(units)} units and {len(otas)} OTAs")
+    if max(units) > min(units) * (1 + 1e-6):
+        raise BenchError(f"unit capacitor differs between runs: {units}")
+    ladder = design.ladder(units[0])
+    if ladder.order != count:
+        raise BenchError(f"{design.name}: charge equations of order {ladder.order} for {count} integrators")
+    return ladder, band_totals(temp, otas, ladder)
+
+
 def main(argv):
-    if argv not in ([], ["schematic"]):
-        raise BenchError(f"arguments {argv}: give none, or 'schematic'")
+    if argv not in ([], ["schematic"], ["cheb5"]):
+        raise BenchError(f"arguments {argv}: give none, 'schematic' or 'cheb5'")
+    design = CHEB5 if argv == ["cheb5"] else LADDER3
     schematic = argv == ["schematic"]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     temp = read_temperature(header)
     netlist_text = pathlib.Path(netlist).read_text()
+    check_bias(design.bias, netlist_text)
 
     # .noise on each fixture
     units, otas, switch_shares = [], [], []
-    for k in INTEGRATORS:
-        text = cell_text(k, netlist_text, schematic=schematic)
-        cu, columns, groups = simulate(k, folder, header, netlist, text)
+    for k in design.integrators:
+        if design is CHEB5:
+            text = variant_cell_text(design.cells[k], netlist_text)
+        else:
+            text = cell_text(k, netlist_text, schematic=schematic)
+        cu, columns, groups = simulate(k, folder, header, netlist, text, design)
         units.append(cu)
         thermal, flicker, switches = ota_spectra(columns, k, groups=groups)
         freq = columns["frequency"]
         gain = columns["onoise_spectrum"] / columns["inoise_spectrum"]
         otas.append(ota_figures(freq, gain, thermal, flicker))
         switch_shares.append(np.trapezoid(switches, freq) / np.trapezoid(columns["onoise_spectrum"] ** 2, freq))
-    if max(units) > min(units) * (1 + 1e-6):
-        raise BenchError(f"unit capacitor differs between runs: {units}")
 
     # folding
-    ladder = charge.Ladder(charge.Capacitors(cu=units[0]))
+    ladder, (total, total_3k) = fold(temp, units, otas, design)
     band = {"f_lo": BAND_HZ[0], "f_hi": BAND_HZ[1]}
     ktc = noise.ktc_by_integrator(temp, ladder, **band)
-    parts = [noise.ota_uvrms(k, *otas[k - 1], ladder=ladder, **band) for k in INTEGRATORS]
-    whites = [noise.ota_uvrms(k, *otas[k - 1][:2], 0.0, ladder=ladder, **band) for k in INTEGRATORS]
-    total, total_3k = band_totals(temp, otas, ladder)
+    parts = [noise.ota_uvrms(k, *otas[k - 1], ladder=ladder, **band) for k in design.integrators]
+    whites = [noise.ota_uvrms(k, *otas[k - 1][:2], 0.0, ladder=ladder, **band) for k in design.integrators]
 
     print(f"noise_uvrms = {total:.2f}")
     print(f"noise_3k_uvrms = {total_3k:.2f}")
-    source = "schematic" if schematic else "extracted integ2, schematic integ1 and integ3"
+    if design is CHEB5:
+        source = "schematic of the fifth-order variant"
+    else:
+        source = "schematic" if schematic else "extracted integ2, schematic integ1 and integ3"
     print(f"noise: estimate from .noise with kT/C folding on the {source}, since ngspice has no periodic "
           f"noise analysis; "
           f"{temp:g} C, Cu {units[0] * 1e12:.4f} pF, 0.3 to 3.4 kHz, differential")
-    print("noise: kT/C {:.2f} uVrms (integrators 1, 2, 3: {:.2f}, {:.2f}, {:.2f})".format(
-        noise.ktc_uvrms(temp, ladder, **band), *(ktc[k] for k in INTEGRATORS)))
+    numbers = ", ".join(str(k) for k in design.integrators)
+    print(f"noise: kT/C {noise.ktc_uvrms(temp, ladder, **band):.2f} uVrms (integrators {numbers}: "
+          + ", ".join(f"{ktc[k]:.2f}" for k in design.integrators) + ")")
     for k, (white, bandwidth, corner), part, white_part, share in zip(
-            INTEGRATORS, otas, parts, whites, switch_shares):
+            design.integrators, otas, parts, whites, switch_shares):
         flicker_part = math.sqrt(max(part ** 2 - white_part ** 2, 0.0))
         print(f"noise: OTA {k} {part:.2f} uVrms (folded white {white_part:.2f}, flicker {flicker_part:.2f}); "
               f"white {white * 1e9:.2f} nV/rtHz, bandwidth {bandwidth / 1e6:.3f} MHz, "

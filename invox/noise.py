@@ -2,7 +2,8 @@
 
 ngspice has no periodic noise analysis, so every figure here is an estimate: sampled white noise is
 spread evenly over 0 to fs/2 and shaped by the transfer function of the node where it enters, taken
-from the shared charge equations. Results are differential, in uVrms.
+from the shared charge equations. Results are differential, in uVrms. A ladder argument may be a
+Ladder or a Ladder5, and the integrators are then 1 to its order.
 """
 import numpy as np
 
@@ -26,6 +27,15 @@ def _positive(value, name):
     return float(value)
 
 
+def _integrators(ladder):
+    return range(1, ladder.order + 1)
+
+
+def _check_count(otas, ladder):
+    if len(otas) != ladder.order:
+        raise ValueError(f"need the noise of exactly {ladder.order} OTAs, not {len(otas)}")
+
+
 def _kelvin(temp_c):
     kelvin = _positive(temp_c + 273.15, "temperature in kelvin")
     if kelvin == 0:
@@ -45,7 +55,7 @@ def ktc_by_integrator(temp_c=85.0, ladder=charge.Ladder(), f_lo=300.0, f_hi=3400
     caps = ladder.caps
     density_scale = 2.0 / ladder.clock_hz
     result = {}
-    for integrator in (1, 2, 3):
+    for integrator in _integrators(ladder):
         variance = 2 * charge.BOLTZMANN * kelvin * sum(caps.switched(integrator)) * caps.cu
         shape = np.abs(charge.charge_response(freq, integrator, ladder, hold=True)) ** 2
         per_side = variance * density_scale * np.trapezoid(shape, freq)
@@ -67,8 +77,8 @@ def ota_uvrms(integrator, white_density, noise_bandwidth, flicker_corner=0.0, la
     sampled (variance white_density**2 * noise_bandwidth, folded over 0 to fs/2). The flicker part lies
     in the band and is taken as it is. Both go through the OTA's own input-referred transfer.
     """
-    if integrator not in (1, 2, 3):
-        raise ValueError(f"integrator must be 1, 2 or 3, not {integrator!r}")
+    if isinstance(integrator, bool) or integrator not in _integrators(ladder):
+        raise ValueError(f"integrator must be 1 to {ladder.order}, not {integrator!r}")
     white = _positive(white_density, "white_density") ** 2
     bandwidth = _positive(noise_bandwidth, "noise_bandwidth")
     corner = _positive(flicker_corner, "flicker_corner")
@@ -82,14 +92,13 @@ def ota_uvrms(integrator, white_density, noise_bandwidth, flicker_corner=0.0, la
 
 
 def total_uvrms(temp_c, otas, ladder=charge.Ladder(), f_lo=300.0, f_hi=3400.0):
-    """Root sum of squares of kT/C and the three OTAs.
+    """Root sum of squares of kT/C and every OTA.
 
-    otas holds one (white_density, noise_bandwidth, flicker_corner) triple per integrator.
+    otas holds one (white_density, noise_bandwidth, flicker_corner) triple per integrator, first to last.
     """
-    if len(otas) != 3:
-        raise ValueError("need the noise of exactly three OTAs")
+    _check_count(otas, ladder)
     parts = [ktc_uvrms(temp_c, ladder, f_lo, f_hi)]
-    for integrator, numbers in zip((1, 2, 3), otas):
+    for integrator, numbers in zip(_integrators(ladder), otas):
         parts.append(ota_uvrms(integrator, *numbers, ladder=ladder, f_lo=f_lo, f_hi=f_hi))
     return float(np.sqrt(np.sum(np.square(parts))))
 
@@ -144,19 +153,18 @@ def output_density(freq_hz, temp_c, otas, ladder=charge.Ladder()):
 
     Its integral over a band is the square of total_uvrms over that band.
     """
-    if len(otas) != 3:
-        raise ValueError("need the noise of exactly three OTAs")
+    _check_count(otas, ladder)
     freq = np.atleast_1d(np.asarray(freq_hz, dtype=float))
     if freq.size == 0 or not np.all(np.isfinite(freq)) or np.any(freq <= 0):
         raise ValueError("frequencies must be finite and positive")
     kelvin = _kelvin(temp_c)
     caps = ladder.caps
     power = np.zeros(freq.size)
-    for integrator in (1, 2, 3):
+    for integrator in _integrators(ladder):
         variance = 2 * charge.BOLTZMANN * kelvin * sum(caps.switched(integrator)) * caps.cu
         shape = np.abs(charge.charge_response(freq, integrator, ladder, hold=True)) ** 2
         power += 2 * variance * (2.0 / ladder.clock_hz) * shape
-    for integrator, (white_density, bandwidth, corner) in zip((1, 2, 3), otas):
+    for integrator, (white_density, bandwidth, corner) in zip(_integrators(ladder), otas):
         white = _positive(white_density, "white_density") ** 2
         shape = np.abs(charge.ota_response(freq, integrator, ladder, hold=True)) ** 2
         folded = white * _positive(bandwidth, "noise_bandwidth") / (ladder.clock_hz / 2)

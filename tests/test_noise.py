@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from invox import charge, noise
+from invox import charge, charge5, noise
 
 CASES = pathlib.Path(__file__).parent / "cases"
 KELVIN_85 = 358.15
@@ -141,3 +141,80 @@ def test_output_density_refuses_bad_input():
         noise.output_density([0.0, 1e3], 85.0, otas)
     with pytest.raises(ValueError):
         noise.output_density([1e3], 85.0, otas[:2])
+
+
+# any order: the fifth-order variant
+
+LADDERS = [charge.Ladder(), charge5.Ladder5()]
+
+
+@pytest.mark.parametrize("ladder", LADDERS, ids=["ladder3", "ladder5"])
+def test_ktc_near_dc_closed_form(ladder):
+    # With equal terminations and unit couplings, a charge q into any summing node settles at
+    # q / 2Cu on the output, so each integrator's kT/C gives 2 kT Csw / Cu^2 / 4 of variance per
+    # period, white over fs/2, on each side.
+    f_lo, f_hi = 1.0, 20.0
+    caps = ladder.caps
+    parts = noise.ktc_by_integrator(85.0, ladder, f_lo, f_hi)
+    assert sorted(parts) == list(range(1, ladder.order + 1))
+    for k, value in parts.items():
+        variance = 2 * charge.BOLTZMANN * KELVIN_85 * sum(caps.switched(k)) * caps.cu
+        density = variance * (2 / ladder.clock_hz) / (2 * caps.cu) ** 2
+        assert value == pytest.approx(np.sqrt(2 * density * (f_hi - f_lo)) * 1e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("ladder", LADDERS, ids=["ladder3", "ladder5"])
+def test_ota_near_dc_closed_form(ladder):
+    # at DC the virtual ground's step moves only the switched branches' charge
+    f_lo, f_hi = 1.0, 20.0
+    density, bandwidth = 20e-9, 2e6
+    for k in range(1, ladder.order + 1):
+        gain = sum(ladder.caps.switched(k)) / 2
+        folded = density ** 2 * bandwidth / (ladder.clock_hz / 2)
+        expected = np.sqrt(folded * gain ** 2 * (f_hi - f_lo)) * 1e6
+        assert noise.ota_uvrms(k, density, bandwidth, ladder=ladder, f_lo=f_lo, f_hi=f_hi) == pytest.approx(
+            expected, rel=1e-4)
+
+
+def test_ktc_fifth_order_against_time_domain():
+    rng = np.random.default_rng(5)
+    count = 8192 * 24
+    ladder = charge5.Ladder5()
+    caps = ladder.caps
+    sigma = [np.sqrt(2 * charge.BOLTZMANN * KELVIN_85 * sum(caps.switched(k)) * caps.cu) for k in range(1, 6)]
+    power = 0.0
+    for _ in range(2):
+        charges = rng.standard_normal((count, 5)) * sigma
+        out = charge.simulate(np.zeros(count), ladder, charges=charges)
+        power += band_power(out[4000:])
+    assert noise.ktc_uvrms(85.0, ladder) == pytest.approx(np.sqrt(power) * 1e6, rel=0.04)
+
+
+def test_ktc_fifth_order_figure():
+    # the design review's estimate: about 1.24 times ladder3's
+    ratio = noise.ktc_uvrms(85.0, charge5.Ladder5()) / noise.ktc_uvrms(85.0)
+    assert ratio == pytest.approx(1.24, abs=0.01)
+    assert noise.ktc_uvrms(85.0, charge5.Ladder5()) == pytest.approx(57.7, abs=0.3)
+
+
+def test_fifth_order_counts():
+    ladder = charge5.Ladder5()
+    otas = [(20e-9, 2e6, 5e3), (25e-9, 1e6, 2e3), (15e-9, 3e6, 0.0), (30e-9, 1e6, 1e3), (10e-9, 4e6, 4e3)]
+    parts = [noise.ktc_uvrms(85.0, ladder)] + [noise.ota_uvrms(k, *otas[k - 1], ladder=ladder) for k in range(1, 6)]
+    assert noise.total_uvrms(85.0, otas, ladder) == pytest.approx(np.sqrt(np.sum(np.square(parts))), rel=1e-12)
+    freq = np.linspace(300.0, 3400.0, 2001)
+    density = noise.output_density(freq, 85.0, otas, ladder)
+    assert np.sqrt(np.trapezoid(density ** 2, freq)) * 1e6 == pytest.approx(
+        noise.total_uvrms(85.0, otas, ladder), rel=1e-6)
+    # a missing or extra OTA, or one beyond the order, is refused
+    for wrong in (otas[:4], otas + otas[:1], otas[:3]):
+        with pytest.raises(ValueError):
+            noise.total_uvrms(85.0, wrong, ladder)
+        with pytest.raises(ValueError):
+            noise.output_density(freq, 85.0, wrong, ladder)
+    with pytest.raises(ValueError):
+        noise.ota_uvrms(6, 20e-9, 2e6, ladder=ladder)
+    with pytest.raises(ValueError):
+        noise.ota_uvrms(4, 20e-9, 2e6)
+    with pytest.raises(ValueError):
+        noise.total_uvrms(85.0, otas)

@@ -1,6 +1,8 @@
 import importlib.util
 import pathlib
+import os
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -285,3 +287,156 @@ def test_narrow_band_reads_lower():
     assert total_3k ** 2 + top ** 2 == pytest.approx(total ** 2, rel=2e-3)
     with pytest.raises(ValueError):
         noise.total_uvrms(85.0, OTAS, ladder, f_lo=3000.0, f_hi=300.0)
+
+
+# the fifth-order variant
+
+def test_variant_fixture_cells():
+    for k in bench.CHEB5.integrators:
+        name = bench.CHEB5_CELLS[k]
+        text, ports, groups = bench.fixture_cell(bench.variant_cell_text(name, "* none\n"), k, name)
+        assert groups is None and f".subckt noise_{name} " in text
+        nodes = bench.port_nodes(k, bench.CHEB5.integrators)
+        wired = dict(zip(ports, (nodes[port] for port in ports)))
+        own = [port for port, node in wired.items() if node in (f"o{k}p", f"o{k}n")]
+        assert len(own) == 2
+        assert sum(node == "hold" for node in wired.values()) == (4 if k in (1, 2, 3, 4) else 2)
+    # integrators 2 and 4 share c5i24, whose output is vo and whose inputs are va and vb
+    for k in (2, 4):
+        nodes = bench.port_nodes(k, bench.CHEB5.integrators)
+        assert (nodes["vop"], nodes["von"]) == (f"o{k}p", f"o{k}n")
+        assert {nodes[port] for port in ("vap", "van", "vbp", "vbn")} == {"hold"}
+
+
+def test_variant_transfer_phases():
+    for k, on, off in ((1, "p1", "p2"), (2, "p2", "p1"), (3, "p1", "p2"), (4, "p2", "p1"), (5, "p1", "p2")):
+        levels = bench.transfer_levels(k)
+        assert (levels[on], levels[on + "e"], levels[off], levels[off + "e"]) == ("hi", "hi", "lo", "lo")
+
+
+def test_variant_decks():
+    text = bench.variant_cell_text("c5i24", "* none\n")
+    source, _ = bench.deck(4, "header.spice", "cells.spice", "wave.txt", text, bench.CHEB5)
+    assert "xbias vdd 0 iref ib1 ib2 ib3 ib4 ib5 ibt bias5\n" in source
+    assert "rib4 " not in source and "rib5 ib5 0 1k noisy=0" in source
+    assert "\nxi4 vdd 0 hold hold o4p o4n hold hold vcm ib4 " in source and "cload" not in source
+    assert "noise v(o4p,o4n) vnoise " in source
+    # only V5 drives a load in its transfer phase, the next stage
+    source, _ = bench.deck(5, "header.spice", "cells.spice", "wave.txt",
+                           bench.variant_cell_text("c5i5", "* none\n"), bench.CHEB5)
+    assert "cloadp o5p 0 2e-12\ncloadn o5n 0 2e-12\n" in source
+
+
+def test_variant_cells_refused(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.variant_cell_text("c5i3", ".subckt c5i3 vdd vss\n.ends c5i3\n")
+    with pytest.raises(bench.BenchError):
+        bench.variant_cell_text("c5i3", "* none\n", cells_dir=tmp_path)
+    bias = ".subckt bias5 vdd vss iref ib1 ib2 ib3 ib4 ib5 ibt\n.ends bias5\n"
+    bench.check_bias("bias5", bias)
+    for wrong in ("* none\n", bias + bias, bias.replace("bias5", "bias")):
+        with pytest.raises(bench.BenchError):
+            bench.check_bias("bias5", wrong)
+
+
+VARIANT_OTAS = [(35e-9, 10e6, 36e3), (35e-9, 15e6, 36e3), (35e-9, 16e6, 36e3), (35e-9, 15e6, 36e3),
+                (35e-9, 8e6, 36e3)]
+
+
+def test_fold_matches_each_ladder():
+    from invox import charge, charge5, noise
+    ladder, totals = bench.fold(85.0, [1e-12] * 5, VARIANT_OTAS, bench.CHEB5)
+    assert isinstance(ladder, charge5.Ladder5)
+    assert totals[0] == pytest.approx(noise.total_uvrms(85.0, VARIANT_OTAS, charge5.Ladder5()), rel=1e-12)
+    ladder, totals = bench.fold(85.0, [1e-12] * 3, OTAS)
+    assert isinstance(ladder, charge.Ladder)
+    assert totals[0] == pytest.approx(noise.total_uvrms(85.0, OTAS, charge.Ladder()), rel=1e-12)
+    # the simulated unit capacitor reaches the kT/C part
+    _, unit = bench.fold(85.0, [1e-12] * 5, VARIANT_OTAS, bench.CHEB5)
+    _, larger = bench.fold(85.0, [2e-12] * 5, VARIANT_OTAS, bench.CHEB5)
+    assert larger[0] < unit[0]
+
+
+def test_fold_refuses():
+    with pytest.raises(bench.BenchError):
+        bench.fold(85.0, [1e-12] * 4, VARIANT_OTAS[:4], bench.CHEB5)
+    with pytest.raises(bench.BenchError):
+        bench.fold(85.0, [1e-12] * 5, VARIANT_OTAS[:4], bench.CHEB5)
+    with pytest.raises(bench.BenchError):
+        bench.fold(85.0, [1e-12] * 5, VARIANT_OTAS)
+    with pytest.raises(bench.BenchError):
+        bench.fold(85.0, [1e-12, 1e-12, 1.1e-12, 1e-12, 1e-12], VARIANT_OTAS, bench.CHEB5)
+
+
+# the variant's whole command on a stand-in for ngspice
+
+FAKE_NGSPICE = """#!{python}
+import os, pathlib, re, sys
+import numpy as np
+deck = pathlib.Path(sys.argv[-1]).read_text()
+k = int(re.search(r"^xi(\\d) ", deck, re.M).group(1))
+wave = re.search(r"^wrdata (\\S+) all", deck, re.M).group(1)
+print("fixture_op 0.8987 1e-8 0.8912 0.8912 0.594")
+print("unit_capacitor 1e-12")
+if os.environ["FAKE_MODE"] == "missing" and k == 4:
+    sys.exit(0)
+freq = np.logspace(1, 9, 161)
+gain = 1.5 / np.sqrt(1 + (freq / 1e6) ** 2)
+white = 35e-9 * gain
+flicker = white * np.sqrt(36e3 / freq)
+switch = 0.3 * white
+columns = {{
+    "frequency": freq,
+    f"onoise.m.xi{{k}}.xota.m1": np.sqrt(white ** 2 + flicker ** 2),
+    f"onoise.m.xi{{k}}.xota.m1.id": white,
+    f"onoise.m.xi{{k}}.xota.m1.1overf": flicker,
+    f"onoise.m.xi{{k}}.xtgp.m1": switch,
+    f"onoise.m.xi{{k}}.xtgp.m1.id": switch,
+}}
+columns["onoise_spectrum"] = np.sqrt(white ** 2 + flicker ** 2 + switch ** 2)
+columns["inoise_spectrum"] = columns["onoise_spectrum"] / gain
+lines = [" ".join(columns)] + [" ".join(f"{{value:.9e}}" for value in row) for row in zip(*columns.values())]
+if os.environ["FAKE_MODE"] == "garbled" and k == 3:
+    lines[-1] = lines[-1][: len(lines[-1]) // 2]
+pathlib.Path(wave).write_text("\\n".join(lines) + "\\n")
+"""
+
+
+def run_variant(tmp_path, mode):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    fake.chmod(0o755)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 85\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias5 vdd vss iref ib1 ib2 ib3 ib4 ib5 ibt\n.ends bias5\n")
+    env = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", FAKE_MODE=mode, SIGNOFF_DIR=str(folder),
+               SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_TEMP="85")
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py"), "cheb5"], env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_variant_command_on_a_stand_in(tmp_path):
+    from invox import charge5, noise
+    run = run_variant(tmp_path, "good")
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
+    assert run.stdout.count("noise: OTA ") == 5 and "integrators 1, 2, 3, 4, 5:" in run.stdout
+    # every OTA the same: white 35 nV, a single pole at 1 MHz, the 1/f corner at 36 kHz
+    freq, gain, thermal, flicker = single_pole(white=35e-9, corner_hz=36e3)
+    white, bandwidth, corner = bench.ota_figures(freq, gain, thermal, flicker)
+    assert white == pytest.approx(35e-9, rel=1e-6) and corner == pytest.approx(36e3, rel=0.01)
+    expected = noise.total_uvrms(85.0, [(white, bandwidth, corner)] * 5, charge5.Ladder5())
+    assert float(figures["noise_uvrms"]) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("mode", ["missing", "garbled"])
+def test_variant_command_fails(tmp_path, mode):
+    run = run_variant(tmp_path, mode)
+    assert run.returncode != 0
+    assert "noise_uvrms" not in run.stdout
+    assert ("noise_integ4.txt" if mode == "missing" else "noise_integ3.txt") in run.stderr
