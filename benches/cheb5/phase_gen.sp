@@ -6,9 +6,10 @@ phase_gen in the fifth-order variant: non-overlap, early-to-late lead and output
 .save v(vdd) v(clk) v(xdut.p1e) v(xdut.p1e_b) v(xdut.p1) v(xdut.p1_b) v(xdut.p2e) v(xdut.p2e_b) v(xdut.p2) v(xdut.p2_b)
 
 .control
-* The fixture's loose trtol and reltol leave the edges a few steps wide (4.2 ns read for 1.5 ns at
-* tt), so this deck goes back to the defaults with a 1 ns step limit. It reads the first period,
-* whose edges follow a whole half-period of settled outputs, at half the CPU of the second.
+* The fixture's loose trtol and reltol let the simulator step over the edges (4.2 ns read at tt), so
+* this deck goes back to the defaults with a 1 ns step limit. The edge it reads is still set by the
+* step and overstates the true one (0.57 ns with a 0.25 ns limit). It reads the first period, whose
+* edges follow a whole half-period of settled outputs, at half the CPU of the second.
 .options reltol=1e-3 trtol=7
 tran 0.1n 8u 0 1n
 let supply = vecmax(v(vdd))
