@@ -8,6 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 COSIM = ROOT / "benches" / "ladder_ctrl_cosim.spice"
 CELLS = ROOT / "build" / "logic" / "ladder_ctrl.spice"
 COMMON = ROOT / "benches" / "ladder_fixture_common.spice"
+COMMON5 = ROOT / "benches" / "cheb5" / "fixture_common.spice"
 
 # start-up and power run the logic as transistors, every other deck cosimulates it
 TRANSISTOR_DECKS = {"startup.sp", "power.sp"}
@@ -25,7 +26,7 @@ def definitions(text, origin, found=None):
             path = pathlib.Path(words[1].strip("'\"").replace("$ROOT", str(ROOT)))
             if not path.exists():
                 pytest.fail(f"{origin} includes {path}, which is missing (make logic builds build/logic)")
-            if path == COMMON:
+            if path in (COMMON, COMMON5):
                 found.append(("<common fixture>", path, []))
             definitions(path.read_text(), path, found)
         elif keyword == ".subckt":
@@ -37,9 +38,9 @@ def ladder_ctrl(found):
     return [entry for entry in found if entry[0] == "ladder_ctrl"]
 
 
-def fixture_decks():
+def fixture_decks(folder=ROOT / "benches"):
     decks = {}
-    for deck in sorted((ROOT / "benches").glob("*.sp")):
+    for deck in sorted(folder.glob("*.sp")):
         found = definitions(deck.read_text(), deck)
         if any(name == "<common fixture>" for name, _, _ in found):
             decks[deck.name] = found
@@ -98,3 +99,24 @@ def test_walker_fails_on_a_missing_include(tmp_path):
     deck.write_text("missing\n.include $ROOT/benches/nokit_fixture.spice\n.end\n")
     with pytest.raises(pytest.fail.Exception):
         definitions(deck.read_text(), deck)
+
+
+def test_every_variant_deck_reaches_one_ladder_ctrl_and_ladder5():
+    decks = fixture_decks(ROOT / "benches" / "cheb5")
+    assert {"passband.sp", "psrr.sp", "startup.sp", "power.sp", "phase_gen.sp"} <= set(decks)
+    for deck, found in decks.items():
+        versions = ladder_ctrl(found)
+        assert len(versions) == 1, f"{deck} reaches {len(versions)} definitions of ladder_ctrl"
+        # the variant cosimulates the logic in start-up too; power alone counts its transistors
+        expected = CELLS if deck == "power.sp" else COSIM
+        assert versions[0][1] == expected, f"{deck} takes ladder_ctrl from {versions[0][1]}"
+        names = [name for name, _, _ in found]
+        assert names.count("ladder5") == 1 and "ladder3" not in names
+        assert {"c5i1", "c5i24", "c5i3", "c5i5"} <= set(names)
+
+
+def test_variant_decks_define_both_tones():
+    # cheb5/input.spice takes ain2 and fin2, which every variant deck must set
+    for deck in sorted((ROOT / "benches" / "cheb5").glob("*.sp")):
+        params = " ".join(line for line in deck.read_text().splitlines() if line.lower().startswith(".param"))
+        assert re.search(r"\bain2=", params) and re.search(r"\bfin2=", params), deck.name
