@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Gain at 1 kHz of the real-number model against the transistor passband at the same corner."""
+"""Gain at 1 kHz of the real-number model against the transistor passband at the same corner.
+
+With the argument cheb5 it checks the fifth-order variant against benches/cheb5/passband.sp.
+"""
 import os
 import pathlib
 import sys
@@ -10,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import tone  # noqa: E402
-from invox import measure, model, trim  # noqa: E402
+from invox import measure, model, model5, trim  # noqa: E402
 
 TRIM_STEP = trim.SLOPE_MV * 1e-3
 PASSBAND = ROOT / "benches" / "passband.sp"
@@ -21,22 +24,28 @@ STOP_PERIODS = 256
 # V3 takes each new value over about this long, as the transistor output settles after phase 1
 EDGE = 2e-9
 
+# The variant's deck runs 2.734 ms and tone.py reads it 212 periods after the release. The model's
+# window opens 212 periods after its start, which is within a period of the same time after its own
+# release, since the model releases at 10 us and ladder_ctrl about 10 periods later.
+PASSBAND5 = ROOT / "benches" / "cheb5" / "passband.sp"
+WINDOW5 = (tone.SETTLE5, tone.SETTLE5 + 128 * model.PERIOD)
 
-def passband_deck(header, netlist):
-    """benches/passband.sp with the sign-off header and netlist included after its title line."""
-    title, _, body = PASSBAND.read_text().partition("\n")
+
+def passband_deck(header, netlist, source=PASSBAND):
+    """A passband deck with the sign-off header and netlist included after its title line."""
+    title, _, body = pathlib.Path(source).read_text().partition("\n")
     if not body.strip():
-        raise model.ModelError(f"{PASSBAND} has no body")
+        raise model.ModelError(f"{source} has no body")
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
-def transistor_gain(folder, header, netlist):
+def transistor_gain(folder, header, netlist, source=PASSBAND, reader=tone.passband):
     """gain_1k_db of the transistor passband, measured by benches/tone.py."""
     deck = folder / "passband.sp"
-    deck.write_text(passband_deck(header, netlist))
+    deck.write_text(passband_deck(header, netlist, source))
     (folder / "wave.txt").unlink(missing_ok=True)
     model.run_ngspice(deck, folder / "passband.log", dict(os.environ, ROOT=str(ROOT)))
-    return tone.passband(folder)["gain_1k_db"]
+    return reader(folder)["gain_1k_db"]
 
 
 def staircase(outputs, period=model.PERIOD, edge=EDGE):
@@ -63,6 +72,31 @@ def model_gain(folder, values):
     return measure.gain_db(AMPLITUDE, measure.tone(time, held, TONE_HZ, *window)[0])
 
 
+def model_gain5(folder, values, window=WINDOW5):
+    """Gain at 1 kHz of the variant model's held V5 over the window that tone.passband5 reads.
+
+    The model is linear, so the deck's 8 kHz tone is left out: both tones finish whole periods in
+    the window, and neither reaches the other's bin.
+    """
+    periods = round(window[1] / model.PERIOD)
+    (vin, vout), = model5.run_tones(folder, values, [(TONE_HZ, AMPLITUDE, periods + 1, 0)])
+    time, held = staircase(vout)
+    return measure.gain_db(AMPLITUDE, measure.tone(time, held, TONE_HZ, *window)[0])
+
+
+def main5():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    values, otas, _ = model5.corner_parameters(folder, header, netlist, TRIM_STEP)
+    modelled = model_gain5(folder, values)
+    measured = transistor_gain(folder, header, netlist, PASSBAND5, tone.passband5)
+    figures = {"gain_error_db": modelled - measured, "model_gain_1k_db": modelled,
+               "transistor_gain_1k_db": measured}
+    print("model_check: model with OTA gains " + ", ".join(f"{otas[k]['gain_db']:.2f}" for k in model5.INTEGRATORS)
+          + " dB; both outputs measured over 128 periods from 212 periods after their release, the model's V5 held for a period as the circuit holds it")
+    model.print_figures(figures)
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -78,6 +112,11 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["cheb5"]:
+            main5()
+        elif sys.argv[1:]:
+            sys.exit(f"model_check: unknown variant {' '.join(sys.argv[1:])}")
+        else:
+            main()
     except (model.ModelError, KeyError, ValueError, OSError) as error:
         sys.exit(f"model_check: {error}")

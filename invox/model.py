@@ -3,6 +3,7 @@ import math
 import pathlib
 import re
 import subprocess
+from dataclasses import dataclass
 from fractions import Fraction
 
 import numpy as np
@@ -21,6 +22,17 @@ CAPACITORS = ("ci1", "ci2", "ci3", "cz1", "cz3", "cin", "ct1", "c21", "c12", "c3
               "csum1", "csum2", "csum3", "ctop1", "ctop2", "ctop3", "cgate1", "cgate2", "cgate3")
 OTA = ("gain1", "gain2", "gain3", "gbw1", "gbw2", "gbw3", "offset1", "offset2", "offset3")
 PARAMETERS = CAPACITORS + OTA + ("settle_time", "trim_step")
+
+
+@dataclass(frozen=True)
+class Design:
+    """A model that the tone runs can compile: its tone testbench's name, sources and parameter names."""
+    testbench: str
+    sources: tuple
+    parameters: tuple
+
+
+LADDER3 = Design("ladder3_tones", tuple(SOURCES), PARAMETERS)
 
 # Every tone settles for 512 periods (4 ms, 31 time constants of the slowest pole pair, 129 us)
 # before a window of whole periods of the tone and the clock, at least 128 periods long.
@@ -48,14 +60,14 @@ def ideal_parameters(caps=charge.Capacitors(), gain=(1e12, 1e12, 1e12), gbw=1e12
     return values
 
 
-def write_parameters(path, values):
+def write_parameters(path, values, design=LADDER3):
     """The parameter file that the model reads, one "name value" a line; refuses a wrong set."""
-    missing = [name for name in PARAMETERS if name not in values]
-    unknown = [name for name in values if name not in PARAMETERS]
+    missing = [name for name in design.parameters if name not in values]
+    unknown = [name for name in values if name not in design.parameters]
     if missing or unknown:
         raise ModelError(f"parameters missing {missing}, unknown {unknown}")
     lines = []
-    for name in PARAMETERS:
+    for name in design.parameters:
         value = values[name]
         if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
             raise ModelError(f"parameter {name} = {value!r} is not a number")
@@ -70,14 +82,14 @@ def write_parameters(path, values):
 _compiled = set()
 
 
-def compile_model(folder):
+def compile_model(folder, design=LADDER3):
     """The tone testbench compiled into folder, once a process; returns the vvp file."""
-    target = pathlib.Path(folder).resolve() / "ladder3_tones.vvp"
+    target = pathlib.Path(folder).resolve() / f"{design.testbench}.vvp"
     if target in _compiled:
         return target
     target.unlink(missing_ok=True)
     try:
-        run = subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(path) for path in SOURCES],
+        run = subprocess.run(["iverilog", "-g2012", "-o", str(target)] + [str(path) for path in design.sources],
                              capture_output=True, text=True)
     except FileNotFoundError:
         raise ModelError("iverilog is not installed") from None
@@ -97,7 +109,7 @@ def window_periods(frequency):
     return ratio.denominator * math.ceil(LEAST_WINDOW / ratio.denominator)
 
 
-def run_tones(folder, values, tones, trim=MID_CODE):
+def run_tones(folder, values, tones, trim=MID_CODE, design=LADDER3):
     """Runs the model on each (frequency, amplitude, periods, first) tone from a reset start.
 
     Returns, for each tone, the input samples and V3 of periods first to periods - 1. Period n samples
@@ -111,14 +123,14 @@ def run_tones(folder, values, tones, trim=MID_CODE):
         if not (frequency >= 0 and math.isfinite(amplitude) and periods >= 2 and 0 <= first < periods):
             raise ModelError(f"tone {(frequency, amplitude, periods, first)} is not valid")
     parameters = folder / "model_parameters.txt"
-    write_parameters(parameters, values)
-    return run_files(folder, parameters, tones, trim)
+    write_parameters(parameters, values, design)
+    return run_files(folder, parameters, tones, trim, design)
 
 
-def run_files(folder, parameters, tones, trim=MID_CODE):
+def run_files(folder, parameters, tones, trim=MID_CODE, design=LADDER3):
     """run_tones on a parameter file that is already written."""
     folder = pathlib.Path(folder)
-    program = compile_model(folder)
+    program = compile_model(folder, design)
     tone_file = folder / "model_tones.txt"
     tone_file.write_text("".join(f"{f!r} {a!r} {int(n)} {int(first)}\n" for f, a, n, first in tones))
     samples = folder / "model_samples.txt"
@@ -175,14 +187,14 @@ def tone_gain(vin, vout, frequency):
     return np.dot(vout, rotation) / source
 
 
-def response(folder, values, frequencies, amplitude=0.5):
+def response(folder, values, frequencies, amplitude=0.5, design=LADDER3, settle_periods=SETTLE_PERIODS):
     """Complex gain of the model at each frequency, each tone settled from a reset start."""
     tones = []
     for frequency in frequencies:
         if not frequency > 0:
             raise ModelError(f"tone {frequency!r} Hz must be positive")
-        tones.append((frequency, amplitude, SETTLE_PERIODS + window_periods(frequency), SETTLE_PERIODS))
-    runs = run_tones(folder, values, tones)
+        tones.append((frequency, amplitude, settle_periods + window_periods(frequency), settle_periods))
+    runs = run_tones(folder, values, tones, design=design)
     return np.array([tone_gain(vin, vout, f) for (vin, vout), f in zip(runs, frequencies)])
 
 
@@ -332,7 +344,7 @@ def mirror(net):
     return net[:-1] + {"p": "n", "n": "p"}[net[-1]] if net[-1:] in ("p", "n") else net
 
 
-def integrator_capacitors(lines, integrator, coefficients):
+def integrator_capacitors(lines, integrator, coefficients, roles=None):
     """Capacitors of one integrator cell in farads, each the mean of its two sides.
 
     Every capacitor, device or wire, between the summing node or the top plate (sp and top_p) and a
@@ -341,9 +353,10 @@ def integrator_capacitors(lines, integrator, coefficients):
     thus add to the integrating capacitor. What is left on sp and top_p is the summing node's and
     the top plate's parasitic, which enters only through the OTA gain and the feedback factor, so
     it is summed plainly. load is the wire capacitance on the output outside the summing nodes.
-    Returns the values and the largest difference between the two sides.
+    Returns the values and the largest difference between the two sides. roles names the nets as
+    ROLES does, for a cell other than integ1 to integ3.
     """
-    roles = ROLES[integrator]
+    roles = roles or ROLES[integrator]
     found = capacitors(lines, coefficients)
     sides = []
     for side in "pn":
@@ -417,7 +430,7 @@ SETTLE_TIME = PERIOD / 2 - 2 * 100e-9
 OTA_FIGURES = ("gain_db", "gbw_hz", "cgg_f", "offset_v")
 
 OTA_DECK_HEAD = """\
-Model parameters: the three OTAs open loop, each with the load of its own transfer phase
+Model parameters: every OTA of the ladder open loop, each with the load of its own transfer phase
 * As in benches/ota.sp the CMFB is frozen with its refresh capacitors on the outputs, the
 * cmfb node gets its DC level through 1 Gohm, the loop is closed at DC only through 1 Gohm to
 * the opposite input, and the inputs take the signal through 1 F.
@@ -436,7 +449,7 @@ rp1b p1_b hi 1k
 rp2 p2 hi 1k
 rp2b p2_b 0 1k
 
-xbias vdd 0 iref ib1 ib2 ib3 ibt bias
+{bias}
 ribt ibt 0 1k
 """
 
@@ -491,9 +504,12 @@ def transfer_loads(values, wire_loads):
     }
 
 
-def ota_deck(header, netlist, loads):
+BIAS = "xbias vdd 0 iref ib1 ib2 ib3 ibt bias"
+
+
+def ota_deck(header, netlist, loads, bias=BIAS):
     blocks, op, ac = [], [], []
-    for k in (1, 2, 3):
+    for k in sorted(loads):
         feedback, summing, load = loads[k]
         blocks.append(OTA_DECK_BLOCK.format(k=k, feedback=feedback, summing=summing, load=load))
         op.append(f"let offset{k} = v(outp{k}) - v(outn{k})\n"
@@ -505,14 +521,14 @@ def ota_deck(header, netlist, loads):
                   f"meas ac gbw{k} when adb{k}=0 fall=1\n"
                   f'echo "ota{k}_gain_db = $&gain{k}"\n'
                   f'echo "ota{k}_gbw_hz = $&gbw{k}"')
-    return (OTA_DECK_HEAD.format(header=header, netlist=netlist) + "".join(blocks)
+    return (OTA_DECK_HEAD.format(header=header, netlist=netlist, bias=bias) + "".join(blocks)
             + OTA_DECK_CONTROL.format(op="\n".join(op), ac="\n".join(ac)))
 
 
-def read_ota_log(text):
+def read_ota_log(text, indices=(1, 2, 3)):
     """{k: {figure: value}} from the OTA deck's log; every figure once, finite and plausible."""
     figures = {}
-    for k in (1, 2, 3):
+    for k in indices:
         figures[k] = {}
         for name in OTA_FIGURES:
             found = re.findall(rf"^ota{k}_{name} = (\S+)\s*$", text, re.M)
