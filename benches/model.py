@@ -16,7 +16,7 @@ from invox import model, model5, trim  # noqa: E402
 # the trim stays at mid-scale here, so the step only has to be the nominal one
 TRIM_STEP = trim.SLOPE_MV * 1e-3
 
-# the variant's response table: every 250 Hz to 20 kHz (a window of 512 periods each) with the passband tones
+# the variant's response table: DC, every 250 Hz to 20 kHz (a window of 512 periods each) and the passband tones
 RESPONSE_STEP = 250.0
 RESPONSE_STOP = 20e3
 
@@ -83,6 +83,7 @@ def main5():
     gains = model5.response(folder, values, frequencies)
     decibels = 20 * np.log10(np.abs(gains))
     table = sorted(dict(zip(frequencies, gains)).items())
+    table.insert(0, (0.0, model5.dc_gain(folder, values)))
     model5.write_response(folder / "model_response.csv", [f for f, _ in table], [g for _, g in table])
     figures = {
         "ripple_db": model.ripple_db(gains[:len(passband)]),

@@ -75,6 +75,14 @@ def response(folder, values, frequencies, amplitude=0.5):
     return model.response(folder, values, frequencies, amplitude, LADDER5, SETTLE_PERIODS)
 
 
+def dc_gain(folder, values, amplitude=0.5):
+    """V5 / Vin at DC, from a constant input settled from a reset start."""
+    (vin, vout), = run_tones(folder, values, [(0.0, amplitude, SETTLE_PERIODS + model.LEAST_WINDOW, SETTLE_PERIODS)])
+    if not (np.all(vin == amplitude) and np.ptp(vout) < 1e-9 * max(abs(amplitude), 1e-30)):
+        raise ModelError("the DC run did not settle to a constant output")
+    return float(np.mean(vout) / amplitude)
+
+
 # capacitors
 
 def cell_capacitors(integrator, header, cells=ROOT / "cells"):

@@ -19,7 +19,8 @@ module ladder5_tones;
   // Each line of +tones=FILE is "frequency amplitude periods first": a sine of that frequency (Hz)
   // and amplitude (V differential) from a reset start, with the input sample and V5 of every period
   // from first on written to +samples=FILE as "tone period vin vout". Period n samples vin and
-  // updates V5 at the end of its phase 1, (n + 1/2) clock periods after the start.
+  // updates V5 at the end of its phase 1, (n + 1/2) clock periods after the start. A tone of 0 Hz
+  // is a constant input of that amplitude, for the DC point of the response.
   initial begin : run
     string tones_path, samples_path, line;
     int tones, samples, fields, periods, first, tone, code;
@@ -46,7 +47,8 @@ module ladder5_tones;
       int_rst = 1'b1;
       int_rst <= #(RELEASE_NS) 1'b0;
       for (int n = 0; n < periods; n++) begin
-        vin = amplitude * $sin(2.0 * PI * frequency * (n + 0.5) * PERIOD_NS * 1.0e-9);
+        if (frequency == 0.0) vin = amplitude;
+        else vin = amplitude * $sin(2.0 * PI * frequency * (n + 0.5) * PERIOD_NS * 1.0e-9);
         clk = 1'b1;
         #(PERIOD_NS / 2.0);
         clk = 1'b0;

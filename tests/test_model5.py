@@ -79,6 +79,15 @@ def test_offset_known_answer(tmp_path, integrator):
     assert found == pytest.approx(expected, rel=1e-6)
 
 
+@pytest.mark.parametrize("gain", [1e12, 300.0])
+def test_dc_gain_known_answer(tmp_path, gain):
+    found = model5.dc_gain(tmp_path, model5.ideal_parameters(gain=(gain,) * 5))
+    expected = charge.response(0.0, charge5.Ladder5(gain=(gain,) * 5))[0].real
+    assert found == pytest.approx(expected, rel=1e-9)
+    if gain < 1e3:
+        assert abs(expected - charge.response(0.0, charge5.Ladder5())[0].real) > 1e-4
+
+
 @pytest.mark.parametrize("code, steps", [(31, 15), (0, -16), (17, 1)])
 def test_trim_moves_the_output_by_its_step(tmp_path, code, steps):
     # unequal couplings, so that a wrong product in the trim's DC gain shows

@@ -99,6 +99,66 @@ The planted fault `tests/faults/integ1_zero_small.patch` sizes integ1's zero-for
 0.119 of Cu instead of 0.119 of CI1. On a patched copy the model bench gives 0.6612, 0.6611 and
 0.6621 dB of ripple at tt, ss_cold and ff_hot.
 
+## The fifth-order variant
+
+`ladder5_model` is the Chebyshev variant on the same `integrator` module, with the ports of
+`ladder3_model` and vout as V5. Integrators 1, 3 and 5 transfer in phase 1 and integrators 2 and 4 in
+phase 2. There are no zero-forming capacitors, so every integrator settles on its own. V1's
+termination is delay-free and joins CI1 in the feedback, and V5's is delayed, so it carries V5 from
+before the update. The trim acts as an offset of OTA 5, scaled so that a code moves V5 by trim_step
+at DC. `ladder5_tones` is the tone testbench, and a tone of 0 Hz there is a constant input.
+
+Its parameter file has these names, every one exactly once, under the same rules as above.
+
+| Parameter | Meaning |
+|---|---|
+| ci1..5 | integrating capacitors |
+| cin, ct1, c21 | integrator 1's input, termination (delay-free) and V2 branches |
+| c12, c32 | integrator 2's V1 and V3 branches |
+| c23, c43 | integrator 3's V2 and V4 branches |
+| c34, c54 | integrator 4's V3 and V5 branches |
+| c45, ct5 | integrator 5's V4 and termination (delayed) branches |
+| csum1..5, ctop1..5, cgate1..5 | summing node, top plate and OTA input capacitance of each integrator |
+| gain1..5, gbw1..5, offset1..5 | the OTAs, as above |
+| settle_time, trim_step | as above, with trim_step the change of V5 per code |
+
+`invox/model5.py` reads every integrator from its cell file, because the variant has no drawn cell
+and the sign-off netlist holds only the leaf cells. c5i24 is read once under integrator 2's names
+and again as integrator 4 (CI4, C34 and C54). The OTA deck holds five OTAs on bias5, loaded as above,
+with the 2 pF of the next stage on V5. Every coupling samples its source in the source's hold phase,
+so no output carries a branch in its own transfer phase. Each tone settles for 1024 periods, 29 time
+constants of the slowest pole pair (278 us), so that the 80 dB points near 20 kHz are clear of the start.
+
+The benches take the argument cheb5. `python3 benches/model.py cheb5` prints ripple_db,
+model_gain_1k_db and model_atten_8k_db and writes `model_response.csv` to the run folder, with
+frequency_hz, gain_db (sampled V5) and held_gain_db (V5 held for a period) at DC, every 250 Hz to
+20 kHz and the passband tones. `python3 benches/model_check.py cheb5` runs `benches/cheb5/passband.sp`
+and compares its 1 kHz gain with the model's held V5, both over 128 periods from 212 periods after
+their release. The deck's 8 kHz tone is left out of the model, which is linear, since both tones
+finish whole periods in the window.
+
+With charge5's capacitors and ideal OTAs the model agrees with the charge equations to 1e-10 dB at
+1, 3.4 and 8 kHz, and gives 0.1165 dB of ripple (0.1257 dB at an OTA gain of 1000).
+`tests/test_model5.py` holds it to 0.001 dB.
+
+Figures from `signoff sim` of a scratch configuration that includes `signoff/cheb5.toml` and adds the
+two benches (`model` on ota, cmfb, bias5 and tg, `model_check` on every leaf cell), at commit af20747.
+The capacitors come from the c5i schematics and the OTA figures from schematic OTAs.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Passband ripple, 0.3 to 3.4 kHz (model, limit 0.15 dB) | 0.1124 dB | 0.1121 dB | 0.1117 dB |
+| Gain at 1 kHz (model) | -0.0044 dB | 0.0002 dB | -0.0107 dB |
+| Attenuation at 8 kHz (model) | 42.318 dB | 42.321 dB | 42.317 dB |
+| OTA DC gain, GBW of OTA 5 (schematic) | 77.62 dB, 2.56 MHz | 77.29 dB, 3.32 MHz | 75.92 dB, 2.34 MHz |
+| Model minus transistors at 1 kHz (limit 0.1 dB) | 0.0064 dB | not run | not run |
+| CPU of the model bench | 17 s | 14 s | 18 s |
+
+In the model check at tt the model gives -0.0053 dB with its hold and the transistors -0.0117 dB, in
+328 CPU s on a shared machine. The planted fault `tests/faults/c5i3_unit_missing.patch` leaves one
+unit out of CI3 on each side. On a patched copy the model bench gives 0.2316, 0.2317 and 0.2308 dB
+of ripple at tt, ss_cold and ff_hot, against 0.234 dB from the charge equations.
+
 ## What the model leaves out
 
 The model is linear and noiseless. It has no slewing, charge injection, clock feedthrough, switch
