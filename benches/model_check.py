@@ -39,13 +39,18 @@ def passband_deck(header, netlist, source=PASSBAND):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
-def transistor_gain(folder, header, netlist, source=PASSBAND, reader=tone.passband):
-    """gain_1k_db of the transistor passband, measured by benches/tone.py."""
+def transistor_figures(folder, header, netlist, source=PASSBAND, reader=tone.passband):
+    """The transistor passband's figures, measured by benches/tone.py."""
     deck = folder / "passband.sp"
     deck.write_text(passband_deck(header, netlist, source))
     (folder / "wave.txt").unlink(missing_ok=True)
     model.run_ngspice(deck, folder / "passband.log", dict(os.environ, ROOT=str(ROOT)))
-    return reader(folder)["gain_1k_db"]
+    return reader(folder)
+
+
+def transistor_gain(folder, header, netlist, source=PASSBAND, reader=tone.passband):
+    """gain_1k_db of the transistor passband."""
+    return transistor_figures(folder, header, netlist, source, reader)["gain_1k_db"]
 
 
 def staircase(outputs, period=model.PERIOD, edge=EDGE):
@@ -89,9 +94,10 @@ def main5():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     values, otas, _ = model5.corner_parameters(folder, header, netlist, TRIM_STEP)
     modelled = model_gain5(folder, values)
-    measured = transistor_gain(folder, header, netlist, PASSBAND5, tone.passband5)
-    figures = {"gain_error_db": modelled - measured, "model_gain_1k_db": modelled,
-               "transistor_gain_1k_db": measured}
+    # the variant's one transistor passband per corner, so its gain and 8 kHz rows read this run too
+    measured = transistor_figures(folder, header, netlist, PASSBAND5, tone.passband5)
+    figures = {"gain_1k_db": measured["gain_1k_db"], "atten_8k_db": measured["atten_8k_db"],
+               "gain_error_db": modelled - measured["gain_1k_db"], "model_gain_1k_db": modelled}
     print("model_check: model with OTA gains " + ", ".join(f"{otas[k]['gain_db']:.2f}" for k in model5.INTEGRATORS)
           + " dB; both outputs measured over 128 periods from 212 periods after their release, the model's V5 held for a period as the circuit holds it")
     model.print_figures(figures)
