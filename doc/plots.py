@@ -173,6 +173,54 @@ def collect(args):
                   f"mismatch samples of {args.mismatch_label}; written by doc/plots.py collect")
 
 
+def read_response5(path):
+    """(frequency Hz, held gain dB) rows of the variant's model_response.csv, in rising frequency."""
+    header, rows = read_csv(path)
+    if header is None or not {"frequency_hz", "held_gain_db"} <= set(header):
+        raise DataError(f"{path}: not a model response table")
+    table = []
+    for row in rows:
+        try:
+            freq, gain = float(row["frequency_hz"]), float(row["held_gain_db"])
+        except (TypeError, ValueError):
+            raise DataError(f"{path}: row {row} is not two numbers") from None
+        if not (math.isfinite(freq) and math.isfinite(gain)):
+            raise DataError(f"{path}: row {row} is not finite")
+        table.append((freq, gain))
+    table.sort()
+    if len({freq for freq, _ in table}) != len(table):
+        raise DataError(f"{path}: a frequency appears twice")
+    return table
+
+
+def collect5(args):
+    """The variant's transistor points and model response at the three corners."""
+    data = pathlib.Path(args.data)
+    data.mkdir(parents=True, exist_ok=True)
+    run = pathlib.Path(args.run)
+    rows5 = ("gain_1k", "atten_8k", "model_gain", "ripple", "noise", "power", "startup")
+    values = read_values(run / "spec" / "values.csv")
+    table = {}
+    for row, corner, _, value in values:
+        if row in rows5 and corner in CORNERS:
+            table[(row, corner)] = value
+    missing = [(row, corner) for row in ("gain_1k", "atten_8k") for corner in CORNERS if (row, corner) not in table]
+    if missing:
+        raise DataError(f"{run}: no figure for {missing}")
+    write_csv(data / "cheb5_transistor.csv", ("row", "corner", "value"),
+              [(row, corner, table[(row, corner)]) for row in rows5 for corner in CORNERS if (row, corner) in table],
+              f"figures of the variant's rows at each corner, from {args.label}; written by doc/plots.py collect5")
+
+    responses = [read_response5(run / "spec" / "model" / corner / "model_response.csv") for corner in CORNERS]
+    freq = [f for f, _ in responses[0]]
+    if any([f for f, _ in response] != freq for response in responses):
+        raise DataError(f"{run}: the corners' model responses have different frequencies")
+    write_csv(data / "cheb5_response.csv", ("freq_hz",) + CORNERS,
+              [(f,) + tuple(response[k][1] for response in responses) for k, f in enumerate(freq)],
+              f"variant model gain (dB) with the output's hold, from the model runs of {args.label}; "
+              f"written by doc/plots.py collect5")
+
+
 # drawing
 
 def figure():
@@ -219,6 +267,35 @@ def draw_response(data, out):
         else:
             axes.set_ylim(-70, 5)
             axes.axhline(-28, color="tab:red", lw=0.8, ls="--")
+        axes.legend(fontsize=6, ncol=2)
+        save(pyplot, fig, out / name)
+
+
+def draw_response5(data, out):
+    header, rows = read_csv(data / "cheb5_response.csv")
+    _, point_rows = read_csv(data / "cheb5_transistor.csv")
+    points = {(row["row"], row["corner"]): float(row["value"]) for row in point_rows}
+    freq = np.array([float(row["freq_hz"]) for row in rows])
+    for name, low, high, detail in (("cheb5_response.png", 0, 20e3, False), ("cheb5_passband.png", 0, 4e3, True)):
+        pyplot, fig, axes = figure()
+        for corner in CORNERS:
+            gain = np.array([float(row[corner]) for row in rows])
+            keep = (freq >= low) & (freq <= high)
+            axes.plot(freq[keep] / 1e3, gain[keep], label=f"model, {corner}")
+        for corner, marker in zip(CORNERS, "os^"):
+            if ("gain_1k", corner) in points:
+                axes.plot(1.0, points[("gain_1k", corner)], marker, color="k", fillstyle="none",
+                          label=f"transistors, {corner}")
+            if not detail and ("atten_8k", corner) in points:
+                axes.plot(8.0, -points[("atten_8k", corner)], marker, color="k", fillstyle="none")
+        axes.set_xlabel("frequency (kHz)")
+        axes.set_ylabel("gain (dB)")
+        if detail:
+            axes.set_ylim(-0.4, 0.4)
+            axes.axvspan(0.3, 3.4, color="tab:green", alpha=0.08)
+        else:
+            axes.set_ylim(-100, 5)
+            axes.axhline(-40, color="tab:red", lw=0.8, ls="--")
         axes.legend(fontsize=6, ncol=2)
         save(pyplot, fig, out / name)
 
@@ -380,7 +457,8 @@ def print_ranges(args):
 def draw(args):
     data, out = pathlib.Path(args.data), pathlib.Path(args.out)
     steps = [("model_response.csv", draw_response), ("transistor.csv", draw_psrr), ("noise_density.csv", draw_noise),
-             ("trim_transfer.csv", draw_trim), ("mismatch.csv", draw_mismatch), ("swing.csv", draw_swing)]
+             ("trim_transfer.csv", draw_trim), ("mismatch.csv", draw_mismatch), ("swing.csv", draw_swing),
+             ("cheb5_response.csv", draw_response5)]
     missing = [name for name, _ in steps if not (data / name).exists()]
     for name, step in steps:
         if name not in missing:
@@ -398,6 +476,10 @@ def main(argv=None):
     gather.add_argument("--mismatch", help="the folder of make mismatch")
     gather.add_argument("--mismatch-label", default="make mismatch")
     gather.add_argument("--data", default="doc/data")
+    gather5 = commands.add_parser("collect5", help="the fifth-order variant's figures and model response")
+    gather5.add_argument("--run", default="build/signoff/cheb5", help="the variant's sign-off run")
+    gather5.add_argument("--label", required=True, help="which run it was, for the files' first line")
+    gather5.add_argument("--data", default="doc/data")
     plot = commands.add_parser("draw")
     plot.add_argument("--data", default="doc/data")
     plot.add_argument("--out", default="doc")
@@ -407,7 +489,7 @@ def main(argv=None):
                         help="runs with the noise bench at 85 C (a sign-off run or signoff sim --out folders)")
     args = parser.parse_args(argv)
     try:
-        {"collect": collect, "draw": draw, "range": print_ranges}[args.command](args)
+        {"collect": collect, "collect5": collect5, "draw": draw, "range": print_ranges}[args.command](args)
     except (DataError, OSError, KeyError, ValueError) as error:
         sys.exit(f"plots: {error}")
 

@@ -151,3 +151,55 @@ def test_noise_bands_missing_or_garbled_fail(tmp_path):
         plots.read_noise_bands([tmp_path / "b"])
     with pytest.raises(plots.DataError):
         plots.read_noise_bands([tmp_path / "none"])
+
+
+RESPONSE5 = "frequency_hz,gain_db,held_gain_db\n0.0,0.0000,0.0000\n8000.0,-42.3000,-42.4000\n1000.0,-0.0050,-0.0100\n"
+
+
+def variant_run(tmp_path, responses=None, values=None):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text(values or (
+        "row,where,value,unit,netlist\n"
+        + "".join(f"gain_1k,{c},-0.01,dB,schematic\natten_8k,{c},42.3,dB,schematic\n"
+                  for c in plots.CORNERS)))
+    for corner in plots.CORNERS:
+        folder = run / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "model_response.csv").write_text((responses or {}).get(corner, RESPONSE5))
+    return run
+
+
+def test_variant_response_is_sorted_and_held(tmp_path):
+    table = plots.read_response5(write(tmp_path, "r.csv", RESPONSE5))
+    assert table == [(0.0, 0.0), (1000.0, -0.01), (8000.0, -42.4)]
+
+
+@pytest.mark.parametrize("text", ["frequency_hz,gain_db\n0,0\n", RESPONSE5 + "1000.0,-0.0050,-0.0100\n",
+                                  RESPONSE5 + "9000.0,-50,nan\n", RESPONSE5 + "9000.0,-50,x\n"])
+def test_garbled_variant_response_fails(tmp_path, text):
+    with pytest.raises(plots.DataError):
+        plots.read_response5(write(tmp_path, "r.csv", text))
+
+
+def test_collect5_and_draw(tmp_path):
+    run = variant_run(tmp_path)
+    data = tmp_path / "data"
+    plots.main(["collect5", "--run", str(run), "--label", "a test run", "--data", str(data)])
+    header, rows = plots.read_csv(data / "cheb5_response.csv")
+    assert header == ["freq_hz", "tt", "ss_cold", "ff_hot"] and [row["freq_hz"] for row in rows] == ["0", "1000", "8000"]
+    assert float(rows[2]["tt"]) == -42.4
+    plots.draw_response5(data, tmp_path)
+    assert (tmp_path / "cheb5_response.png").stat().st_size > 0
+
+
+def test_collect5_needs_every_corner_point(tmp_path):
+    run = variant_run(tmp_path, values="row,where,value,unit,netlist\ngain_1k,tt,-0.01,dB,schematic\n")
+    with pytest.raises(SystemExit):
+        plots.main(["collect5", "--run", str(run), "--label", "x", "--data", str(tmp_path / "data")])
+
+
+def test_collect5_refuses_unlike_frequencies(tmp_path):
+    run = variant_run(tmp_path, responses={"ff_hot": RESPONSE5.replace("8000.0", "9000.0")})
+    with pytest.raises(SystemExit):
+        plots.main(["collect5", "--run", str(run), "--label", "x", "--data", str(tmp_path / "data")])
