@@ -579,3 +579,10 @@ ladder3, because it carries about 460 MOSFETs. A separate 8 kHz deck at three co
 cost about 640 s of the variant's 2,500. The passband deck now drives 8 kHz at 0.8 Vpp beside 1 kHz
 at 1 Vpp, and both tones finish whole periods in the same 128-period window, so each is read from its
 own bin. THD is left out of this record because the eighth harmonic of 1 kHz falls on 8 kHz.
+
+**Power on the flops' time grid.** The first power deck ran ladder5 with ladder_ctrl as kit
+transistors for the whole 1.84 ms that the variant's window needs, and took 725 CPU s at tt (0.592
+mW), because the flops' breakpoints and damping (design notes, "Kit flops on the analog time grid")
+held some 790 MOSFETs to their grid. The power bench now runs ladder5 with the logic cosimulated
+(0.59208 mW) and the logic alone on its transistors with the same pins and window (0.000049 mW), and
+adds them: 0.59213 mW against 0.59195 mW from the single deck, in 277 CPU s.
