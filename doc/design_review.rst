@@ -210,8 +210,12 @@ checked numbers by hand and on the project's charge equations and tables.
        most 0.82 of the old one's CPU side by side; the variant's benches set from its first timed
        transient, its trim row and then its psrr samples leaving CI first if the total passes 10,000 s
      - ``make rate`` against 782473d, side by side (0.800 of the old CPU at 7c3be7b); the CPU total
-       (6,668 s in the CI run of 7c3be7b) and each bench's seconds printed by ``.ci/run``; the
-       variant itself is still open in ``signoff/pending``
+       and each bench's seconds printed by ``.ci/run``. The first ladder5 transient took 228 CPU s
+       for 2.73 ms at tt, 83 s per simulated ms against ladder3's 49, so the variant's psrr samples
+       (``make cheb5-psrr``) and its trim row (``make cheb5-trim``) run outside CI, each stated in
+       ``signoff/pending`` and the datasheet; one two-tone transient a corner serves its gain, 8 kHz
+       and model rows, and its power adds the logic alone on transistors to ladder5 with the logic
+       cosimulated (design notes, "Fifth-order variant")
    * - 25
      - A current-division ladder with bare saturated legs puts the top bit 0.17% high (4.8% of an LSB
        at the 15 to 16 step, 6.9% at ff_hot) against the 1% trim_dnl row, and the common-mode return
@@ -222,7 +226,8 @@ checked numbers by hand and on the project's charge equations and tables.
      - trim_dac rows (trim_dnl, trim_cm), trim_path and trim_path_ctrl rows at every corner before the
        cell entered a whole-filter deck; the trim_dac and trim_path benches at the six crossings
        (``doc/crossings.md``); 100 mismatch samples with and without the multiplier in the design
-       notes; ``tests/test_trim_dac_cell.py``
+       notes; ``tests/test_trim_dac_cell.py``. The variant takes trim_dac unchanged, so these rows stand
+       for it from the ladder run, and its own trimmed offset is read by ``make cheb5-trim``
    * - 26
      - THD at 3 Vpp read on the whole record with harmonics 2 to 5 is diluted by the transfer glitches,
        and a level given only as ain or only as Vpp invites a factor of 2.
@@ -232,14 +237,24 @@ checked numbers by hand and on the project's charge equations and tables.
        dynamic range is quoted only from the measured 1% point
      - ``doc/swing.md`` and the datasheet's plot; ``tests/test_held.py`` on a clipped sine of known
        THD. The held samples themselves needed a fix: at trtol 14 a single time point reads the
-       simulator's alternation (design notes, "Held samples read the simulator")
+       simulator's alternation (design notes, "Held samples read the simulator"). The
+       variant has no swing or THD row and no swing run, so no dynamic range is quoted for it, and
+       its passband record leaves THD out because the eighth harmonic of 1 kHz falls on its 8 kHz
+       tone
    * - 27
      - The variant's slowest pole pair (3.72 kHz, Q 3.25, 278 us) leaves 0.95% of a step ringing in a
        window 0.8 ms after the release.
      - misreads figures
-     - the variant's windows and code steps open 1.55 ms after the event before them
-     - not yet built: the variant is open in ``signoff/pending``, and this finding comes with its
-       benches
+     - the variant's windows and code steps open 212 clock periods (1.656 ms) after the event before
+       them. The 1.55 ms of the fix took the envelope of one pole, and the pair's envelope is twice
+       that, 0.134% at 1.55 ms, under 0.1% only from 1.631 ms (design notes, "The settling residual
+       counted the pole pair once")
+     - ``tests/test_charge5.py`` (the envelope under 0.1% at 1.656 ms and 0.134% at 1.55 ms);
+       ``make cheb5-psrr`` reads each of its 4 samples at ss_cold with the window at 0.8 ms, 1.55 ms
+       and 1.656 ms (``doc/cheb5_psrr.md``: 70.9 against 80.9 dB on sample 1 at 0.8 ms, within
+       2.1 dB at 1.55 ms); ``tests/test_tone.py`` on a ring that an early window reads and a late one
+       does not; ``tests/test_startup_bench.py`` refuses a start-up record too short for the final
+       window
    * - 28
      - Drawing integ1 and integ3 disarms both circuit faults, whose patches edit schematics that
        signoff no longer simulates once the cells have layout keys.
