@@ -30,15 +30,29 @@ def bench_times(spec):
     return result
 
 
+def configuration(spec):
+    """The configuration that a spec folder belongs to: the folder under build/signoff/."""
+    parts = pathlib.Path(spec).parts
+    for index in range(len(parts) - 1, 0, -1):
+        if parts[index - 1] == "signoff":
+            return parts[index]
+    raise ValueError(f"{spec}: not under a signoff folder")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("spec", nargs="+", type=pathlib.Path, help="spec folders of sign-off runs")
     args = parser.parse_args()
     total = 0.0
+    totals = {}
     for spec in args.spec:
+        name = configuration(spec)
         for bench, (runs, seconds) in bench_times(spec).items():
             print(f"{spec} {bench}: {runs} runs, {seconds:.0f} s")
             total += seconds
+            totals[name] = totals.get(name, 0.0) + seconds
+    for name, seconds in sorted(totals.items()):
+        print(f"configuration {name}: {seconds:.0f} s, its planted faults included")
     print(f"all benches: {total:.0f} s, each run on one thread")
     return 0
 

@@ -45,3 +45,23 @@ def test_missing_or_empty_runs_fail(tmp_path):
     (tmp_path / "spec" / "trim" / "tt" / "command.log").write_text("x")
     with pytest.raises(ValueError):
         bench_times.bench_times(tmp_path / "spec")
+
+
+def test_configuration_of_a_run_and_of_its_faults():
+    assert bench_times.configuration("build/signoff/cheb5/spec") == "cheb5"
+    assert bench_times.configuration("build/signoff/cheb5/faults/c5i3_unit_missing/run/spec") == "cheb5"
+    with pytest.raises(ValueError):
+        bench_times.configuration("build/other/spec")
+
+
+def test_totals_per_configuration(tmp_path, capsys, monkeypatch):
+    run_folder(tmp_path / "signoff" / "ladder" / "spec" / "psrr" / "tt", 1000, 1100)
+    run_folder(tmp_path / "signoff" / "cheb5" / "spec" / "passband" / "tt", 1000, 1300)
+    run_folder(tmp_path / "signoff" / "cheb5" / "faults" / "f" / "run" / "spec" / "model" / "tt", 1000, 1020)
+    monkeypatch.setattr("sys.argv", ["bench_times", str(tmp_path / "signoff" / "ladder" / "spec"),
+                                     str(tmp_path / "signoff" / "cheb5" / "spec"),
+                                     str(tmp_path / "signoff" / "cheb5" / "faults" / "f" / "run" / "spec")])
+    assert bench_times.main() == 0
+    out = capsys.readouterr().out
+    assert "configuration cheb5: 320 s" in out and "configuration ladder: 100 s" in out
+    assert "all benches: 420 s" in out
