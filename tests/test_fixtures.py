@@ -107,9 +107,8 @@ def test_every_variant_deck_reaches_one_ladder_ctrl_and_ladder5():
     for deck, found in decks.items():
         versions = ladder_ctrl(found)
         assert len(versions) == 1, f"{deck} reaches {len(versions)} definitions of ladder_ctrl"
-        # the variant cosimulates the logic in start-up too; power alone counts its transistors
-        expected = CELLS if deck == "power.sp" else COSIM
-        assert versions[0][1] == expected, f"{deck} takes ladder_ctrl from {versions[0][1]}"
+        # every variant deck cosimulates the logic; its power bench adds the logic's own deck
+        assert versions[0][1] == COSIM, f"{deck} takes ladder_ctrl from {versions[0][1]}"
         names = [name for name, _, _ in found]
         assert names.count("ladder5") == 1 and "ladder3" not in names
         assert {"c5i1", "c5i24", "c5i3", "c5i5"} <= set(names)
@@ -120,3 +119,10 @@ def test_variant_decks_define_both_tones():
     for deck in sorted((ROOT / "benches" / "cheb5").glob("*.sp")):
         params = " ".join(line for line in deck.read_text().splitlines() if line.lower().startswith(".param"))
         assert re.search(r"\bain2=", params) and re.search(r"\bfin2=", params), deck.name
+
+
+def test_variant_logic_power_runs_the_logic_alone_on_transistors():
+    deck = ROOT / "benches" / "cheb5" / "logic_power.sp"
+    found = definitions(deck.read_text(), deck)
+    assert [entry[1] for entry in ladder_ctrl(found)] == [CELLS]
+    assert not any(name in ("ladder5", "<common fixture>") for name, _, _ in found)
