@@ -7,7 +7,7 @@ TABLE_CORNERS := tt_27 ss_-40 ss_85 ff_85 ff_-40
 TABLES := $(foreach c,$(TABLE_CORNERS),$(foreach d,$(DEVICES),build/tables/$(c)/$(d).csv))
 DELAYS := $(foreach c,$(TABLE_CORNERS),build/tables/$(c)/delay.csv)
 
-.PHONY: all setup tables response rate test crossings mismatch trim-transfer swing lot clean gds picture flow flow-picture logic
+.PHONY: all setup tables response rate test crossings mismatch trim-transfer cheb5-trim swing lot clean gds picture flow flow-picture logic
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: tables
@@ -74,6 +74,16 @@ trim-transfer: setup
 	    > build/trim_transfer/$$corner.log 2>&1 || exit 1; tail -n 4 build/trim_transfer/$$corner.log | head -n 1; \
 	done
 	$(PYTHON) scripts/trim_transfer.py build/trim_transfer doc/data/trim_transfer.csv --corners "$(TRANSFER)"
+
+# Outside CI: the fifth-order variant's production trim over CI's 4 mismatch samples at ff_hot, one
+# sample a core, then doc/cheb5_trim.md. About 2,400 CPU s, which the variant's CI budget can't carry.
+CHEB5_TRIM := signoff sim sweeps/cheb5_trim.toml trim --corner ff_hot --samples 4 -j 4 --out build/cheb5_trim
+
+cheb5-trim: setup logic
+	@mkdir -p build
+	$(CHEB5_TRIM) > build/cheb5_trim.log 2>&1; status=$$?; \
+	tail -n 3 build/cheb5_trim.log; \
+	$(PYTHON) scripts/cheb5_trim.py --samples 4 --command "$(CHEB5_TRIM)" --status $$status --commit $(COMMIT) doc/cheb5_trim.md
 
 # Outside CI: the passband deck from 1 Vpp differential in steps of 0.25 Vpp at each corner, two levels
 # at a time, until THD on the held samples passes 1%, then doc/swing.md, the levels in

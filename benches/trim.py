@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
-"""Production trim on the whole filter: choose the code at 27 C and 1.8 V, then hold it at the extremes."""
+"""Production trim on the whole filter: choose the code at 27 C and 1.8 V, then hold it at the extremes.
+
+`python3 benches/trim.py` trims ladder3 and `python3 benches/trim.py cheb5` the fifth-order variant.
+"""
 import os
 import pathlib
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from invox import measure, trim  # noqa: E402
@@ -46,6 +50,59 @@ wrdata {wave} v(outp) v(outn)
 .end
 """
 
+# The variant's slowest pole pair (3.72 kHz, Q 3.25) rings with a 278 us time constant, so the
+# release and the code step each get 212 periods (1.656 ms) before a window of 10 periods, where the
+# charge equations leave 0.10% of either step. The supply step moves the offset only through the
+# supply rejection, at most 1.14 mV for 0.36 V if the variant meets its 50 dB row. The hold runs
+# stop 64 periods (0.5 ms) after it and average the last 4, where the charge equations leave under
+# 10% of a step entering at any OTA, so under 0.12 mV.
+SETTLE5 = 212 * PERIOD
+STEP_AT5 = RELEASE + SETTLE5 + 10 * PERIOD
+CHOOSE_STOP5 = STEP_AT5 + PERIOD + SETTLE5 + 10 * PERIOD
+HOLD_STOP5 = STEP_AT5 + 64 * PERIOD
+CHOOSE_WINDOWS5 = ((STEP_AT5 - 10 * PERIOD, STEP_AT5), (CHOOSE_STOP5 - 10 * PERIOD, CHOOSE_STOP5))
+HOLD_WINDOWS5 = ((STEP_AT5 - 10 * PERIOD, STEP_AT5), (HOLD_STOP5 - 4 * PERIOD, HOLD_STOP5))
+
+# ngspice here is built with OpenMP and takes two threads unless told otherwise. On this deck at tt
+# two threads took about 1.5 times the CPU time of one, so the deck asks for one. The run goes an
+# eighth of a period past its last window, because the wave file rounds times to 7 digits and can
+# otherwise end a hair before the window does.
+DECK5 = """trim {name}
+.include {header}
+.temp {temp}
+.param vdd={vdd}
+.include {netlist}
+.param ain=0 fin=1k ain2=0 fin2=8k ripple=0 fripple=1k vstart={vdd} tramp=1u release=10u tsupply={step} vdd2={vdd2}
+.param {bits} tcode={step}
+.include $ROOT/benches/cheb5/fixture.spice
+.save v(outp) v(outn)
+.control
+set num_threads=1
+tran 100n {end} 0 500n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata {wave} v(outp) v(outn)
+.endc
+.end
+"""
+
+
+@dataclass(frozen=True)
+class Filter:
+    deck: str
+    step_at: float
+    choose_stop: float
+    hold_stop: float
+    choose_windows: tuple
+    hold_windows: tuple
+
+
+FILTERS = {
+    "ladder3": Filter(DECK, STEP_AT, CHOOSE_STOP, HOLD_STOP, CHOOSE_WINDOWS, HOLD_WINDOWS),
+    "cheb5": Filter(DECK5, STEP_AT5, CHOOSE_STOP5, HOLD_STOP5, CHOOSE_WINDOWS5, HOLD_WINDOWS5),
+}
+
 
 def bits(before, after):
     names = [f"b{k}={(before >> k) & 1}" for k in range(5)]
@@ -53,14 +110,18 @@ def bits(before, after):
     return " ".join(names)
 
 
-def simulate(folder, name, temp, vdd, vdd2, code, code_after, stop, windows):
+def deck_text(filter_, name, temp, vdd, vdd2, code, code_after, stop, wave):
+    return filter_.deck.format(
+        name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        temp=temp, vdd=vdd, vdd2=vdd2, step=filter_.step_at, stop=stop, end=stop + PERIOD / 8, wave=wave,
+        bits=bits(code, code_after))
+
+
+def simulate(folder, name, temp, vdd, vdd2, code, code_after, stop, windows, filter_=FILTERS["ladder3"]):
     """One transient; returns the offsets (mV) in the windows before and after the step."""
     wave = folder / f"{name}.txt"
     deck = folder / f"{name}.sp"
-    deck.write_text(DECK.format(
-        name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        temp=temp, vdd=vdd, vdd2=vdd2, step=STEP_AT, stop=stop, wave=wave,
-        bits=bits(code, code_after)))
+    deck.write_text(deck_text(filter_, name, temp, vdd, vdd2, code, code_after, stop, wave))
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
@@ -73,19 +134,23 @@ def simulate(folder, name, temp, vdd, vdd2, code, code_after, stop, windows):
     return [1e3 * measure.mean(columns["time"], differential, *window) for window in windows]
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1 or (argv and argv[0] not in FILTERS):
+        sys.exit(f"trim: usage: benches/trim.py [{'|'.join(FILTERS)}], not {' '.join(argv)}")
+    filter_ = FILTERS[argv[0] if argv else "ladder3"]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
     # choose at 27 C and 1.8 V from code 16 and the top code
     offset_mid, offset_end = simulate(folder, "choose", 27, 1.8, 1.8, trim.MID_CODE, trim.LAST_CODE,
-                                      CHOOSE_STOP, CHOOSE_WINDOWS)
+                                      filter_.choose_stop, filter_.choose_windows, filter_)
     chosen = trim.choose(offset_mid, offset_end, trim.MID_CODE, trim.LAST_CODE)
 
     # hold the code across both supply ends at both temperature ends
     extremes = []
     for temp in (-40, 85):
         extremes += simulate(folder, f"hold_{temp}", temp, 1.62, 1.98, chosen.code, chosen.code,
-                             HOLD_STOP, HOLD_WINDOWS)
+                             filter_.hold_stop, filter_.hold_windows, filter_)
 
     print(f"offset_untrimmed_mv = {abs(offset_mid):.4f}")
     print(f"offset_trimmed_mv = {measure.worst_abs(extremes):.4f}")
