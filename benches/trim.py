@@ -51,17 +51,15 @@ wrdata {wave} v(outp) v(outn)
 """
 
 # The variant's slowest pole pair (3.72 kHz, Q 3.25) rings with a 278 us time constant, so the
-# release and the code step each get 212 periods (1.656 ms) before a window of 10 periods, where the
-# charge equations leave 0.10% of either step. The supply step moves the offset only through the
-# supply rejection, at most 1.14 mV for 0.36 V if the variant meets its 50 dB row. The hold runs
-# stop 64 periods (0.5 ms) after it and average the last 4, where the charge equations leave under
-# 10% of a step entering at any OTA, so under 0.12 mV.
+# release, the code step and the supply step each get 212 periods (1.656 ms) before a window of 10
+# periods, where the charge equations leave 0.10 to 0.12% of any of them. The supply step's 10 us ramp ends
+# within 2 periods of its start, and its window opens 212 periods after that.
 SETTLE5 = 212 * PERIOD
 STEP_AT5 = RELEASE + SETTLE5 + 10 * PERIOD
 CHOOSE_STOP5 = STEP_AT5 + PERIOD + SETTLE5 + 10 * PERIOD
-HOLD_STOP5 = STEP_AT5 + 64 * PERIOD
+HOLD_STOP5 = STEP_AT5 + 2 * PERIOD + SETTLE5 + 10 * PERIOD
 CHOOSE_WINDOWS5 = ((STEP_AT5 - 10 * PERIOD, STEP_AT5), (CHOOSE_STOP5 - 10 * PERIOD, CHOOSE_STOP5))
-HOLD_WINDOWS5 = ((STEP_AT5 - 10 * PERIOD, STEP_AT5), (HOLD_STOP5 - 4 * PERIOD, HOLD_STOP5))
+HOLD_WINDOWS5 = ((STEP_AT5 - 10 * PERIOD, STEP_AT5), (HOLD_STOP5 - 10 * PERIOD, HOLD_STOP5))
 
 # ngspice here is built with OpenMP and takes two threads unless told otherwise. On this deck at tt
 # two threads took about 1.5 times the CPU time of one, so the deck asks for one. The run goes an

@@ -31,12 +31,12 @@ def test_times_known_answer():
     assert trim_bench.SETTLE5 == tone.SETTLE5
     assert CHEB5.step_at == pytest.approx(232 * PERIOD)
     assert CHEB5.choose_stop == pytest.approx(455 * PERIOD)
-    assert CHEB5.hold_stop == pytest.approx(296 * PERIOD)
+    assert CHEB5.hold_stop == pytest.approx(456 * PERIOD)
 
 
 def test_windows_are_whole_clock_periods_before_each_change():
     for windows, stop, lengths in ((CHEB5.choose_windows, CHEB5.choose_stop, (10, 10)),
-                                   (CHEB5.hold_windows, CHEB5.hold_stop, (10, 4))):
+                                   (CHEB5.hold_windows, CHEB5.hold_stop, (10, 10))):
         for (start, end), length in zip(windows, lengths):
             assert (end - start) / PERIOD == pytest.approx(length)
             assert start / PERIOD == pytest.approx(round(start / PERIOD))
@@ -65,8 +65,8 @@ def test_code_step_settles_before_the_second_window():
 
 
 def test_supply_step_settles_in_the_hold_window():
-    # A step entering at any OTA, from the end of the 10 us supply ramp, is within 10% of its final
-    # value through the last window; that is 0.12 mV of the 1.14 mV that 50 dB of rejection allows.
+    # A step entering at any OTA, from the end of the 10 us supply ramp, is within 0.12% of its final
+    # value through the last window (0.118% at worst), 1.4 uV of the 1.14 mV that 50 dB allows for 0.36 V.
     periods = 400
     ladder = charge5.Ladder5()
     first = int((CHEB5.hold_windows[1][0] - CHEB5.step_at - 10e-6) / PERIOD)
@@ -77,14 +77,14 @@ def test_supply_step_settles_in_the_hold_window():
             charges[:, column - 1] = 1e-12
         out = charge.simulate(np.ones(periods) if column == 0 else np.zeros(periods), ladder, charges)
         left = np.max(np.abs(out[first:last + 1] - out[-1])) / abs(out[-1])
-        assert left < 0.10, f"column {column}: {left:.3f} of the step left"
-    assert 0.36 * 10 ** (-50 / 20) * 0.10 < 0.12e-3
+        assert left < 1.2e-3, f"column {column}: {left:.5f} of the step left"
+    assert 0.36 * 10 ** (-50 / 20) * 1.2e-3 < 1.4e-6
 
 
-def test_a_sample_simulates_8_2_ms():
+def test_a_sample_simulates_10_7_ms():
     # one choose run and two hold runs, each from time zero
     simulated = CHEB5.choose_stop + 2 * CHEB5.hold_stop
-    assert simulated == pytest.approx(1047 * PERIOD)
+    assert simulated == pytest.approx(1367 * PERIOD)
 
 
 # deck text
