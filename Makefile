@@ -87,7 +87,7 @@ trim-transfer: setup
 	$(PYTHON) scripts/trim_transfer.py build/trim_transfer doc/data/trim_transfer.csv --corners "$(TRANSFER)"
 
 # Outside CI: the fifth-order variant's production trim over CI's 4 mismatch samples at ff_hot, one
-# sample a core, then doc/cheb5_trim.md. About 3,600 CPU s, which the variant's CI budget can't carry.
+# sample a core, then doc/cheb5_trim.md. About 3,800 CPU s (2,946 s at 8.2 ms a sample before its hold windows were lengthened), which the variant's CI budget can't carry.
 CHEB5_TRIM := signoff sim sweeps/cheb5_trim.toml trim --corner ff_hot --samples 4 -j 4 --out build/cheb5_trim
 
 cheb5-trim: setup logic

@@ -586,3 +586,9 @@ mW), because the flops' breakpoints and damping (design notes, "Kit flops on the
 held some 790 MOSFETs to their grid. The power bench now runs ladder5 with the logic cosimulated
 (0.59208 mW) and the logic alone on its transistors with the same pins and window (0.000049 mW), and
 adds them: 0.59213 mW against 0.59195 mW from the single deck, in 277 CPU s.
+
+**Trim hold windows.** The first trim of the variant read each hold run 64 periods after its supply
+step, where the charge equations leave under 10% of a step. That first run (4 samples at ff_hot,
+2,946 CPU s) gave a worst trimmed offset of 0.818 mV, and the supply step moved the offsets by 0.005
+to 0.016 mV. The hold windows now open 212 periods after the supply step too, as every other window
+of the variant does, at 10.7 ms simulated a sample instead of 8.2.
