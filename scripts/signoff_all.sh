@@ -7,10 +7,27 @@ cd "$(dirname "$0")/.."
 mkdir -p build/logs
 start=$SECONDS
 
+# user plus system seconds from the second line of a `times` output
+cpu_of() {
+  sed -n 2p "$1" | awk '{
+    total = 0
+    for (field = 1; field <= 2; field++) {
+      split($field, part, "m"); sub("s", "", part[2]); total += part[1] * 60 + part[2]
+    }
+    printf "%.0f", total }'
+}
+
+# each run in a subshell whose own `times` gives that configuration's CPU
 pids=()
 for config in "$@"; do
   name=$(basename "$config" .toml)
-  signoff run "$config" > "build/logs/$name.log" 2>&1 &
+  rm -f "build/logs/$name.times"
+  (
+    signoff run "$config" > "build/logs/$name.log" 2>&1
+    run_status=$?
+    times > "build/logs/$name.times"
+    exit $run_status
+  ) &
   pids+=($!)
 done
 
@@ -33,13 +50,17 @@ done
 # The second line of `times` holds the user and system time of every child that this shell has
 # waited for, ngspice and the other tools included, since signoff waits for its own children.
 times > build/logs/times.txt
-cpu=$(sed -n 2p build/logs/times.txt | awk '{
-  total = 0
-  for (field = 1; field <= 2; field++) {
-    split($field, part, "m"); sub("s", "", part[2]); total += part[1] * 60 + part[2]
-  }
-  printf "%.0f", total }')
-echo "signoff: wall $wall s, CPU $cpu s (user and system) for $# sign-off runs side by side" \
-  | tee build/logs/cpu.txt
+cpu=$(cpu_of build/logs/times.txt)
+echo "signoff: wall $wall s, CPU $cpu s (user and system) for $# sign-off runs side by side" > build/logs/cpu.txt
+for config in "$@"; do
+  name=$(basename "$config" .toml)
+  if [ -s "build/logs/$name.times" ]; then
+    echo "signoff: $name CPU $(cpu_of "build/logs/$name.times") s" >> build/logs/cpu.txt
+  else
+    echo "signoff: $name CPU unknown, its run left no times" >> build/logs/cpu.txt
+    status=1
+  fi
+done
+cat build/logs/cpu.txt
 [ $status -eq 0 ] || echo "signoff: failed: ${failed[*]}"
 exit $status

@@ -176,8 +176,13 @@ interpreter lacks. The Makefile puts `.venv/bin` first on PATH, so the bench com
 | `make rate` | the whole-filter transient at tt, timed side by side with the same bench of `BASE` (782473d, the trim path before it was made lean) in a worktree |
 | `make trim-transfer` | outside CI: the trim path on tt devices at -40, 27 and 85 C, into `doc/data/trim_transfer.csv` |
 | `make lot` | outside CI: the model bench at tt, then the production trim of 1,000 model parts (`scripts/lot.py`), into `doc/data/lot.csv` |
+| `make cheb5-psrr` | outside CI: the variant's supply rejection over its 4 mismatch samples at ss_cold, then `doc/cheb5_psrr.md` |
+| `make cheb5-trim` | outside CI: the variant's production trim over its 4 mismatch samples at ff_hot, then `doc/cheb5_trim.md` |
+| `python3 sizing/ladder5.py` | the variant's capacitors, sampled-data response and slowest mode from the charge equations |
+| `python3 sizing/area5.py` | the variant's area estimate, scaled from the drawn integ2 (after `make gds`) |
 | `make flow` | ladder_ctrl through the stock OpenROAD flow into `build/flow` (`make flow-picture` redraws `doc/ladder_ctrl.png`) |
 | `python3 doc/plots.py collect --label RUN` | after `make test`: copies the datasheet's figures from `build/signoff/ladder` (and `--mismatch build/mismatch`) into `doc/data` |
+| `python3 doc/plots.py collect5 --label RUN` | after `make test`: the variant's figures and model response from `build/signoff/cheb5` into `doc/data` |
 | `python3 doc/plots.py draw` | redraws the datasheet's plots in `doc/` from `doc/data` |
 | `python3 -m invox.trim --lot LOT.csv --codes CODES.csv` | the production trim of a lot (see the datasheet) |
 
@@ -224,13 +229,13 @@ kit transistors, whose flops need breakpoints after each clock edge and a damped
 
 | Path | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: ota, cmfb, tg, phase_gen, bias, trim_dac (leaf cells), integ1..3 and ladder3 |
-| `benches/` | ngspice decks and the post scripts and command benches that measure them |
+| `cells/` | one hand-written SPICE subcircuit a block: ota, cmfb, tg, phase_gen, bias, trim_dac (leaf cells), integ1..3 and ladder3; the fifth-order variant's c5i1, c5i24, c5i3, c5i5, bias5 and ladder5 |
+| `benches/` | ngspice decks and the post scripts and command benches that measure them; the variant's decks and fixtures in `benches/cheb5/` |
 | `invox/` | shared Python: charge equations, noise folding, measurements, trim procedure, table reader |
 | `sizing/` | sizing scripts that print each device's size and its reason from the gm/ID and delay tables |
 | `tables/` | the ngspice sweeps behind the tables (built into `build/tables/`) |
 | `layout/` | the floorplan script of the drawn core and the Magic generator call for its resistor |
-| `sweeps/` | the crossings, swing and trim-transfer configurations, outside `signoff/` so that CI does not run them |
-| `signoff/` | the configuration, the locked limits, the project's own rows (`parts/`) and the pending list |
+| `sweeps/` | the crossings, swing and trim-transfer configurations and the variant's psrr and trim, outside `signoff/` so that CI does not run them |
+| `signoff/` | the configurations (ladder, integ2 and the variant, cheb5), the locked limits, the project's own rows (`parts/`) and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes, the drawn core (`layout.md`), crossings and mismatch pages |

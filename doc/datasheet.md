@@ -208,3 +208,26 @@ integ3 are schematics with wire loads taken from integ2's extraction. ladder_ctr
 50 um by 50 um.
 
 ![integ2](integ2.png)
+
+## Fifth-order Chebyshev variant
+
+The second product on the same cells is the fifth-order Chebyshev all-pole lowpass of the founding
+paper ("Design Techniques for MOS Switched Capacitor Ladder Filters", Section V and Table II), with
+0.1 dB of ripple to 3.4 kHz at the same 128 kHz clock. It is ladder5, with the pins of ladder3 and
+the same ota, cmfb, tg, phase_gen, trim_dac and ladder_ctrl. Five integrators (c5i1, c5i24 twice,
+c5i3 and c5i5) simulate the doubly terminated prototype R = 1, C1 = C5 = 1.1468, L2 = L4 = 1.3712,
+C3 = 1.9750, with integrating ratios of 6.8713, 8.2158, 11.8336, 8.2158 and 6.8713 Cu, 54 pF a side.
+Integrators 1, 3 and 5 transfer on phase 1 and 2 and 4 on phase 2. The V1 termination is delay-free
+and the V5 termination delayed, because the same timing on both ends gives 0.217 or 0.164 dB of
+ripple instead of 0.117 dB. bias5 feeds the five OTAs from the same unit devices as bias, and the
+trim current goes into the fifth OTA, whose input reaches the output with a DC gain of 1, so the
+trim keeps its 1.5 mV step. Every integrator is a schematic with the wire loads of integ2's
+extraction. `python3 sizing/ladder5.py` prints the capacitors and the sampled-data response from
+the charge equations: 0.002 dB at 1 kHz, 0.117 dB of ripple, 42.31 dB at 8 kHz and 60.78 dB at
+12 kHz.
+
+The slowest pole pair sits at 3.72 kHz with a Q of 3.25 and rings with a 278 us time constant, more
+than twice ladder3's. After a step its envelope is 2.0% at 0.8 ms and falls under 0.1% only from
+1.63 ms, so every window of the variant's benches, and every code and supply step of its trim,
+opens 212 clock periods (1.656 ms) after the event before it. A system that reads the output after
+power-up or a trim code change should wait as long.
