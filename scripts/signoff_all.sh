@@ -17,13 +17,32 @@ cpu_of() {
     printf "%.0f", total }'
 }
 
+# Each run takes a share of the cores in proportion to its CPU (ladder 5, cheb5 2 and the rest 1 of
+# every 8), so that together they ask for about as many as there are. With -j 8 each, the three runs
+# at 582303f put 24 simulations on 8 cores and took 12,344 CPU s, where ladder and integ2 alone had
+# taken 6,668 to 7,261 s as two such runs.
+cores=$(nproc)
+share() {
+  local weight
+  case "$1" in
+    ladder) weight=5 ;;
+    cheb5) weight=2 ;;
+    *) weight=1 ;;
+  esac
+  local count=$(( (weight * cores + 4) / 8 ))
+  [ "$count" -ge 1 ] || count=1
+  echo "$count"
+}
+
 # each run in a subshell whose own `times` gives that configuration's CPU
 pids=()
 for config in "$@"; do
   name=$(basename "$config" .toml)
   rm -f "build/logs/$name.times"
+  jobs=$(share "$name")
+  echo "signoff: $name on $jobs of $cores cores"
   (
-    signoff run "$config" > "build/logs/$name.log" 2>&1
+    signoff run "$config" -j "$jobs" > "build/logs/$name.log" 2>&1
     run_status=$?
     times > "build/logs/$name.times"
     exit $run_status

@@ -7,7 +7,8 @@ terminated LC ladder ("Design Techniques for MOS Switched Capacitor Ladder Filte
 Brodersen and Gray, Section VI), so it keeps the low sensitivity of the passive prototype. The macro
 shares its 1.8 V rail with the codec's DSP, which makes supply rejection its main concern. A 5-bit
 output-offset trim and the production procedure that sets it are part of the macro. It runs from 1.62
-to 1.98 V and from -40 to 85 C.
+to 1.98 V and from -40 to 85 C. A second product on the same cells, the fifth-order Chebyshev lowpass
+of the same paper, is described under "The fifth-order variant" below.
 
 ## Block diagram
 
@@ -157,6 +158,44 @@ point is set by the output stage's headroom, once a held output comes within abo
 
 The dynamic range is the 1% output level over the in-band noise estimate at 85 C of this CI run
 (`python3 doc/plots.py range`). For ss_cold the swing is at -40 C and the noise at 85 C.
+
+### The fifth-order variant
+
+ladder5 is the fifth-order Chebyshev lowpass of the founding paper (Section V and Table II), with
+0.1 dB of ripple to 3.4 kHz, built from the same ota, cmfb, tg, phase_gen, trim_dac and ladder_ctrl
+with five integrators of its own (c5i1, c5i24 for integrators 2 and 4, c5i3 and c5i5), bias5 and the
+same pins as ladder3. `signoff/cheb5.toml` judges it at the same three corners, with every cell as
+its schematic and the integrators' wire loads from integ2's extraction. Its slowest pole pair
+(3.72 kHz, Q 3.25) rings for 278 us, so every window of its benches opens 212 clock periods
+(1.656 ms) after the release or the step before it. The datasheet has its curves, power and area.
+
+The figures below come from the clean-clone CI run of commit 582303f (`build/signoff/cheb5/`),
+which ended in SIGNOFF PASS for the variant, except the two rows marked with their make target,
+which the variant's CI budget cannot carry (`signoff/pending`). ladder_ctrl is cosimulated in every
+transient, and the power bench adds the logic alone as kit transistors.
+
+| Row | Source | Limit | tt | ss_cold | ff_hot | State | Run |
+|---|---|---|---|---|---|---|---|
+| Passband gain at 1 kHz | schematic | -0.3 to 0.3 dB | -0.012 | -0.006 | -0.020 | met | CI, 582303f |
+| Attenuation at 8 kHz, beside the 1 kHz tone | schematic | at least 40 dB | 42.34 | 42.33 | 42.36 | met | CI, 582303f |
+| Passband ripple, 0.3 to 3.4 kHz | model | at most 0.15 dB | 0.112 | 0.112 | 0.112 | met | CI, 582303f |
+| Model minus transistors, gain at 1 kHz | model and schematic | -0.1 to 0.1 dB | 0.006 | 0.005 | 0.008 | met | CI, 582303f |
+| Supply rejection at 1 kHz, worst of 4 samples | schematic | at least 50 dB | | 78.6 | | met | `make cheb5-psrr` at 9b358a9 |
+| Output offset after trim, worst of 4 samples | schematic | at most 5 mV | | | see `doc/cheb5_trim.md` | | `make cheb5-trim` |
+| In-band noise at 85 C (estimate) | schematic | at most 150 uVrms | 110.7 | 113.1 | 113.8 | met | CI, 582303f |
+| The same over 0.3 to 3 kHz (no limit, estimate) | schematic | | 99.6 | 101.6 | 102.4 | printed | CI, 582303f |
+| Supply power | schematic | at most 0.8 mW at tt | 0.592 | | | met | CI, 582303f |
+| Start-up to within the bands | schematic | at most 500 us | 29.0 | 52.5 | 21.2 | met | CI, 582303f |
+| Non-overlap gaps at ladder5's own loads (project) | schematic | 10 to 100 ns | 24.8 to 46.2 | 34.3 to 65.7 | 19.6 to 36.4 | met | CI, 582303f |
+| Early phases off before the late ones (project) | schematic | at least 5 ns | 13.6 | 20.1 | 9.9 | met | CI, 582303f |
+| Early phases on no later than the late ones (project) | schematic | at least 0 ns | 7.2 | 10.6 | 6.2 | met | CI, 582303f |
+| Slowest 10 to 90% phase edge at ladder5's own loads (project) | schematic | at most 5 ns | 1.40 | 1.56 | 1.26 | met | CI, 582303f |
+
+The planted circuit fault `tests/faults/c5i3_unit_missing.patch` (one unit missing from each side of
+integrator 3's integrating array) is caught by the ripple row in the same run, at 0.231 to 0.232 dB.
+`make cheb5-psrr` reads each record with the window at 0.8 ms as well: 70.9 to 79.5 dB there against
+78.6 to 84.7 dB at 1.656 ms, so the early window misreads the variant by up to 10 dB. The phase edge
+is read with a 1 ns step limit, which overstates it (design notes, "Phase edges read the time step").
 
 ## Getting started
 
