@@ -215,7 +215,9 @@ checked numbers by hand and on the project's charge equations and tables.
        (``make cheb5-psrr``) and its trim row (``make cheb5-trim``) run outside CI, each stated in
        ``signoff/pending`` and the datasheet; one two-tone transient a corner serves its gain, 8 kHz
        and model rows, and its power adds the logic alone on transistors to ladder5 with the logic
-       cosimulated (design notes, "Fifth-order variant")
+       cosimulated (design notes, "Fifth-order variant"). The CI run of 834aa32 took 9,930 CPU s
+       (ladder 8,163, cheb5 1,643, integ2 124) with each run on its share of the cores; at -j 8 each
+       the same simulations took 12,344 s (582303f)
    * - 25
      - A current-division ladder with bare saturated legs puts the top bit 0.17% high (4.8% of an LSB
        at the 15 to 16 step, 6.9% at ff_hot) against the 1% trim_dnl row, and the common-mode return

@@ -231,3 +231,62 @@ than twice ladder3's. After a step its envelope is 2.0% at 0.8 ms and falls unde
 1.63 ms, so every window of the variant's benches, and every code and supply step of its trim,
 opens 212 clock periods (1.656 ms) after the event before it. A system that reads the output after
 power-up or a trim code change should wait as long.
+
+### Characteristics
+
+The figures below come from the clean-clone CI run of commit 834aa32 (`build/signoff/cheb5/`),
+except the two rows that name their make target, which run outside CI because the variant's CPU
+budget cannot carry them (`signoff/pending`). Every cell is its schematic, with the integrators'
+wire loads from integ2's extraction, and ladder_ctrl is cosimulated. "Model" means the real-number
+model (`model/ladder5_model.sv`) with the c5i cells' capacitors and the OTA bench's figures at the
+same corner. Rows over mismatch give the worst of four samples.
+
+| Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| Passband gain | 1 kHz, 1 Vpp differential, beside 8 kHz at 0.8 Vpp | -0.3 to 0.3 dB | -0.012 | -0.006 | -0.020 | schematic |
+| Passband ripple | 0.3 to 3.4 kHz | at most 0.15 dB | 0.112 | 0.112 | 0.112 | model |
+| Model minus transistors | gain at 1 kHz | -0.1 to 0.1 dB | 0.006 | 0.005 | 0.008 | model and schematic |
+| Attenuation | 8 kHz, in the same record | at least 40 dB | 42.34 | 42.33 | 42.36 | schematic |
+| Supply rejection | 50 mV at 1 kHz on vdd, code 16 | at least 50 dB | | 78.6 | | schematic, `make cheb5-psrr` at 9b358a9 |
+| Output offset after trim | code chosen at 27 C and 1.8 V, then -40 and 85 C, 1.62 and 1.98 V | at most 5 mV | | | see below | schematic, `make cheb5-trim` |
+| Output noise, 0.3 to 3.4 kHz | 85 C, estimate by kT/C folding | at most 150 uVrms | 110.7 | 113.1 | 113.8 | schematic |
+| Output noise, 0.3 to 3 kHz | 85 C, the same estimate | | 99.6 | 101.6 | 102.4 | schematic |
+| Supply power | | at most 0.8 mW at tt | 0.592 | | | schematic |
+| Start-up | from the end of a 10 us supply ramp | at most 500 us | 29.0 | 52.5 | 21.2 | schematic |
+| Phase non-overlap | at ladder5's own loads | 10 to 100 ns | 24.8 to 46.2 | 34.3 to 65.7 | 19.6 to 36.4 | schematic |
+| Slowest phase edge, 10 to 90% | at ladder5's own loads | at most 5 ns | 1.40 | 1.56 | 1.26 | schematic |
+
+The 8 kHz tone shares the 1 kHz record, and both finish whole periods in its 128-period window, so
+each is read from its own bin. The power row adds ladder_ctrl alone on the kit's transistors
+(0.05 uW) to ladder5 with the logic cosimulated (0.592 mW). The phase edge is read with a 1 ns step
+limit, which overstates it. `make cheb5-psrr` reads each of its records with the window at 0.8 ms
+too, where the four samples give 70.9 to 79.5 dB against 78.6 to 84.7 dB at 1.656 ms
+(`doc/cheb5_psrr.md`).
+
+The response of the variant's model at the three corners, with the transistor figures at 1 and
+8 kHz as points. The dashed line is the 40 dB row at 8 kHz.
+
+![Variant response 0 to 20 kHz](cheb5_response.png)
+
+![Variant passband detail](cheb5_passband.png)
+
+### Against the founding paper
+
+The paper's fifth-order filter was an NMOS chip at 128 kHz, measured ("Design Techniques for MOS
+Switched Capacitor Ladder Filters", Table II). The variant's figures are simulated, on the schematic
+or the model, and its area is an estimate.
+
+| Figure | Table II | invox-ladder variant |
+|---|---|---|
+| Total passband ripple, to 3.4 kHz | 0.1 dB | 0.112 dB (model, at every corner; 0.117 dB from the charge equations with ideal OTAs) |
+| Output noise, 0.3 to 3 kHz | 180 uVrms | 99.6 uVrms at tt, 85 C (estimate) |
+| Output at 1% THD | 2.7 Vrms | not measured for the variant; ladder3's output stage gives 1.21 Vrms at tt (`make swing`) |
+| Dynamic range | 83.5 dB | not measured; 81.7 dB over 0.3 to 3 kHz if the variant reached ladder3's 1% level |
+| Power | 30 mW | 0.592 mW at tt |
+| Area | 6600 mil2 (4.26 mm2) | about 0.55 mm2 (estimate, `python3 sizing/area5.py`) |
+
+The area estimate takes integ2 as drawn (80,653 um2, of which a 36-site capacitor array), gives
+each of the five integrators integ2's area outside its array plus a square array of its own whole
+units with a ring of dummies (49, 49, 64, 49 and 36 sites), and adds 20% for the undrawn phase
+generator, bias, trim path, ladder_ctrl and the top-level wiring: 0.457 mm2 for the integrators and
+0.548 mm2 in all. The supply power is about 0.6 mW, of which the five OTAs take most.

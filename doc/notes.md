@@ -592,3 +592,11 @@ step, where the charge equations leave under 10% of a step. That first run (4 sa
 2,946 CPU s) gave a worst trimmed offset of 0.818 mV, and the supply step moved the offsets by 0.005
 to 0.016 mV. The hold windows now open 212 periods after the supply step too, as every other window
 of the variant does, at 10.7 ms simulated a sample instead of 8.2.
+
+**Three sign-off runs on eight cores.** With the variant's configuration beside ladder and integ2,
+each `signoff run` at its default of every core put 24 simulations on 8 cores, and the CI run of
+582303f took 12,344 CPU s against the 10,000 of the budget, where ladder and integ2 alone had taken
+6,668 to 7,261 s. `scripts/signoff_all.sh` now gives each run a share (ladder 5, cheb5 2, integ2 1
+of every 8 cores) and prints each one's CPU from its own subshell. The CI run of 834aa32 took
+9,930 CPU s: ladder 8,163, cheb5 1,643 and integ2 124. Its wall time grew to 2,001 s, because the
+ladder's run on 5 cores is the last to finish.
