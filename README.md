@@ -187,7 +187,7 @@ transient, and the power bench adds the logic alone as kit transistors.
 | Passband ripple, 0.3 to 3.4 kHz | model | at most 0.15 dB | 0.112 | 0.112 | 0.112 | met | CI, 834aa32 |
 | Model minus transistors, gain at 1 kHz | model and schematic | -0.1 to 0.1 dB | 0.006 | 0.005 | 0.008 | met | CI, 834aa32 |
 | Supply rejection at 1 kHz, worst of 4 samples | schematic | at least 50 dB | | 78.6 | | met | `make cheb5-psrr` at 9b358a9 |
-| Output offset after trim, worst of 4 samples | schematic | at most 5 mV | | | see `doc/cheb5_trim.md` | | `make cheb5-trim` |
+| Output offset after trim, worst of 4 samples | schematic | at most 5 mV | | | 0.82 | met | `make cheb5-trim` at 640e5b2 |
 | In-band noise at 85 C (estimate) | schematic | at most 150 uVrms | 110.7 | 113.1 | 113.8 | met | CI, 834aa32 |
 | The same over 0.3 to 3 kHz (no limit, estimate) | schematic | | 99.6 | 101.6 | 102.4 | printed | CI, 834aa32 |
 | Supply power | schematic | at most 0.8 mW at tt | 0.592 | | | met | CI, 834aa32 |

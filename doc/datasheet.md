@@ -248,7 +248,8 @@ same corner. Rows over mismatch give the worst of four samples.
 | Model minus transistors | gain at 1 kHz | -0.1 to 0.1 dB | 0.006 | 0.005 | 0.008 | model and schematic |
 | Attenuation | 8 kHz, in the same record | at least 40 dB | 42.34 | 42.33 | 42.36 | schematic |
 | Supply rejection | 50 mV at 1 kHz on vdd, code 16 | at least 50 dB | | 78.6 | | schematic, `make cheb5-psrr` at 9b358a9 |
-| Output offset after trim | code chosen at 27 C and 1.8 V, then -40 and 85 C, 1.62 and 1.98 V | at most 5 mV | | | see below | schematic, `make cheb5-trim` |
+| Output offset after trim | code chosen at 27 C and 1.8 V, then -40 and 85 C, 1.62 and 1.98 V | at most 5 mV | | | 0.82 | schematic, `make cheb5-trim` at 640e5b2 |
+| Output offset before trim | code 16, 27 C, 1.8 V | | | | 0.41 to 1.98 | schematic, `make cheb5-trim` at 640e5b2 |
 | Output noise, 0.3 to 3.4 kHz | 85 C, estimate by kT/C folding | at most 150 uVrms | 110.7 | 113.1 | 113.8 | schematic |
 | Output noise, 0.3 to 3 kHz | 85 C, the same estimate | | 99.6 | 101.6 | 102.4 | schematic |
 | Supply power | | at most 0.8 mW at tt | 0.592 | | | schematic |
@@ -262,6 +263,11 @@ each is read from its own bin. The power row adds ladder_ctrl alone on the kit's
 limit, which overstates it. `make cheb5-psrr` reads each of its records with the window at 0.8 ms
 too, where the four samples give 70.9 to 79.5 dB against 78.6 to 84.7 dB at 1.656 ms
 (`doc/cheb5_psrr.md`).
+
+The trim follows the production procedure above on ff_hot devices and four mismatch samples, with
+every code and supply step given 212 periods before its window (`doc/cheb5_trim.md`, 3,697 s of
+simulation over the four samples). The codes came out at 17, 16, 15 and 16, and the supply and
+temperature moved a trimmed offset by at most 0.42 mV.
 
 The response of the variant's model at the three corners, with the transistor figures at 1 and
 8 kHz as points. The dashed line is the 40 dB row at 8 kHz.
