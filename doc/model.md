@@ -135,7 +135,8 @@ frequency_hz, gain_db (sampled V5) and held_gain_db (V5 held for a period) at DC
 20 kHz and the passband tones. `python3 benches/model_check.py cheb5` runs `benches/cheb5/passband.sp`
 and compares its 1 kHz gain with the model's held V5, both over 128 periods from 212 periods after
 their release. The deck's 8 kHz tone is left out of the model, which is linear, since both tones
-finish whole periods in the window.
+finish whole periods in the window. In `signoff/cheb5.toml` this command is the passband bench, so that one
+transistor run a corner gives the gain, the 8 kHz attenuation and the model's error.
 
 With charge5's capacitors and ideal OTAs the model agrees with the charge equations to 1e-10 dB at
 1, 3.4 and 8 kHz, and gives 0.1165 dB of ripple (0.1257 dB at an OTA gain of 1000).
@@ -151,7 +152,7 @@ The capacitors come from the c5i schematics and the OTA figures from schematic O
 | Gain at 1 kHz (model) | -0.0044 dB | 0.0002 dB | -0.0107 dB |
 | Attenuation at 8 kHz (model) | 42.318 dB | 42.321 dB | 42.317 dB |
 | OTA DC gain, GBW of OTA 5 (schematic) | 77.62 dB, 2.56 MHz | 77.29 dB, 3.32 MHz | 75.92 dB, 2.34 MHz |
-| Model minus transistors at 1 kHz (limit 0.1 dB) | 0.0064 dB | not run | not run |
+| Model minus transistors at 1 kHz (limit 0.1 dB) | 0.0064 dB | 0.0053 dB (CI run of 834aa32) | 0.0079 dB (CI run of 834aa32) |
 | CPU of the model bench | 17 s | 14 s | 18 s |
 
 In the model check at tt the model gives -0.0053 dB with its hold and the transistors -0.0117 dB, in
