@@ -31,17 +31,19 @@ HOLD_STOP = STEP_AT + 0.15e-3
 CHOOSE_WINDOWS = ((STEP_AT - 10 * PERIOD, STEP_AT), (CHOOSE_STOP - 10 * PERIOD, CHOOSE_STOP))
 HOLD_WINDOWS = ((STEP_AT - 10 * PERIOD, STEP_AT), (HOLD_STOP - 4 * PERIOD, HOLD_STOP))
 
+# The fixture and the input parameters that it needs come from the filter; the variant's input
+# carries a second tone, held at zero here.
 DECK = """trim {name}
 .include {header}
 .temp {temp}
 .param vdd={vdd}
 .include {netlist}
-.param ain=0 fin=1k ripple=0 fripple=1k vstart={vdd} tramp=1u release=10u tsupply={step} vdd2={vdd2}
+.param ain=0 fin=1k {tones}ripple=0 fripple=1k vstart={vdd} tramp=1u release=10u tsupply={step} vdd2={vdd2}
 .param {bits} tcode={step}
-.include $ROOT/benches/ladder_fixture.spice
+.include $ROOT/{fixture}
 .save v(outp) v(outn)
 .control
-tran 100n {stop} 0 500n
+tran 100n {end} 0 500n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -61,34 +63,16 @@ HOLD_STOP5 = STEP_AT5 + 2 * PERIOD + SETTLE5 + 10 * PERIOD
 CHOOSE_WINDOWS5 = ((STEP_AT5 - 10 * PERIOD, STEP_AT5), (CHOOSE_STOP5 - 10 * PERIOD, CHOOSE_STOP5))
 HOLD_WINDOWS5 = ((STEP_AT5 - 10 * PERIOD, STEP_AT5), (HOLD_STOP5 - 10 * PERIOD, HOLD_STOP5))
 
-# ngspice here is built with OpenMP and takes two threads unless told otherwise. On this deck at tt
-# two threads took about 1.5 times the CPU time of one, so the deck asks for one. The run goes an
-# eighth of a period past its last window, because the wave file rounds times to 7 digits and can
-# otherwise end a hair before the window does.
-DECK5 = """trim {name}
-.include {header}
-.temp {temp}
-.param vdd={vdd}
-.include {netlist}
-.param ain=0 fin=1k ain2=0 fin2=8k ripple=0 fripple=1k vstart={vdd} tramp=1u release=10u tsupply={step} vdd2={vdd2}
-.param {bits} tcode={step}
-.include $ROOT/benches/cheb5/fixture.spice
-.save v(outp) v(outn)
-.control
-set num_threads=1
-tran 100n {end} 0 500n
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata {wave} v(outp) v(outn)
-.endc
-.end
-"""
+# The variant's runs go an eighth of a period past their last window, because the wave file rounds
+# times to 7 digits and can otherwise end a hair before the window does.
+END_MARGIN5 = PERIOD / 8
 
 
 @dataclass(frozen=True)
 class Filter:
-    deck: str
+    fixture: str
+    tones: str
+    end_margin: float
     step_at: float
     choose_stop: float
     hold_stop: float
@@ -97,8 +81,10 @@ class Filter:
 
 
 FILTERS = {
-    "ladder3": Filter(DECK, STEP_AT, CHOOSE_STOP, HOLD_STOP, CHOOSE_WINDOWS, HOLD_WINDOWS),
-    "cheb5": Filter(DECK5, STEP_AT5, CHOOSE_STOP5, HOLD_STOP5, CHOOSE_WINDOWS5, HOLD_WINDOWS5),
+    "ladder3": Filter("benches/ladder_fixture.spice", "", 0.0, STEP_AT, CHOOSE_STOP, HOLD_STOP, CHOOSE_WINDOWS,
+                      HOLD_WINDOWS),
+    "cheb5": Filter("benches/cheb5/fixture.spice", "ain2=0 fin2=8k ", END_MARGIN5, STEP_AT5, CHOOSE_STOP5,
+                    HOLD_STOP5, CHOOSE_WINDOWS5, HOLD_WINDOWS5),
 }
 
 
@@ -109,10 +95,10 @@ def bits(before, after):
 
 
 def deck_text(filter_, name, temp, vdd, vdd2, code, code_after, stop, wave):
-    return filter_.deck.format(
+    return DECK.format(
         name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        temp=temp, vdd=vdd, vdd2=vdd2, step=filter_.step_at, stop=stop, end=stop + PERIOD / 8, wave=wave,
-        bits=bits(code, code_after))
+        temp=temp, vdd=vdd, vdd2=vdd2, step=filter_.step_at, end=stop + filter_.end_margin, wave=wave,
+        bits=bits(code, code_after), tones=filter_.tones, fixture=filter_.fixture)
 
 
 def simulate(folder, name, temp, vdd, vdd2, code, code_after, stop, windows, filter_=FILTERS["ladder3"]):

@@ -243,11 +243,14 @@ def transistor_points(data):
     return {(row["row"], row["corner"]): float(row["value"]) for row in rows}
 
 
-def draw_response(data, out):
-    header, rows = read_csv(data / "model_response.csv")
-    points = transistor_points(data)
+def draw_responses(rows, points, stop, names, floor, out):
+    """The model at each corner from 0 to 20 kHz and over the passband, the transistor points on both.
+
+    stop is (row, kHz, limit dB) of the stopband point and its row's limit line.
+    """
+    stop_row, stop_khz, limit_db = stop
     freq = np.array([float(row["freq_hz"]) for row in rows])
-    for name, low, high, detail in (("response.png", 0, 20e3, False), ("passband.png", 0, 4e3, True)):
+    for name, low, high, detail in ((names[0], 0, 20e3, False), (names[1], 0, 4e3, True)):
         pyplot, fig, axes = figure()
         for corner in CORNERS:
             gain = np.array([float(row[corner]) for row in rows])
@@ -257,47 +260,31 @@ def draw_response(data, out):
             if ("gain_1k", corner) in points:
                 axes.plot(1.0, points[("gain_1k", corner)], marker, color="k", fillstyle="none",
                           label=f"transistors, {corner}")
-            if not detail and ("atten_12k", corner) in points:
-                axes.plot(12.0, -points[("atten_12k", corner)], marker, color="k", fillstyle="none")
+            if not detail and (stop_row, corner) in points:
+                axes.plot(stop_khz, -points[(stop_row, corner)], marker, color="k", fillstyle="none")
         axes.set_xlabel("frequency (kHz)")
         axes.set_ylabel("gain (dB)")
         if detail:
             axes.set_ylim(-0.4, 0.4)
             axes.axvspan(0.3, 3.4, color="tab:green", alpha=0.08)
         else:
-            axes.set_ylim(-70, 5)
-            axes.axhline(-28, color="tab:red", lw=0.8, ls="--")
+            axes.set_ylim(floor, 5)
+            axes.axhline(-limit_db, color="tab:red", lw=0.8, ls="--")
         axes.legend(fontsize=6, ncol=2)
         save(pyplot, fig, out / name)
+
+
+def draw_response(data, out):
+    _, rows = read_csv(data / "model_response.csv")
+    draw_responses(rows, transistor_points(data), ("atten_12k", 12.0, 28), ("response.png", "passband.png"), -70,
+                   out)
 
 
 def draw_response5(data, out):
-    header, rows = read_csv(data / "cheb5_response.csv")
+    _, rows = read_csv(data / "cheb5_response.csv")
     _, point_rows = read_csv(data / "cheb5_transistor.csv")
     points = {(row["row"], row["corner"]): float(row["value"]) for row in point_rows}
-    freq = np.array([float(row["freq_hz"]) for row in rows])
-    for name, low, high, detail in (("cheb5_response.png", 0, 20e3, False), ("cheb5_passband.png", 0, 4e3, True)):
-        pyplot, fig, axes = figure()
-        for corner in CORNERS:
-            gain = np.array([float(row[corner]) for row in rows])
-            keep = (freq >= low) & (freq <= high)
-            axes.plot(freq[keep] / 1e3, gain[keep], label=f"model, {corner}")
-        for corner, marker in zip(CORNERS, "os^"):
-            if ("gain_1k", corner) in points:
-                axes.plot(1.0, points[("gain_1k", corner)], marker, color="k", fillstyle="none",
-                          label=f"transistors, {corner}")
-            if not detail and ("atten_8k", corner) in points:
-                axes.plot(8.0, -points[("atten_8k", corner)], marker, color="k", fillstyle="none")
-        axes.set_xlabel("frequency (kHz)")
-        axes.set_ylabel("gain (dB)")
-        if detail:
-            axes.set_ylim(-0.4, 0.4)
-            axes.axvspan(0.3, 3.4, color="tab:green", alpha=0.08)
-        else:
-            axes.set_ylim(-100, 5)
-            axes.axhline(-40, color="tab:red", lw=0.8, ls="--")
-        axes.legend(fontsize=6, ncol=2)
-        save(pyplot, fig, out / name)
+    draw_responses(rows, points, ("atten_8k", 8.0, 40), ("cheb5_response.png", "cheb5_passband.png"), -100, out)
 
 
 def draw_psrr(data, out):

@@ -104,11 +104,8 @@ class Ladder5:
         return state_space(self)
 
 
-def _loss(ladder, integrator):
-    """Coefficients of Vout[n+1] and Vout[n] that the virtual ground -Vout/A0 adds, in Cu."""
-    a0 = ladder.gain[integrator - 1]
-    caps = ladder.caps
-    return (caps.static(integrator) + sum(caps.switched(integrator))) / a0, caps.static(integrator) / a0
+# the virtual ground's share, from the same capacitor views as ladder3's
+_loss = charge._loss
 
 
 def state_space(ladder=Ladder5()):

@@ -1,4 +1,5 @@
 """Figures that `signoff sim` leaves in its spec folder (table.md and values.csv), for the sweep reports."""
+import argparse
 import csv
 import math
 import pathlib
@@ -98,3 +99,19 @@ def spread(figures, rows, count):
             "unit": units.pop(), "count": count, "smallest": min(values), "largest": max(values),
             "mean": statistics.fmean(values), "sigma": statistics.stdev(values)}
     return summary
+
+
+def page_parser(values, samples_required=True, description=None):
+    """Arguments of a page written from a make target's `signoff sim` run: its values.csv, the sample
+    count, the command, its exit status, the commit, and the page."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--values", default=values, type=pathlib.Path)
+    if samples_required:
+        parser.add_argument("--samples", required=True, type=int)
+    else:
+        parser.add_argument("--samples", default=4, type=int)
+    parser.add_argument("--command", required=True, help="the signoff command that made the run")
+    parser.add_argument("--status", required=True, type=int, help="that command's exit status")
+    parser.add_argument("--commit", required=True, help="the commit whose circuits ran, as git describes it")
+    parser.add_argument("output", type=pathlib.Path)
+    return parser

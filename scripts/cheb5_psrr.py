@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Write the variant's supply rejection over its mismatch samples, from `make cheb5-psrr`, for the datasheet."""
-import argparse
 import pathlib
 import re
 import sys
@@ -65,14 +64,7 @@ def page(table, command, commit, status):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--values", default="build/cheb5_psrr/spec/values.csv", type=pathlib.Path)
-    parser.add_argument("--samples", required=True, type=int)
-    parser.add_argument("--command", required=True, help="the signoff command that made the run")
-    parser.add_argument("--status", required=True, type=int, help="that command's exit status")
-    parser.add_argument("--commit", required=True, help="the commit whose circuits ran, as git describes it")
-    parser.add_argument("output", type=pathlib.Path)
-    args = parser.parse_args()
+    args = runs.page_parser("build/cheb5_psrr/spec/values.csv").parse_args()
     try:
         table = samples_table(runs.read_values(args.values), args.samples)
     except (OSError, ValueError) as error:

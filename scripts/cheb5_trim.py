@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Write doc/cheb5_trim.md from the run of the fifth-order variant's trim that `make cheb5-trim` leaves."""
-import argparse
 import pathlib
 import re
 import sys
@@ -101,15 +100,9 @@ def page(found, command, commit, status):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--values", default="build/cheb5_trim/spec/values.csv", type=pathlib.Path)
+    parser = runs.page_parser("build/cheb5_trim/spec/values.csv", samples_required=False, description=__doc__)
     parser.add_argument("--runs", default="build/cheb5_trim/spec/trim", type=pathlib.Path,
                         help="folder with a run folder for each sample")
-    parser.add_argument("--samples", default=4, type=int)
-    parser.add_argument("--command", required=True, help="the signoff command that made the run")
-    parser.add_argument("--status", required=True, type=int, help="that command's exit status")
-    parser.add_argument("--commit", required=True, help="the commit whose circuits ran, as git describes it")
-    parser.add_argument("output", type=pathlib.Path)
     args = parser.parse_args(argv)
 
     try:

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Write the spread of the mismatch run that `make mismatch` leaves in build/mismatch, for the datasheet."""
-import argparse
 import pathlib
 import re
 import sys
@@ -12,14 +11,7 @@ ROWS = ["psrr_1k", "offset_trimmed", "offset_untrimmed"]
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--values", default="build/mismatch/spec/values.csv", type=pathlib.Path)
-    parser.add_argument("--samples", required=True, type=int)
-    parser.add_argument("--command", required=True, help="the signoff command that made the run")
-    parser.add_argument("--status", required=True, type=int, help="that command's exit status")
-    parser.add_argument("--commit", required=True, help="the commit whose circuits ran, as git describes it")
-    parser.add_argument("output", type=pathlib.Path)
-    args = parser.parse_args()
+    args = runs.page_parser("build/mismatch/spec/values.csv").parse_args()
 
     figures = runs.read_values(args.values)
     summary = runs.spread(figures, ROWS, args.samples)

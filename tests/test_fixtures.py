@@ -47,11 +47,12 @@ def fixture_decks(folder=ROOT / "benches"):
     return decks
 
 
-def trim_deck():
+def trim_deck(filter_name="ladder3"):
     spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return module.DECK
+    chosen = module.FILTERS[filter_name]
+    return module.DECK.replace("{fixture}", chosen.fixture)
 
 
 def test_every_fixture_deck_reaches_one_ladder_ctrl():

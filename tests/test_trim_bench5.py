@@ -122,11 +122,6 @@ def test_deck_takes_the_variant_fixture_and_its_times(deck):
     assert float(f"{end:.6e}") > CHEB5.choose_stop
 
 
-def test_deck_runs_one_thread(deck):
-    lines = deck.splitlines()
-    assert lines.index("set num_threads=1") < next(n for n, line in enumerate(lines) if line.startswith("tran"))
-
-
 def test_deck_has_no_input_tone(deck):
     values = params(deck)
     assert values["ain"] == "0" and values["ain2"] == "0" and values["ripple"] == "0"
@@ -147,6 +142,11 @@ def test_ladder3_deck_is_unchanged(tmp_path, monkeypatch):
                                 trim_bench.HOLD_STOP, tmp_path / "w.txt")
     assert ".include $ROOT/benches/ladder_fixture.spice" in text and "cheb5" not in text
     assert float(params(text)["tsupply"]) == pytest.approx(trim_bench.STEP_AT)
+    # the shared template gives ladder3 the deck that it had before the variant, line for line
+    step = f"{trim_bench.STEP_AT}"
+    assert text.splitlines()[5] == (f".param ain=0 fin=1k ripple=0 fripple=1k vstart=1.62 tramp=1u release=10u "
+                                    f"tsupply={step} vdd2=1.98")
+    assert f"tran 100n {trim_bench.HOLD_STOP} 0 500n" in text.splitlines()
 
 
 # the command

@@ -566,12 +566,13 @@ open 212 clock periods (1.656 ms) after the release or step before them, not 1.5
 charge equations holds 0.1% at 1.656 ms and records the 0.134% at 1.55 ms.
 
 **Phase edges read the time step.** The first phase_gen deck of the variant ran through the whole-filter
-fixture, whose reltol of 2e-3 and trtol of 14 let the simulator step over the edges, and read
-4.2 ns for the slowest 10 to 90% edge at tt. With the default tolerances the same edge reads 1.53 ns
-with a 1 ns step limit and 0.57 ns with 0.25 ns (second period, tt, 99 and 357 CPU s), while the
-gaps stay within 0.3 ns. The edge reading is thus set by the step and overstates the edge, which is
-safe against a 5 ns limit. The deck sets the default tolerances and a 1 ns limit itself and reads the
-first clock period only, which halves its CPU time.
+fixture with a 5 ns step limit and read 4.2 ns for the slowest 10 to 90% edge at tt. The same edge
+reads 1.5 ns with a 1 ns limit and 0.57 ns with 0.25 ns (second period, tt, 99 and 357 CPU s), while
+the gaps stay within 0.3 ns, so the reading is set by the step and overstates the edge, which is
+safe against a 5 ns limit. Those runs also set reltol 1e-3 and trtol 7 in the control block, which
+did nothing for trtol, because ngspice takes xtrtol (14 here) for a deck with XSPICE devices. The
+deck now keeps the fixture's tolerances with a 1 ns limit, reads the first clock period only, which
+halves its CPU time, and shares its measurement with the block bench (`benches/phase_gen_measure.spice`).
 
 **Stopband tone in the passband record.** One ladder5 transient costs about 83 CPU s per simulated
 millisecond at tt (the first timed run, 228 s for 2.73 ms with nothing else running), against 49 for
