@@ -215,8 +215,8 @@ checked numbers by hand and on the project's charge equations and tables.
        (``make cheb5-psrr``) and its trim row (``make cheb5-trim``) run outside CI, each stated in
        ``signoff/pending`` and the datasheet; one two-tone transient a corner serves its gain, 8 kHz
        and model rows, and its power adds the logic alone on transistors to ladder5 with the logic
-       cosimulated (design notes, "Fifth-order variant"). The CI run of 834aa32 took 9,930 CPU s
-       (ladder 8,163, cheb5 1,643, integ2 124) with each run on its share of the cores; at -j 8 each
+       cosimulated (design notes, "Fifth-order variant"). The CI runs of 834aa32 and fcb2fd7 took 9,930
+       and 9,552 CPU s (cheb5 1,643 and 1,560) with each run on its share of the cores; at -j 8 each
        the same simulations took 12,344 s (582303f)
    * - 25
      - A current-division ladder with bare saturated legs puts the top bit 0.17% high (4.8% of an LSB

@@ -98,7 +98,7 @@ capacitors high) and ff_hot (ff, 1.98 V, 85 C, low).
 | Routing and DRC violations after the flow | routed ladder_ctrl | 0 | 0 | | | met |
 | Worst setup and hold slack, slow and fast, 5% derate | routed ladder_ctrl, extracted | at least 0 ns | 3904.2, 0.187 | | | met |
 
-The clean-clone CI run of 834aa32, after the whole-filter fixture was split into supply, input and
+The clean-clone CI runs of 834aa32 and fcb2fd7, after the whole-filter fixture was split into supply, input and
 logic files for the variant, gave every figure of this table to its digits again except a few that
 carry the trapezoidal rule's scatter: THD at ss_cold -72.2 dB, supply rejection at code 31 77.2 and
 83.9 dB at ss_cold and ff_hot, the worst code-16 rejection 73.5, 73.6 and 72.4 dB, and the model
@@ -175,27 +175,27 @@ its schematic and the integrators' wire loads from integ2's extraction. Its slow
 (3.72 kHz, Q 3.25) rings for 278 us, so every window of its benches opens 212 clock periods
 (1.656 ms) after the release or the step before it. The datasheet has its curves, power and area.
 
-The figures below come from the clean-clone CI run of commit 834aa32 (`build/signoff/cheb5/`),
+The figures below come from the clean-clone CI run of commit fcb2fd7 (`build/signoff/cheb5/`),
 which ended in SIGNOFF PASS for the variant, except the two rows marked with their make target,
 which the variant's CI budget cannot carry (`signoff/pending`). ladder_ctrl is cosimulated in every
 transient, and the power bench adds the logic alone as kit transistors.
 
 | Row | Source | Limit | tt | ss_cold | ff_hot | State | Run |
 |---|---|---|---|---|---|---|---|
-| Passband gain at 1 kHz | schematic | -0.3 to 0.3 dB | -0.012 | -0.006 | -0.020 | met | CI, 834aa32 |
-| Attenuation at 8 kHz, beside the 1 kHz tone | schematic | at least 40 dB | 42.34 | 42.33 | 42.36 | met | CI, 834aa32 |
-| Passband ripple, 0.3 to 3.4 kHz | model | at most 0.15 dB | 0.112 | 0.112 | 0.112 | met | CI, 834aa32 |
-| Model minus transistors, gain at 1 kHz | model and schematic | -0.1 to 0.1 dB | 0.006 | 0.005 | 0.008 | met | CI, 834aa32 |
+| Passband gain at 1 kHz | schematic | -0.3 to 0.3 dB | -0.012 | -0.006 | -0.020 | met | CI, fcb2fd7 |
+| Attenuation at 8 kHz, beside the 1 kHz tone | schematic | at least 40 dB | 42.34 | 42.33 | 42.36 | met | CI, fcb2fd7 |
+| Passband ripple, 0.3 to 3.4 kHz | model | at most 0.15 dB | 0.112 | 0.112 | 0.112 | met | CI, fcb2fd7 |
+| Model minus transistors, gain at 1 kHz | model and schematic | -0.1 to 0.1 dB | 0.006 | 0.005 | 0.008 | met | CI, fcb2fd7 |
 | Supply rejection at 1 kHz, worst of 4 samples | schematic | at least 50 dB | | 78.6 | | met | `make cheb5-psrr` at 9b358a9 |
 | Output offset after trim, worst of 4 samples | schematic | at most 5 mV | | | 0.82 | met | `make cheb5-trim` at 640e5b2 |
-| In-band noise at 85 C (estimate) | schematic | at most 150 uVrms | 110.7 | 113.1 | 113.8 | met | CI, 834aa32 |
-| The same over 0.3 to 3 kHz (no limit, estimate) | schematic | | 99.6 | 101.6 | 102.4 | printed | CI, 834aa32 |
-| Supply power | schematic | at most 0.8 mW at tt | 0.592 | | | met | CI, 834aa32 |
-| Start-up to within the bands | schematic | at most 500 us | 29.0 | 52.5 | 21.2 | met | CI, 834aa32 |
-| Non-overlap gaps at ladder5's own loads (project) | schematic | 10 to 100 ns | 24.8 to 46.2 | 34.3 to 65.7 | 19.6 to 36.4 | met | CI, 834aa32 |
-| Early phases off before the late ones (project) | schematic | at least 5 ns | 13.6 | 20.1 | 9.9 | met | CI, 834aa32 |
-| Early phases on no later than the late ones (project) | schematic | at least 0 ns | 7.2 | 10.6 | 6.2 | met | CI, 834aa32 |
-| Slowest 10 to 90% phase edge at ladder5's own loads (project) | schematic | at most 5 ns | 1.40 | 1.56 | 1.26 | met | CI, 834aa32 |
+| In-band noise at 85 C (estimate) | schematic | at most 150 uVrms | 110.7 | 113.1 | 113.8 | met | CI, fcb2fd7 |
+| The same over 0.3 to 3 kHz (no limit, estimate) | schematic | | 99.6 | 101.6 | 102.4 | printed | CI, fcb2fd7 |
+| Supply power | schematic | at most 0.8 mW at tt | 0.592 | | | met | CI, fcb2fd7 |
+| Start-up to within the bands | schematic | at most 500 us | 29.0 | 52.5 | 21.2 | met | CI, fcb2fd7 |
+| Non-overlap gaps at ladder5's own loads (project) | schematic | 10 to 100 ns | 24.0 to 46.1 | 34.2 to 64.9 | 19.5 to 36.1 | met | CI, fcb2fd7 |
+| Early phases off before the late ones (project) | schematic | at least 5 ns | 13.7 | 20.0 | 10.0 | met | CI, fcb2fd7 |
+| Early phases on no later than the late ones (project) | schematic | at least 0 ns | 8.0 | 10.1 | 6.0 | met | CI, fcb2fd7 |
+| Slowest 10 to 90% phase edge at ladder5's own loads (project) | schematic | at most 5 ns | 1.37 | 1.57 | 1.27 | met | CI, fcb2fd7 |
 
 The planted circuit fault `tests/faults/c5i3_unit_missing.patch` (one unit missing from each side of
 integrator 3's integrating array) is caught by the ripple row in the same run, at 0.231 to 0.232 dB.
@@ -239,9 +239,9 @@ list. One bench at one corner runs with `signoff sim signoff/ladder.toml BENCH -
 
 | Figure | Budget | Measured | Command |
 |---|---|---|---|
-| CPU time of every sign-off run together | 10,000 s with the variant | 9,930 s for commit 834aa32 (ladder 8,163, cheb5 1,643, integ2 124), each run on its share of the cores; 12,344 s for 582303f, the same simulations with every run at -j 8 (24 simulations on 8 cores); 6,668 and 7,261 s for ladder and integ2 alone at 7c3be7b and 9f21cc9 | `.ci/run` prints it beside the wall time, with each configuration's share |
-| CPU time of the variant's sign-off run | 2,500 s | 1,643 s for commit 834aa32 | the same line of `.ci/run` |
-| Wall time of the whole CI run, 8 cores | 30 min | 2,001 s (33.4 min) for commit 834aa32, of which 1,805 s for the three sign-off runs, the ladder's on 5 cores the last; 1,925 s for 582303f; 1077 and 1171 s for ladder and integ2 alone at 7c3be7b and 9f21cc9 | `.ci/run` on a clean clone |
+| CPU time of every sign-off run together | 10,000 s with the variant | 9,552 s for commit fcb2fd7 (ladder 7,848, cheb5 1,560, integ2 144) and 9,930 s for 834aa32, each run on its share of the cores; 12,344 s for 582303f, the same simulations with every run at -j 8 (24 simulations on 8 cores); 6,668 and 7,261 s for ladder and integ2 alone at 7c3be7b and 9f21cc9 | `.ci/run` prints it beside the wall time, with each configuration's share |
+| CPU time of the variant's sign-off run | 2,500 s | 1,560 s for commit fcb2fd7, 1,643 s for 834aa32 | the same lines of `.ci/run` |
+| Wall time of the whole CI run, 8 cores | 30 min | 1,927 s (32.1 min) for commit fcb2fd7 and 2,001 s for 834aa32, of which 1,733 and 1,805 s for the three sign-off runs, the ladder's on 5 cores the last (not met, in `signoff/pending`); 1,925 s for 582303f; 1077 and 1171 s for ladder and integ2 alone at 7c3be7b and 9f21cc9 | `.ci/run` on a clean clone |
 | CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 49 s per simulated ms (101 s for the 2.08 ms passband) at commit 7c3be7b with nothing else running; 58 s at 2c1b927 beside four other decks | `make rate` |
 | The same, against the circuit of 782473d side by side | at most 0.82 | 0.800 at commit 7c3be7b with nothing else running, 0.796 at 2c1b927 beside four other decks, 0.792 before the PMOS switches were widened | `make rate` (`BASE=782473d`) |
 | CPU time of one trim sample (choose run and two hold runs, 3.7 ms simulated) | | 202 to 214 s at every corner in the CI run of 7c3be7b, against 240 to 271 s in that of a89c453 | the trim command's run folders in that run |
@@ -261,16 +261,16 @@ their run folders' file times (`scripts/bench_times.py`, printed by `.ci/run`). 
 | block decks (ota, stability, tg, phase_gen, trim_dac, trim_path, trim_path_ctrl) and integ2's ratio | 26 | 322 |
 | commands (noise, noise_schematic, model, logic, flow, coupling) | 14 | 109 |
 
-In the CI run of 834aa32 the variant's benches took these seconds (the same file times), 1,642 s
-in all against the 1,643 CPU s that its run's shell counted.
+In the CI run of fcb2fd7 the variant's benches took these seconds (the same file times), 1,560 s
+in all against the 1,560 CPU s that its run's shell counted.
 
 | Benches of the variant | Runs | Seconds |
 |---|---|---|
-| passband (one two-tone transient a corner, with the model check) | 3 | 707 |
-| startup | 3 | 458 |
-| power (ladder5 with the logic cosimulated, then the logic alone) | 1 | 259 |
-| phase_gen at ladder5's own loads (the whole filter for one clock period) | 3 | 121 |
-| model, noise and the planted fault | 9 | 98 |
+| passband (one two-tone transient a corner, with the model check) | 3 | 712 |
+| startup | 3 | 413 |
+| power (ladder5 with the logic cosimulated, then the logic alone) | 1 | 245 |
+| phase_gen at ladder5's own loads (the whole filter for one clock period) | 3 | 107 |
+| model, noise and the planted fault | 9 | 84 |
 
 The whole-filter transient now carries about 350 MOSFETs: 84 in the extracted integ2 (the schematic
 has 59, the rest are split fingers and matching dummies), 84 in the phase generator, 67 and 59 in

@@ -234,7 +234,7 @@ power-up or a trim code change should wait as long.
 
 ### Characteristics
 
-The figures below come from the clean-clone CI run of commit 834aa32 (`build/signoff/cheb5/`),
+The figures below come from the clean-clone CI run of commit fcb2fd7 (`build/signoff/cheb5/`),
 except the two rows that name their make target, which run outside CI because the variant's CPU
 budget cannot carry them (`signoff/pending`). Every cell is its schematic, with the integrators'
 wire loads from integ2's extraction, and ladder_ctrl is cosimulated. "Model" means the real-number
@@ -254,8 +254,8 @@ same corner. Rows over mismatch give the worst of four samples.
 | Output noise, 0.3 to 3 kHz | 85 C, the same estimate | | 99.6 | 101.6 | 102.4 | schematic |
 | Supply power | | at most 0.8 mW at tt | 0.592 | | | schematic |
 | Start-up | from the end of a 10 us supply ramp | at most 500 us | 29.0 | 52.5 | 21.2 | schematic |
-| Phase non-overlap | at ladder5's own loads | 10 to 100 ns | 24.8 to 46.2 | 34.3 to 65.7 | 19.6 to 36.4 | schematic |
-| Slowest phase edge, 10 to 90% | at ladder5's own loads | at most 5 ns | 1.40 | 1.56 | 1.26 | schematic |
+| Phase non-overlap | at ladder5's own loads | 10 to 100 ns | 24.0 to 46.1 | 34.2 to 64.9 | 19.5 to 36.1 | schematic |
+| Slowest phase edge, 10 to 90% | at ladder5's own loads | at most 5 ns | 1.37 | 1.57 | 1.27 | schematic |
 
 The 8 kHz tone shares the 1 kHz record, and both finish whole periods in its 128-period window, so
 each is read from its own bin. The power row adds ladder_ctrl alone on the kit's transistors

@@ -598,6 +598,6 @@ of the variant does, at 10.7 ms simulated a sample instead of 8.2.
 each `signoff run` at its default of every core put 24 simulations on 8 cores, and the CI run of
 582303f took 12,344 CPU s against the 10,000 of the budget, where ladder and integ2 alone had taken
 6,668 to 7,261 s. `scripts/signoff_all.sh` now gives each run a share (ladder 5, cheb5 2, integ2 1
-of every 8 cores) and prints each one's CPU from its own subshell. The CI run of 834aa32 took
-9,930 CPU s: ladder 8,163, cheb5 1,643 and integ2 124. Its wall time grew to 2,001 s, because the
-ladder's run on 5 cores is the last to finish.
+of every 8 cores) and prints each one's CPU from its own subshell. The CI runs of 834aa32 and
+fcb2fd7 took 9,930 and 9,552 CPU s (ladder 8,163 and 7,848, cheb5 1,643 and 1,560). Their wall time
+grew to 2,001 and 1,927 s, because the ladder's run on 5 cores is the last to finish.
