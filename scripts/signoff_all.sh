@@ -17,19 +17,21 @@ cpu_of() {
     printf "%.0f", total }'
 }
 
-# Each run takes a share of the cores in proportion to its CPU (ladder 5, cheb5 2 and the rest 1 of
-# every 8), so that together they ask for about as many as there are. With -j 8 each, the three runs
+# Each run takes a share of the cores (ladder 6, cheb5 2 and the rest 1 of every 8, rounded down, at
+# least 1), so that together they ask for about as many as there are. With -j 8 each, the three runs
 # at 582303f put 24 simulations on 8 cores and took 12,344 CPU s, where ladder and integ2 alone had
-# taken 6,668 to 7,261 s as two such runs.
+# taken 6,668 to 7,261 s as two such runs. The ladder's share is one more than the cores left over
+# by the others: integ2 ends after about 3 minutes and cheb5 after about 13, and on 5 cores the
+# ladder ran alone for the last 16 minutes of 29 at fcb2fd7 with 3 cores idle.
 cores=$(nproc)
 share() {
   local weight
   case "$1" in
-    ladder) weight=5 ;;
+    ladder) weight=6 ;;
     cheb5) weight=2 ;;
     *) weight=1 ;;
   esac
-  local count=$(( (weight * cores + 4) / 8 ))
+  local count=$(( weight * cores / 8 ))
   [ "$count" -ge 1 ] || count=1
   echo "$count"
 }

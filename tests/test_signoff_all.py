@@ -64,7 +64,7 @@ def jobs(name):
 def test_cores_are_shared_on_eight(tmp_path):
     result, _ = run(tmp_path, configs=("ladder", "cheb5", "integ2"), cores=8)
     assert result.returncode == 0
-    assert [jobs(name) for name in ("ladder", "cheb5", "integ2")] == [["-j", "5"], ["-j", "2"], ["-j", "1"]]
+    assert [jobs(name) for name in ("ladder", "cheb5", "integ2")] == [["-j", "6"], ["-j", "2"], ["-j", "1"]]
 
 
 def test_every_run_gets_a_core_on_two(tmp_path):
