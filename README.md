@@ -239,10 +239,10 @@ list. One bench at one corner runs with `signoff sim signoff/ladder.toml BENCH -
 
 | Figure | Budget | Measured | Command |
 |---|---|---|---|
-| CPU time of every sign-off run together | 10,000 s with the variant | 9,552 s for commit fcb2fd7 (ladder 7,848, cheb5 1,560, integ2 144) and 9,930 s for 834aa32, each run on its share of the cores; 12,344 s for 582303f, the same simulations with every run at -j 8 (24 simulations on 8 cores); 6,668 and 7,261 s for ladder and integ2 alone at 7c3be7b and 9f21cc9 | `.ci/run` prints it beside the wall time, with each configuration's share |
-| CPU time of the variant's sign-off run | 2,500 s | 1,560 s for commit fcb2fd7, 1,643 s for 834aa32 | the same lines of `.ci/run` |
-| Wall time of the whole CI run, 8 cores | 30 min | 1,927 s (32.1 min) for commit fcb2fd7 and 2,001 s for 834aa32, of which 1,733 and 1,805 s for the three sign-off runs, the ladder's on 5 cores the last (not met, in `signoff/pending`); 1,925 s for 582303f; 1077 and 1171 s for ladder and integ2 alone at 7c3be7b and 9f21cc9 | `.ci/run` on a clean clone |
-| CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 49 s per simulated ms (101 s for the 2.08 ms passband) at commit 7c3be7b with nothing else running; 58 s at 2c1b927 beside four other decks | `make rate` |
+| CPU time of every sign-off run together | 10,000 s with the variant | 9,552 s for commit fcb2fd7 (ladder 7,848, cheb5 1,560, integ2 144) and 9,930 s for 834aa32, each run on its share of the cores; 21,474 s for 26c3336 (ladder 17,700, cheb5 3,499, integ2 275) on a machine whose cores run the same transient 1.73 times as slowly alone (`make rate`, design notes, "A slower machine"), not met there and in `signoff/pending`; 12,344 s for 582303f, the same simulations with every run at -j 8 (24 simulations on 8 cores); 6,668 and 7,261 s for ladder and integ2 alone at 7c3be7b and 9f21cc9 | `.ci/run` prints it beside the wall time, with each configuration's share |
+| CPU time of the variant's sign-off run | 2,500 s | 1,560 s for commit fcb2fd7, 1,643 s for 834aa32; 3,499 s for 26c3336 on the slower machine (not met there, in `signoff/pending`) | the same lines of `.ci/run` |
+| Wall time of the whole CI run, 8 cores | 30 min | 1,927 s (32.1 min) for commit fcb2fd7 and 2,001 s for 834aa32, of which 1,733 and 1,805 s for the three sign-off runs, the ladder's on 5 cores the last (not met, in `signoff/pending`); 3,619 s (60.3 min) for 26c3336 on the slower machine, of which 3,203 s for the sign-off runs with the ladder's on 6 cores; 1,925 s for 582303f; 1077 and 1171 s for ladder and integ2 alone at 7c3be7b and 9f21cc9 | `.ci/run` on a clean clone |
+| CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 49 s per simulated ms (101 s for the 2.08 ms passband) at commit 7c3be7b with nothing else running; 58 s at 2c1b927 beside four other decks; on the slower machine of the CI run of 26c3336, 85 s for 7c3be7b and 92 s for 26c3336, side by side with nothing else running | `make rate` |
 | The same, against the circuit of 782473d side by side | at most 0.82 | 0.800 at commit 7c3be7b with nothing else running, 0.796 at 2c1b927 beside four other decks, 0.792 before the PMOS switches were widened | `make rate` (`BASE=782473d`) |
 | CPU time of one trim sample (choose run and two hold runs, 3.7 ms simulated) | | 202 to 214 s at every corner in the CI run of 7c3be7b, against 240 to 271 s in that of a89c453 | the trim command's run folders in that run |
 

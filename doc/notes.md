@@ -601,3 +601,18 @@ each `signoff run` at its default of every core put 24 simulations on 8 cores, a
 of every 8 cores) and prints each one's CPU from its own subshell. The CI runs of 834aa32 and
 fcb2fd7 took 9,930 and 9,552 CPU s (ladder 8,163 and 7,848, cheb5 1,643 and 1,560). Their wall time
 grew to 2,001 and 1,927 s, because the ladder's run on 5 cores is the last to finish.
+
+**A slower machine.** The ladder's share is now 6 of every 8 cores (26c3336), since on 5 it ran the
+last 16 of its 29 minutes alone with 3 cores idle. The CI run of 26c3336 on a clean clone was green
+with every figure of the variant as at fcb2fd7, but took 21,474 CPU s (ladder 17,700, cheb5 3,499,
+integ2 275) and 3,619 s of wall time: each bench took 1.9 to 2.7 times its seconds at fcb2fd7
+(cheb5's passband 1,569 s against 712, the ladder's trim 6,715 s against 2,490 at 7c3be7b). Cause:
+the machine. `make rate BASE=7c3be7b` in that clone, with nothing else running, gave 85 CPU s per
+simulated ms for 7c3be7b, whose 49 s were read alone on the machine of the earlier runs, and 92 s for
+26c3336 side by side (1.079 of 7c3be7b; the control block and the phase generator's edge breakpoints
+came in after it). Under the load of eight simulations the slowdown is larger again (2.25 in the
+ladder's total against 1.73 alone). Not fixed: the CPU budget and the wall-time aim are missed on
+this machine and stand in `signoff/pending` with both machines' figures; no row, corner or sample
+was moved out of CI for it. Whether the ladder's sixth core shortened the wall time was not measured
+apart from the machine's change; from the CPU, its run on 6 cores needs about 2,950 s where 5 would
+need about 3,540.
