@@ -238,8 +238,8 @@ def save(pyplot, fig, path):
     pyplot.close(fig)
 
 
-def transistor_points(data):
-    _, rows = read_csv(data / "transistor.csv")
+def transistor_points(data, name="transistor.csv"):
+    _, rows = read_csv(data / name)
     return {(row["row"], row["corner"]): float(row["value"]) for row in rows}
 
 
@@ -282,8 +282,7 @@ def draw_response(data, out):
 
 def draw_response5(data, out):
     _, rows = read_csv(data / "cheb5_response.csv")
-    _, point_rows = read_csv(data / "cheb5_transistor.csv")
-    points = {(row["row"], row["corner"]): float(row["value"]) for row in point_rows}
+    points = transistor_points(data, "cheb5_transistor.csv")
     draw_responses(rows, points, ("atten_8k", 8.0, 40), ("cheb5_response.png", "cheb5_passband.png"), -100, out)
 
 

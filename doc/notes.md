@@ -616,3 +616,13 @@ this machine and stand in `signoff/pending` with both machines' figures; no row,
 was moved out of CI for it. Whether the ladder's sixth core shortened the wall time was not measured
 apart from the machine's change; from the CPU, its run on 6 cores needs about 2,950 s where 5 would
 need about 3,540.
+
+**A missing phase edge that the lead rows passed.** Read again at review, the shared phase_gen
+measurement let a failed edge measure reach only some rows: a failed gap counted as -1 s, which
+fails the smallest gap but not the largest, and the lead vectors started as ngspice's vector(4),
+0 to 3 s, so a failed difference left a value that the smallest lead passed over. With one line
+held (tests/cases/phase_gen_edges.csv, case a without p2_b) the largest gap read 62 ns and the rise
+lead 0 ns, both within their rows. Each edge time now starts at -1 s, a failed measure leaves it
+there, and any missing edge puts all five figures past their bounds (tests/test_phase_gen_measure.py:
+two known-answer cases with each worst in both windows, a held line, a missing line and a missing
+supply). The ladder's phase_gen deck at tt read the same five figures before and after.
