@@ -36,7 +36,7 @@ whole-filter bench simulates its extraction.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 7c3be7b on 2026-12-24 (`.ci/run` with an
+The figures below come from the clean-clone CI run of commit c49ab74 on 2026-12-24 (`.ci/run` with an
 empty HOME, reports in `build/signoff/ladder/` and `build/signoff/integ2/`). ladder_ctrl runs as its
 synthesised netlist cosimulated in Icarus in the whole-filter transients, and as the kit's transistor
 cells in the start-up and power benches. The datasheet (`doc/datasheet.md`) gives the main figures
@@ -53,10 +53,10 @@ capacitors high) and ff_hot (ff, 1.98 V, 85 C, low).
 | Row | Source | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|---|
 | Passband gain at 1 kHz (function_tt, gain_1k) | extracted core | -0.3 to 0.3 dB | -0.007 | 0.001 | -0.011 | met |
-| THD at 1 kHz, 1 Vpp (stretch) | extracted core | at most -60 dB | -82.3 | -73.2 | -76.6 | met |
+| THD at 1 kHz, 1 Vpp (stretch) | extracted core | at most -60 dB | -82.3 | -72.2 | -76.6 | met |
 | Attenuation at 12 kHz | extracted core | at least 28 dB | 30.99 | 30.98 | 31.00 | met |
-| Supply rejection at 1 kHz, code 16, worst of 4 samples | extracted core | at least 50 dB | 73.4 | 73.8 | 72.3 | met |
-| Supply rejection at 1 kHz, codes 0 and 31 (project) | extracted core | at least 50 dB | 67.0, 75.2 | 70.2, 79.1 | 65.9, 79.5 | met |
+| Supply rejection at 1 kHz, code 16, worst of 4 samples | extracted core | at least 50 dB | 73.5 | 73.6 | 72.4 | met |
+| Supply rejection at 1 kHz, codes 0 and 31 (project) | extracted core | at least 50 dB | 67.0, 75.1 | 70.1, 77.2 | 65.9, 83.9 | met |
 | Supply rejection at 20 kHz, worst of 4 samples (stretch) | extracted core | at least 40 dB | 74.6 | not run | not run | met |
 | Output offset after trim, worst of 4 samples | extracted core | at most 5 mV | 0.78 | 0.55 | 0.86 | met |
 | Output offset before trim (no limit) | extracted core | | 0.85 to 2.65 | 0.95 to 2.58 | 0.74 to 2.73 | printed |
@@ -91,18 +91,19 @@ capacitors high) and ff_hot (ff, 1.98 V, 85 C, low).
 | Summing node to own less opposite output (integ2) | extraction | at most 6 fF | 4.28 | | | met |
 | Difference between the two sides of any node (integ2) | extraction | at most 2 fF | 0.91 | | | met |
 | Passband ripple, 0.3 to 3.4 kHz | model | at most 0.3 dB | 0.174 | 0.175 | 0.174 | met |
-| Model minus transistors, gain at 1 kHz | model and extracted core | -0.1 to 0.1 dB | 0.008 | 0.004 | 0.007 | met |
+| Model minus transistors, gain at 1 kHz | model and extracted core | -0.1 to 0.1 dB | 0.008 | 0.003 | 0.007 | met |
 | Trim step at the output through ladder_ctrl's register (project) | schematic | 0.75 to 2.25 mV | 1.45 to 1.53 | 1.12 to 1.17 | 1.80 to 1.92 | met |
 | Output shift for 50 mV on vdd at codes 0 and 31 through ladder_ctrl (project) | schematic | at most 25 uV | 16.5 | 15.8 | 18.4 | met |
 | Logic bench failures, unknown outputs after reset | RTL and synthesised netlist in Icarus | 0 | 0, 0 | | | met |
 | Routing and DRC violations after the flow | routed ladder_ctrl | 0 | 0 | | | met |
 | Worst setup and hold slack, slow and fast, 5% derate | routed ladder_ctrl, extracted | at least 0 ns | 3904.2, 0.187 | | | met |
 
-The clean-clone CI runs of 834aa32 and fcb2fd7, after the whole-filter fixture was split into supply, input and
-logic files for the variant, gave every figure of this table to its digits again except a few that
-carry the trapezoidal rule's scatter: THD at ss_cold -72.2 dB, supply rejection at code 31 77.2 and
-83.9 dB at ss_cold and ff_hot, the worst code-16 rejection 73.5, 73.6 and 72.4 dB, and the model
-minus transistors 0.003 dB at ss_cold. Every row was met.
+The clean-clone CI runs of 834aa32, fcb2fd7 and 26c3336 gave every figure of this table to its
+digits, as c49ab74 did. The run of 7c3be7b, before the whole-filter fixture was split into supply,
+input and logic files for the variant, gave the same figures except a few that carry the trapezoidal
+rule's scatter: THD at ss_cold -73.2 dB, supply rejection at code 31 79.1 and 79.5 dB at ss_cold and
+ff_hot and 75.2 dB at tt, at code 0 70.2 dB at ss_cold, the worst code-16 rejection 73.4, 73.8 and
+72.3 dB, and the model minus transistors 0.004 dB at ss_cold. Every row was met in each.
 
 Against the CI run of 2a1d3ba, the trim path changed (38 MOSFETs in place of 120, see below) and
 nothing else in the circuit did. Its rows moved by under 0.05 mV at the output and 0.1 nA in the DAC.
@@ -175,27 +176,28 @@ its schematic and the integrators' wire loads from integ2's extraction. Its slow
 (3.72 kHz, Q 3.25) rings for 278 us, so every window of its benches opens 212 clock periods
 (1.656 ms) after the release or the step before it. The datasheet has its curves, power and area.
 
-The figures below come from the clean-clone CI run of commit fcb2fd7 (`build/signoff/cheb5/`),
-which ended in SIGNOFF PASS for the variant, except the two rows marked with their make target,
+The figures below come from the clean-clone CI run of commit c49ab74 (`build/signoff/cheb5/`),
+which ended in SIGNOFF PASS for the variant and read every figure of the runs of fcb2fd7 and 26c3336
+again, except the two rows marked with their make target,
 which the variant's CI budget cannot carry (`signoff/pending`). ladder_ctrl is cosimulated in every
 transient, and the power bench adds the logic alone as kit transistors.
 
 | Row | Source | Limit | tt | ss_cold | ff_hot | State | Run |
 |---|---|---|---|---|---|---|---|
-| Passband gain at 1 kHz | schematic | -0.3 to 0.3 dB | -0.012 | -0.006 | -0.020 | met | CI, fcb2fd7 |
-| Attenuation at 8 kHz, beside the 1 kHz tone | schematic | at least 40 dB | 42.34 | 42.33 | 42.36 | met | CI, fcb2fd7 |
-| Passband ripple, 0.3 to 3.4 kHz | model | at most 0.15 dB | 0.112 | 0.112 | 0.112 | met | CI, fcb2fd7 |
-| Model minus transistors, gain at 1 kHz | model and schematic | -0.1 to 0.1 dB | 0.006 | 0.005 | 0.008 | met | CI, fcb2fd7 |
+| Passband gain at 1 kHz | schematic | -0.3 to 0.3 dB | -0.012 | -0.006 | -0.020 | met | CI, c49ab74 |
+| Attenuation at 8 kHz, beside the 1 kHz tone | schematic | at least 40 dB | 42.34 | 42.33 | 42.36 | met | CI, c49ab74 |
+| Passband ripple, 0.3 to 3.4 kHz | model | at most 0.15 dB | 0.112 | 0.112 | 0.112 | met | CI, c49ab74 |
+| Model minus transistors, gain at 1 kHz | model and schematic | -0.1 to 0.1 dB | 0.006 | 0.005 | 0.008 | met | CI, c49ab74 |
 | Supply rejection at 1 kHz, worst of 4 samples | schematic | at least 50 dB | | 78.6 | | met | `make cheb5-psrr` at 9b358a9 |
 | Output offset after trim, worst of 4 samples | schematic | at most 5 mV | | | 0.82 | met | `make cheb5-trim` at 640e5b2 |
-| In-band noise at 85 C (estimate) | schematic | at most 150 uVrms | 110.7 | 113.1 | 113.8 | met | CI, fcb2fd7 |
-| The same over 0.3 to 3 kHz (no limit, estimate) | schematic | | 99.6 | 101.6 | 102.4 | printed | CI, fcb2fd7 |
-| Supply power | schematic | at most 0.8 mW at tt | 0.592 | | | met | CI, fcb2fd7 |
-| Start-up to within the bands | schematic | at most 500 us | 29.0 | 52.5 | 21.2 | met | CI, fcb2fd7 |
-| Non-overlap gaps at ladder5's own loads (project) | schematic | 10 to 100 ns | 24.0 to 46.1 | 34.2 to 64.9 | 19.5 to 36.1 | met | CI, fcb2fd7 |
-| Early phases off before the late ones (project) | schematic | at least 5 ns | 13.7 | 20.0 | 10.0 | met | CI, fcb2fd7 |
-| Early phases on no later than the late ones (project) | schematic | at least 0 ns | 8.0 | 10.1 | 6.0 | met | CI, fcb2fd7 |
-| Slowest 10 to 90% phase edge at ladder5's own loads (project) | schematic | at most 5 ns | 1.37 | 1.57 | 1.27 | met | CI, fcb2fd7 |
+| In-band noise at 85 C (estimate) | schematic | at most 150 uVrms | 110.7 | 113.1 | 113.8 | met | CI, c49ab74 |
+| The same over 0.3 to 3 kHz (no limit, estimate) | schematic | | 99.6 | 101.6 | 102.4 | printed | CI, c49ab74 |
+| Supply power | schematic | at most 0.8 mW at tt | 0.592 | | | met | CI, c49ab74 |
+| Start-up to within the bands | schematic | at most 500 us | 29.0 | 52.5 | 21.2 | met | CI, c49ab74 |
+| Non-overlap gaps at ladder5's own loads (project) | schematic | 10 to 100 ns | 24.0 to 46.1 | 34.2 to 64.9 | 19.5 to 36.1 | met | CI, c49ab74 |
+| Early phases off before the late ones (project) | schematic | at least 5 ns | 13.7 | 20.0 | 10.0 | met | CI, c49ab74 |
+| Early phases on no later than the late ones (project) | schematic | at least 0 ns | 8.0 | 10.1 | 6.0 | met | CI, c49ab74 |
+| Slowest 10 to 90% phase edge at ladder5's own loads (project) | schematic | at most 5 ns | 1.37 | 1.57 | 1.27 | met | CI, c49ab74 |
 
 The planted circuit fault `tests/faults/c5i3_unit_missing.patch` (one unit missing from each side of
 integrator 3's integrating array) is caught by the ripple row in the same run, at 0.231 to 0.232 dB.
@@ -239,9 +241,9 @@ list. One bench at one corner runs with `signoff sim signoff/ladder.toml BENCH -
 
 | Figure | Budget | Measured | Command |
 |---|---|---|---|
-| CPU time of every sign-off run together | 10,000 s with the variant | 9,552 s for commit fcb2fd7 (ladder 7,848, cheb5 1,560, integ2 144) and 9,930 s for 834aa32, each run on its share of the cores; 21,474 s for 26c3336 (ladder 17,700, cheb5 3,499, integ2 275) on a machine whose cores run the same transient 1.73 times as slowly alone (`make rate`, design notes, "A slower machine"), not met there and in `signoff/pending`; 12,344 s for 582303f, the same simulations with every run at -j 8 (24 simulations on 8 cores); 6,668 and 7,261 s for ladder and integ2 alone at 7c3be7b and 9f21cc9 | `.ci/run` prints it beside the wall time, with each configuration's share |
-| CPU time of the variant's sign-off run | 2,500 s | 1,560 s for commit fcb2fd7, 1,643 s for 834aa32; 3,499 s for 26c3336 on the slower machine (not met there, in `signoff/pending`) | the same lines of `.ci/run` |
-| Wall time of the whole CI run, 8 cores | 30 min | 1,927 s (32.1 min) for commit fcb2fd7 and 2,001 s for 834aa32, of which 1,733 and 1,805 s for the three sign-off runs, the ladder's on 5 cores the last (not met, in `signoff/pending`); 3,619 s (60.3 min) for 26c3336 on the slower machine, of which 3,203 s for the sign-off runs with the ladder's on 6 cores; 1,925 s for 582303f; 1077 and 1171 s for ladder and integ2 alone at 7c3be7b and 9f21cc9 | `.ci/run` on a clean clone |
+| CPU time of every sign-off run together | 10,000 s with the variant | 9,552 s for commit fcb2fd7 (ladder 7,848, cheb5 1,560, integ2 144) and 9,930 s for 834aa32, each run on its share of the cores; 20,765 s for c49ab74 (ladder 17,506, cheb5 3,039, integ2 220) and 21,474 s for 26c3336 (ladder 17,700, cheb5 3,499, integ2 275) on a machine whose cores run the same transient 1.73 times as slowly alone (`make rate`, design notes, "A slower machine"), not met there and in `signoff/pending`; 12,344 s for 582303f, the same simulations with every run at -j 8 (24 simulations on 8 cores); 6,668 and 7,261 s for ladder and integ2 alone at 7c3be7b and 9f21cc9 | `.ci/run` prints it beside the wall time, with each configuration's share |
+| CPU time of the variant's sign-off run | 2,500 s | 1,560 s for commit fcb2fd7, 1,643 s for 834aa32; 3,039 s for c49ab74 and 3,499 s for 26c3336 on the slower machine (not met there, in `signoff/pending`) | the same lines of `.ci/run` |
+| Wall time of the whole CI run, 8 cores | 30 min | 1,927 s (32.1 min) for commit fcb2fd7 and 2,001 s for 834aa32, of which 1,733 and 1,805 s for the three sign-off runs, the ladder's on 5 cores the last (not met, in `signoff/pending`); 3,662 s (61.0 min) for c49ab74 and 3,619 s (60.3 min) for 26c3336 on the slower machine, of which 3,280 and 3,203 s for the sign-off runs with the ladder's on 6 cores; 1,925 s for 582303f; 1077 and 1171 s for ladder and integ2 alone at 7c3be7b and 9f21cc9 | `.ci/run` on a clean clone |
 | CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 49 s per simulated ms (101 s for the 2.08 ms passband) at commit 7c3be7b with nothing else running; 58 s at 2c1b927 beside four other decks; on the slower machine of the CI run of 26c3336, 85 s for 7c3be7b and 92 s for 26c3336, side by side with nothing else running | `make rate` |
 | The same, against the circuit of 782473d side by side | at most 0.82 | 0.800 at commit 7c3be7b with nothing else running, 0.796 at 2c1b927 beside four other decks, 0.792 before the PMOS switches were widened | `make rate` (`BASE=782473d`) |
 | CPU time of one trim sample (choose run and two hold runs, 3.7 ms simulated) | | 202 to 214 s at every corner in the CI run of 7c3be7b, against 240 to 271 s in that of a89c453 | the trim command's run folders in that run |

@@ -235,7 +235,7 @@ power-up or a trim code change should wait as long.
 ### Characteristics
 
 The figures below come from the clean-clone CI run of commit fcb2fd7 (`build/signoff/cheb5/`); the
-CI run of 26c3336, with the same circuits and benches, read the same twelve figures,
+CI runs of 26c3336 and c49ab74, with the same circuits, read the same twelve figures,
 except the two rows that name their make target, which run outside CI because the variant's CPU
 budget cannot carry them (`signoff/pending`). Every cell is its schematic, with the integrators'
 wire loads from integ2's extraction, and ladder_ctrl is cosimulated. "Model" means the real-number

@@ -611,7 +611,8 @@ the machine. `make rate BASE=7c3be7b` in that clone, with nothing else running, 
 simulated ms for 7c3be7b, whose 49 s were read alone on the machine of the earlier runs, and 92 s for
 26c3336 side by side (1.079 of 7c3be7b; the control block and the phase generator's edge breakpoints
 came in after it). Under the load of eight simulations the slowdown is larger again (2.25 in the
-ladder's total against 1.73 alone). Not fixed: the CPU budget and the wall-time aim are missed on
+ladder's total against 1.73 alone). The CI run of c49ab74 on the same machine took 20,765 CPU s (ladder 17,506,
+cheb5 3,039, integ2 220) and 3,662 s. Not fixed: the CPU budget and the wall-time aim are missed on
 this machine and stand in `signoff/pending` with both machines' figures; no row, corner or sample
 was moved out of CI for it. Whether the ladder's sixth core shortened the wall time was not measured
 apart from the machine's change; from the CPU, its run on 6 cores needs about 2,950 s where 5 would
