@@ -15,19 +15,19 @@ all: tables
 setup:
 	scripts/setup.sh
 
-# the filter at typical: sampled-data response, then the transistor passband and stopband
+# the filter at typical: sampled-data response, then the transistor record of 1 and 12 kHz
 response: setup all gds logic
 	$(PYTHON) sizing/ladder.py
 	signoff sim signoff/ladder.toml passband --corner tt
-	signoff sim signoff/ladder.toml stopband --corner tt
 
 # CPU seconds per simulated millisecond of the whole-filter transient at tt, side by side with the
 # same bench of BASE in a worktree (782473d holds the trim path before it was made lean); BASE= alone
-# times this tree only
+# times this tree only. LOAD=1 BASE=f2a0911 runs that commit's passband on every core at once, the
+# loaded reading that scales CI's CPU to the budget's machine.
 BASE := 782473d
 
 rate: setup gds logic
-	scripts/rate.sh $(BASE)
+	scripts/rate.sh $(if $(LOAD),--load) $(BASE)
 
 # pytest, then every configuration's sign-off side by side, then what is still open
 test: setup all gds logic

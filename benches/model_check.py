@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Gain at 1 kHz of the real-number model against the transistor passband at the same corner.
+"""The whole filter's two-tone passband record at a corner, and the real-number model's gain at 1 kHz against it.
 
-With the argument cheb5 it checks the fifth-order variant against benches/cheb5/passband.sp.
+With the argument cheb5 it runs the fifth-order variant's record, benches/cheb5/passband.sp.
 """
 import os
 import pathlib
@@ -17,7 +17,7 @@ from invox import measure, model, model5, trim  # noqa: E402
 
 TRIM_STEP = trim.SLOPE_MV * 1e-3
 PASSBAND = ROOT / "benches" / "passband.sp"
-# benches/passband.sp: 1 kHz at 0.25 V a side, 2 ms
+# benches/passband.sp: 1 kHz at 0.25 V a side beside 12 kHz, 2 ms
 TONE_HZ = 1e3
 AMPLITUDE = 0.5
 STOP_PERIODS = 256
@@ -46,11 +46,6 @@ def transistor_figures(folder, header, netlist, source=PASSBAND, reader=tone.pas
     (folder / "wave.txt").unlink(missing_ok=True)
     model.run_ngspice(deck, folder / "passband.log", dict(os.environ, ROOT=str(ROOT)))
     return reader(folder)
-
-
-def transistor_gain(folder, header, netlist, source=PASSBAND, reader=tone.passband):
-    """gain_1k_db of the transistor passband."""
-    return transistor_figures(folder, header, netlist, source, reader)["gain_1k_db"]
 
 
 def staircase(outputs, period=model.PERIOD, edge=EDGE):
@@ -108,9 +103,9 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     values, otas, _ = model.corner_parameters(folder, header, netlist, TRIM_STEP)
     modelled = model_gain(folder, values)
-    measured = transistor_gain(folder, header, netlist)
-    figures = {"gain_error_db": modelled - measured, "model_gain_1k_db": modelled,
-               "transistor_gain_1k_db": measured}
+    # one transistor record a corner, so the gain, THD and 12 kHz rows read this run too
+    measured = transistor_figures(folder, header, netlist)
+    figures = dict(measured, gain_error_db=modelled - measured["gain_1k_db"], model_gain_1k_db=modelled)
     print("model_check: model with OTA gains " + ", ".join(f"{otas[k]['gain_db']:.2f}" for k in (1, 2, 3))
           + " dB; both outputs measured over 1 to 2 ms, the model's V3 held for a period as the circuit holds it")
     model.print_figures(figures)

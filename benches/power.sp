@@ -1,5 +1,5 @@
 power: supply power with the clock running and no signal
-.param ain=0 fin=1k ripple=0 fripple=1k vstart={vdd} tramp=1u release=10u tsupply=1 vdd2={vdd}
+.param ain=0 fin=1k ain2=0 fin2=12k ripple=0 fripple=1k vstart={vdd} tramp=1u release=10u tsupply=1 vdd2={vdd}
 .param b4=1 b3=0 b2=0 b1=0 b0=0 tcode=1 c4={b4} c3={b3} c2={b2} c1={b1} c0={b0}
 .include $ROOT/benches/ladder_fixture_cells.spice
 .save v(vdd) v(vref) i(vramp) i(vclean)

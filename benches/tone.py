@@ -27,14 +27,26 @@ SETTLE5 = 212 * PERIOD
 TONE_WINDOW5 = (SETTLE5 + RELEASE, SETTLE5 + 128 * PERIOD + RELEASE)
 
 
+def tone_gain_db(time, vin, out, freq, window):
+    """Gain (dB) from the input to the output at freq, refusing a record whose input lacks the tone."""
+    amplitude = measure.tone(time, vin, freq, *window)[0]
+    if amplitude <= 1e-3 * float(max(abs(vin.max()), abs(vin.min()))):
+        raise ValueError(f"no {freq:g} Hz tone at the input")
+    return measure.gain_db(amplitude, measure.tone(time, out, freq, *window)[0])
+
+
 def passband(folder, window=TONE_WINDOW):
+    """Gain and THD at 1 kHz and attenuation at 12 kHz, from the two-tone record.
+
+    Both tones finish whole periods in the window, so neither reaches the other's bin. THD counts
+    harmonics 2 to 5 of 1 kHz, which intermodulation with 12 kHz reaches only from order 8.
+    """
     time, inp, inn, outp, outn = load(folder, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
-    vin = measure.tone(time, inp - inn, 1e3, *window)[0]
-    out = outp - outn
-    vout = measure.tone(time, out, 1e3, *window)[0]
+    vin, out = inp - inn, outp - outn
     return {
-        "gain_1k_db": measure.gain_db(vin, vout),
-        "thd_1k_db": measure.thd_db(time, out, 1e3, *window),
+        "gain_1k_db": tone_gain_db(time, vin, out, 1e3, window),
+        "thd_1k_db": measure.thd_db(time, out, 1e3, *window, harmonics=(2, 3, 4, 5)),
+        "atten_12k_db": -tone_gain_db(time, vin, out, 12e3, window),
     }
 
 
@@ -46,11 +58,8 @@ def passband5(folder, window=TONE_WINDOW5):
     """
     time, inp, inn, outp, outn = load(folder, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
     vin, out = inp - inn, outp - outn
-    figures = {}
-    for freq, name, sign in ((1e3, "gain_1k_db", 1), (8e3, "atten_8k_db", -1)):
-        gain = measure.gain_db(measure.tone(time, vin, freq, *window)[0], measure.tone(time, out, freq, *window)[0])
-        figures[name] = sign * gain
-    return figures
+    return {"gain_1k_db": tone_gain_db(time, vin, out, 1e3, window),
+            "atten_8k_db": -tone_gain_db(time, vin, out, 8e3, window)}
 
 
 def swing(folder):
@@ -69,14 +78,6 @@ def swing(folder):
         figures[f"{name}_held_min_v"] = float(held.min())
         figures[f"{name}_held_max_v"] = float(held.max())
     return figures
-
-
-def stopband(folder):
-    time, inp, inn, outp, outn = load(folder, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
-    window = TONE_WINDOW
-    vin = measure.tone(time, inp - inn, 12e3, *window)[0]
-    vout = measure.tone(time, outp - outn, 12e3, *window)[0]
-    return {"atten_12k_db": -measure.gain_db(vin, vout)}
 
 
 def psrr(folder, freq, window, wave="wave.txt"):
@@ -98,8 +99,6 @@ def main():
         figures = passband(folder)
     elif bench == "cheb5_passband":
         figures = passband5(folder)
-    elif bench == "stopband":
-        figures = stopband(folder)
     elif bench == "swing":
         figures = swing(folder)
     elif bench == "psrr":

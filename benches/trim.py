@@ -31,8 +31,8 @@ HOLD_STOP = STEP_AT + 0.15e-3
 CHOOSE_WINDOWS = ((STEP_AT - 10 * PERIOD, STEP_AT), (CHOOSE_STOP - 10 * PERIOD, CHOOSE_STOP))
 HOLD_WINDOWS = ((STEP_AT - 10 * PERIOD, STEP_AT), (HOLD_STOP - 4 * PERIOD, HOLD_STOP))
 
-# The fixture and the input parameters that it needs come from the filter; the variant's input
-# carries a second tone, held at zero here.
+# The fixture and the input parameters that it needs come from the filter; both inputs carry a
+# second tone, held at zero here.
 DECK = """trim {name}
 .include {header}
 .temp {temp}
@@ -81,8 +81,8 @@ class Filter:
 
 
 FILTERS = {
-    "ladder3": Filter("benches/ladder_fixture.spice", "", 0.0, STEP_AT, CHOOSE_STOP, HOLD_STOP, CHOOSE_WINDOWS,
-                      HOLD_WINDOWS),
+    "ladder3": Filter("benches/ladder_fixture.spice", "ain2=0 fin2=12k ", 0.0, STEP_AT, CHOOSE_STOP, HOLD_STOP,
+                      CHOOSE_WINDOWS, HOLD_WINDOWS),
     "cheb5": Filter("benches/cheb5/fixture.spice", "ain2=0 fin2=8k ", END_MARGIN5, STEP_AT5, CHOOSE_STOP5,
                     HOLD_STOP5, CHOOSE_WINDOWS5, HOLD_WINDOWS5),
 }

@@ -264,3 +264,96 @@ checked numbers by hand and on the project's charge equations and tables.
      - that step moves the faults into slips that the drawing script and the schematic carry alike, or
        into a cell that stays a schematic
      - not yet due: integ1 and integ3 are schematics, and the ladder run catches both faults on them
+
+Fourth round
+------------
+
+After the variant landed, the plan gained the elliptic core drawn whole (integ1 and integ3), a
+power-down mode and a CPU budget scaled to the machine that runs CI. One reader who had no part in
+those parts read the specification, the plan, the cells, benches, pending list and design notes and
+checked numbers by hand, on the charge equations and on the kit's Liberty files; nothing was
+simulated. A second reader then took the work orders for the drawn core and for power-down against
+the plan, the locked limits and the sign-off command's documentation. To pay for the drawn core,
+ladder3's passband, stopband and model check became one two-tone record a corner, as the variant's
+already were, and the locked limits now read the 12 kHz attenuation and the model's error from the
+passband bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - bias's NMOS diode is the iref pin, so pulling the mirror gates to their rails in power-down
+       sinks the codec's 10 uA into a switch, ten times the power-down current row.
+     - misses a row on both filters
+     - in power-down the macro opens its iref input and the source runs into its compliance; the
+       benches feed iref from a compliance-limited PMOS mirror and count the current into the pin
+     - not yet due: power-down is not built
+   * - 30
+     - A wake judged with the 1 kHz tone running never enters the 2 mV band, and even a settled tone
+       takes 406 to 609 us through the slowest poles.
+     - misreads a row
+     - pd is asserted mid-tone and the inputs step to vcm at that edge; the wake is judged on a quiet
+       input with the start-up bands
+     - not yet due: power-down is not built
+   * - 31
+     - ``make rate`` read alone does not scale CI, which runs eight simulations at once and slows
+       more on a slow machine (2.25 against 1.73), and on 2 cores the share rule leaves the ladder
+       1 core.
+     - the CPU gate can't be trusted
+     - the scale is read under load, one copy of f2a0911's passband at tt on every core; the budget
+       is 7,500 s scaled; on few cores the sign-off runs go one after the other
+     - ``make rate LOAD=1 BASE=f2a0911`` gives the loaded reading, and the README scales the CI
+       run's CPU by it. The sign-off runs still share the cores by the old rule, and the case of 2
+       cores stands in ``signoff/pending``
+   * - 32
+     - Power-down's benches, uncosted, add about 970 s.
+     - breaks the CPU budget
+     - entry, current windows and the wake go into each filter's existing start-up deck; the offset
+       cycle is one short tt bench; about 500 s in all
+     - not yet due: power-down is not built
+   * - 33
+     - Whole-filter rows on the whole extraction with ladder_ctrl as a placed block put its 400 kit
+       MOSFETs into every transient, 14,000 to 18,000 s in all.
+     - blocks the step that draws the macro
+     - LVS and LEF of the whole macro with the logic flat; whole-filter rows on an extraction that
+       keeps ladder_ctrl an abstract of ports, cosimulated
+     - not yet due: the macro is not drawn
+   * - 34
+     - The variant's start-up deck cosimulates ladder_ctrl, so a power-down current row in it reads
+       no logic current, and kit flops would triple its CPU.
+     - breaks the CPU budget
+     - current windows in one short kit-logic deck; the wake cosimulated
+     - not yet due: power-down is not built
+   * - 35
+     - One mirror gate left unpulled in bias moves the power-down current by nanoamps only, and a
+       fault on a start-up deck reruns about 1,500 s.
+     - a fault that can't be caught
+     - the planted slip drives the iref series switch with the wrong polarity, caught by a bias-alone
+       power-down current row
+     - not yet due: power-down is not built
+   * - 36
+     - A PMOS mirror on vref puts its own reference branch on vref, so vref reads at least 10 uA in
+       power-down whatever the macro does.
+     - a row that can never be met
+     - the mirror's reference branch on a separate source; the row counts the current into iref
+     - not yet due: power-down is not built
+   * - 37
+     - The offset cycle and the logic bench given to the variant would need its trim and two
+       212-period settles.
+     - breaks the CPU budget
+     - the offset cycle and the logic's pd cases in ladder3's configuration alone
+     - not yet due: power-down is not built
+   * - 38
+     - The command benches still take integ1 and integ3 from ``cells/``, so once they are drawn the
+       noise row fails or the passband, trim and model simulate load-free schematics.
+     - rows judged on the wrong netlist
+     - every command bench lists the three integrators and takes them from the sign-off netlist; the
+       model reads their capacitors there; the schematic noise estimate takes its loads from a file
+       of its bench
+     - not yet due: integ1 and integ3 are schematics with their estimated loads

@@ -1,12 +1,20 @@
 #!/usr/bin/env bash
 # CPU seconds per simulated millisecond of the whole-filter transient, one ngspice thread, tt.
 # With a base commit, that commit's circuit runs the same bench in a worktree at the same time, and
-# the ratio of the two CPU times is printed. Run it through `make rate` (BASE=commit), which sets up
-# the Python that the bench's post script needs.
+# the ratio of the two CPU times is printed. With --load, the base commit's bench runs once on every
+# core at once, as CI loads the machine, and the mean is the reading that scales CI's CPU budget.
+# Run it through `make rate` (BASE=commit, LOAD=1), which sets up the Python that the benches need.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
+load=false
+if [ "${1:-}" = "--load" ]; then
+  load=true
+  shift
+fi
 base=${1:-}
+# CI's loaded reading of f2a0911 on the machine that set the CPU budget
+BUDGET_RATE=46.7
 mkdir -p build/rate
 rm -f build/rate/*.cpu
 
@@ -29,6 +37,7 @@ rate() {
 }
 
 if [ -z "$base" ]; then
+  $load && { echo "rate: --load needs a base commit" >&2; exit 1; }
   timed "$root" current || true
   rate current "$root"
   exit 0
@@ -44,6 +53,24 @@ if [ "$(git -C "$tree" rev-parse HEAD 2>/dev/null)" != "$commit" ]; then
 fi
 ln -sfn "$root/.venv" "$tree/.venv"
 make -C "$tree" gds logic > build/rate/base_build.log 2>&1 || { echo "rate: the base commit did not build (build/rate/base_build.log)" >&2; exit 1; }
+
+if $load; then
+  copies=$(nproc)
+  pids=()
+  for k in $(seq 1 "$copies"); do
+    timed "$tree" "load$k" &
+    pids+=($!)
+  done
+  for pid in "${pids[@]}"; do wait "$pid" || true; done
+  for k in $(seq 1 "$copies"); do rate "load$k" "$tree"; done
+  simulated_ms=$(awk '/^tran /{print $3}' "$tree/benches/passband.sp" | sed 's/m$//')
+  for k in $(seq 1 "$copies"); do tail -n 1 "build/rate/load$k.cpu"; done |
+    awk -v ms="$simulated_ms" -v copies="$copies" -v commit="${commit:0:7}" -v budget="$BUDGET_RATE" \
+      '{ sum += $1 } END { mean = sum / copies / ms
+         printf "rate: %s under load, %d copies at once: %.1f CPU s per simulated ms; CI CPU scales by %.3f (%s / %.1f)\n",
+           commit, copies, mean, budget / mean, budget, mean }'
+  exit 0
+fi
 
 # both at once, so that they share the machine's state
 timed "$tree" base &

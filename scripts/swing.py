@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Step the passband deck's input level at each corner until THD on the held samples passes 1%."""
+"""Step the 1 kHz input level at each corner until THD on the held samples passes 1%."""
 import argparse
 import csv
 import math
@@ -180,7 +180,7 @@ def markdown(corners, results, limits, source):
         "this file.",
         "",
         "The whole filter (integ2 extracted, every other cell as its schematic, ladder_ctrl cosimulated) runs "
-        f"the passband deck with a 1 kHz tone through `signoff sim {CONFIG} {BENCH} --corner CORNER --at ain=...`. "
+        f"benches/swing.sp, a 1 kHz tone alone, through `signoff sim {CONFIG} {BENCH} --corner CORNER --at ain=...`. "
         "The input level starts at 1 Vpp differential (ain = 0.25 V a side) and rises by 0.25 Vpp until THD "
         "on the held samples reaches 1% (-40 dB) at the corner. THD counts harmonics 2 to 9 over the same "
         "window of 128 clock periods as the passband row.",
@@ -262,7 +262,7 @@ def main(argv=None):
     except SwingError as error:
         sys.exit(f"swing: {error}")
 
-    note = (f"make swing at commit {source}: the passband deck at each input level, whole filter with integ2 "
+    note = (f"make swing at commit {source}: benches/swing.sp at each input level, whole filter with integ2 "
             f"extracted; written by scripts/swing.py")
     write_csv(args.levels_csv, LEVEL_COLUMNS, results, note, LEVEL_DIGITS)
     write_csv(args.limits_csv, LIMIT_COLUMNS, [limits[c] for c in corners if limits[c]],

@@ -115,11 +115,21 @@ def test_every_variant_deck_reaches_one_ladder_ctrl_and_ladder5():
         assert {"c5i1", "c5i24", "c5i3", "c5i5"} <= set(names)
 
 
-def test_variant_decks_define_both_tones():
-    # cheb5/input.spice takes ain2 and fin2, which every variant deck must set
-    for deck in sorted((ROOT / "benches" / "cheb5").glob("*.sp")):
+def test_fixture_decks_define_both_tones():
+    # filter_input.spice takes ain2 and fin2, which every deck of either filter must set
+    decks = [ROOT / "benches" / name for name in fixture_decks()] + sorted((ROOT / "benches" / "cheb5").glob("*.sp"))
+    assert {"passband.sp", "swing.sp", "psrr.sp", "startup.sp"} <= {deck.name for deck in decks}
+    for deck in decks:
         params = " ".join(line for line in deck.read_text().splitlines() if line.lower().startswith(".param"))
         assert re.search(r"\bain2=", params) and re.search(r"\bfin2=", params), deck.name
+
+
+def test_trim_command_holds_the_second_tone_at_zero():
+    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert module.FILTERS["ladder3"].tones == "ain2=0 fin2=12k "
+    assert module.FILTERS["cheb5"].tones == "ain2=0 fin2=8k "
 
 
 def test_variant_logic_power_runs_the_logic_alone_on_transistors():

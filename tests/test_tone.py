@@ -29,28 +29,50 @@ def run(bench, folder):
     return result.returncode, figures
 
 
-def signal_wave(folder, freq, gain, harmonic=0.0, stop=2.08e-3):
+def signal_wave(folder, freq, gain, harmonic=0.0, stop=2.08e-3, high_gain=0.01, high_delay=0.0):
+    """0.25 V a side at freq beside 0.125 V a side at 12 kHz; the output takes each at its own gain."""
     time = np.arange(0, stop + STEP / 2, STEP)
     vin = 0.25 * np.sin(2 * math.pi * freq * time)
+    high = 0.125 * np.sin(2 * math.pi * 12e3 * time)
     out = gain * (2 * vin) + harmonic * np.sin(2 * math.pi * 3 * freq * time)
+    out = out + high_gain * 2 * 0.125 * np.sin(2 * math.pi * 12e3 * (time - high_delay))
     write_wave(folder / "wave.txt", ["v(inp)", "v(inn)", "v(outp)", "v(outn)"],
-               [time, 0.9 + vin, 0.9 - vin, 0.9 + out / 2, 0.9 - out / 2])
+               [time, 0.9 + vin + high, 0.9 - vin - high, 0.9 + out / 2, 0.9 - out / 2])
 
 
-def test_passband_gain_and_thd(tmp_path):
-    # half the input amplitude is -6.02 dB; a third harmonic at 1% of 0.25 V is -40 dB
-    signal_wave(tmp_path, 1e3, 0.5, harmonic=0.0025)
+def test_passband_gain_thd_and_attenuation(tmp_path):
+    # half the input amplitude is -6.02 dB; a third harmonic at 1% of 0.25 V is -40 dB; 0.01 at 12 kHz,
+    # shifted in time, is 40 dB down
+    signal_wave(tmp_path, 1e3, 0.5, harmonic=0.0025, high_delay=20e-6)
     code, figures = run("passband", tmp_path)
     assert code == 0
     assert figures["gain_1k_db"] == pytest.approx(-6.0206, abs=1e-3)
     assert figures["thd_1k_db"] == pytest.approx(-40.0, abs=0.01)
-
-
-def test_stopband_attenuation_is_positive(tmp_path):
-    signal_wave(tmp_path, 12e3, 0.01)
-    code, figures = run("stopband", tmp_path)
-    assert code == 0
     assert figures["atten_12k_db"] == pytest.approx(40.0, abs=1e-3)
+
+
+def test_passband_reads_each_tone_alone(tmp_path):
+    # 12 kHz passed at full level leaves the 1 kHz gain and THD alone and reads 0 dB of attenuation
+    signal_wave(tmp_path, 1e3, 0.5, harmonic=0.0025, high_gain=1.0)
+    code, figures = run("passband", tmp_path)
+    assert code == 0
+    assert figures["gain_1k_db"] == pytest.approx(-6.0206, abs=1e-3)
+    assert figures["thd_1k_db"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["atten_12k_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+def one_tone_wave(folder, stop):
+    """1 kHz alone through a gain of 1, as a deck that lost its second tone would record it."""
+    time = np.arange(0, stop + STEP / 2, STEP)
+    vin = 0.25 * np.sin(2 * math.pi * 1e3 * time)
+    write_wave(folder / "wave.txt", ["v(inp)", "v(inn)", "v(outp)", "v(outn)"],
+               [time, 0.9 + vin, 0.9 - vin, 0.9 + vin, 0.9 - vin])
+
+
+def test_passband_without_the_12k_tone_fails(tmp_path):
+    one_tone_wave(tmp_path, 2.08e-3)
+    code, figures = run("passband", tmp_path)
+    assert code != 0 and not figures
 
 
 def test_inverted_output_keeps_its_gain(tmp_path):
@@ -110,7 +132,7 @@ def test_each_deck_runs_past_its_window():
     spec = importlib.util.spec_from_file_location("tone_bench", ROOT / "benches" / "tone.py")
     tone = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(tone)
-    ends = {"passband": tone.TONE_WINDOW[1], "stopband": tone.TONE_WINDOW[1], "psrr": 1.8e-3 + tone.RELEASE,
+    ends = {"passband": tone.TONE_WINDOW[1], "swing": tone.TONE_WINDOW[1], "psrr": 1.8e-3 + tone.RELEASE,
             "psrr_code0": 1.8e-3 + tone.RELEASE,
             "psrr_code31": 1.8e-3 + tone.RELEASE, "psrr20k": 1.0e-3 + tone.RELEASE}
     assert tone.RELEASE == pytest.approx(78.125e-6)
@@ -189,6 +211,12 @@ def test_cheb5_passband_reads_each_tone_alone(tmp_path):
     assert figures["gain_1k_db"] == pytest.approx(-6.0206, abs=1e-3)
     assert figures["atten_8k_db"] == pytest.approx(40.0, abs=1e-3)
     assert "thd_1k_db" not in figures
+
+
+def test_cheb5_passband_without_the_8k_tone_fails(tmp_path):
+    one_tone_wave(tmp_path, 2.74e-3)
+    code, figures = run("cheb5_passband", tmp_path)
+    assert code != 0 and not figures
 
 
 def test_cheb5_passband_needs_the_late_window(tmp_path):

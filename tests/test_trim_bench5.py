@@ -135,17 +135,17 @@ def test_deck_reaches_ladder5_and_one_cosimulated_ladder_ctrl(deck):
     assert [entry[1] for entry in fixtures.ladder_ctrl(found)] == [fixtures.COSIM]
 
 
-def test_ladder3_deck_is_unchanged(tmp_path, monkeypatch):
+def test_ladder3_deck_holds_its_second_tone_at_zero(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "h")
     monkeypatch.setenv("SIGNOFF_NETLIST", "n")
     text = trim_bench.deck_text(trim_bench.FILTERS["ladder3"], "hold_85", 85, 1.62, 1.98, 14, 14,
                                 trim_bench.HOLD_STOP, tmp_path / "w.txt")
     assert ".include $ROOT/benches/ladder_fixture.spice" in text and "cheb5" not in text
     assert float(params(text)["tsupply"]) == pytest.approx(trim_bench.STEP_AT)
-    # the shared template gives ladder3 the deck that it had before the variant, line for line
+    # both tones of the input at zero, the supply step at its time
     step = f"{trim_bench.STEP_AT}"
-    assert text.splitlines()[5] == (f".param ain=0 fin=1k ripple=0 fripple=1k vstart=1.62 tramp=1u release=10u "
-                                    f"tsupply={step} vdd2=1.98")
+    assert text.splitlines()[5] == (f".param ain=0 fin=1k ain2=0 fin2=12k ripple=0 fripple=1k vstart=1.62 tramp=1u "
+                                    f"release=10u tsupply={step} vdd2=1.98")
     assert f"tran 100n {trim_bench.HOLD_STOP} 0 500n" in text.splitlines()
 
 

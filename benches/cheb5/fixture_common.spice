@@ -6,7 +6,7 @@
 .include $ROOT/cells/ladder5.spice
 
 .include $ROOT/benches/filter_supply.spice
-.include $ROOT/benches/cheb5/input.spice
+.include $ROOT/benches/filter_input.spice
 .include $ROOT/benches/filter_logic.spice
 
 xdut vdd 0 inp inn outp outn vcm iref clk rst_n trim4 trim3 trim2 trim1 trim0 ladder5
