@@ -103,14 +103,17 @@ def mos(cell, x0, y0, model, w, l, strips, gates, head="top", bar=True, metal=Tr
     sign = 1 if head == "top" else -1
     edge = y0 + w if head == "top" else y0
     near, far = edge + sign * 0.3, edge + sign * 0.62
+    mid = (near + far) / 2
+    # npc reaches 0.1 um past the poly licons toward the gate (licon.15), which leaves it 0.275 um
+    # from the diffusion, clear of the 0.09 um that npc.4 asks
+    npc_near, npc_far = mid - sign * (0.085 + 0.1), far + sign * 0.1
     heads = []
     for x in gate_x:
         rect(cell, "poly", x - l / 2, y0 - 0.13 if head == "top" else y0 + w + 0.13, x + l / 2, near)
     if bar:
         left, right = gate_x[0] - max(l, 0.4) / 2, gate_x[-1] + max(l, 0.4) / 2
         rect(cell, "poly", left, near, right, far)
-        rect(cell, "npc", left - 0.1, near - sign * 0.0, right + 0.1, far + sign * 0.1)
-        mid = (near + far) / 2
+        rect(cell, "npc", left - 0.1, npc_near, right + 0.1, npc_far)
         cuts(cell, "licon", 0.17, 0.17, left + 0.08, mid - 0.085, right - 0.08, mid + 0.085)
         rect(cell, "li", left, mid - 0.085, right, mid + 0.085)
         cuts(cell, "mcon", 0.17, 0.19, left + 0.08, mid - 0.085, right - 0.08, mid + 0.085)
@@ -121,14 +124,13 @@ def mos(cell, x0, y0, model, w, l, strips, gates, head="top", bar=True, metal=Tr
         for x in gate_x:
             half = max(l, 0.4) / 2
             rect(cell, "poly", x - half, near, x + half, far)
-            mid = (near + far) / 2
             cuts(cell, "licon", 0.17, 0.17, x - 0.085, mid - 0.085, x + 0.085, mid + 0.085)
             rect(cell, "li", x - max(half, 0.165), mid - 0.085, x + max(half, 0.165), mid + 0.085)
             cuts(cell, "mcon", 0.17, 0.19, x - 0.085, mid - 0.085, x + 0.085, mid + 0.085)
             box = (x - max(half, 0.145), mid - 0.145, x + max(half, 0.145), mid + 0.145)
             rect(cell, "met1", *box)
             heads.append(box)
-        rect(cell, "npc", gate_x[0] - max(l, 0.4) / 2 - 0.1, near, gate_x[-1] + max(l, 0.4) / 2 + 0.1, far + sign * 0.1)
+        rect(cell, "npc", gate_x[0] - max(l, 0.4) / 2 - 0.1, npc_near, gate_x[-1] + max(l, 0.4) / 2 + 0.1, npc_far)
     return {"x0": x0, "x1": x1, "y0": y0, "y1": y0 + w, "strips": list(zip(centres, strips)), "gates": gate_x, "heads": heads}
 
 

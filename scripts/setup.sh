@@ -22,9 +22,9 @@ command -v signoff >/dev/null || { echo "setup: signoff is not installed on this
 # another interpreter on PATH may lack what the distribution gave its own. pip adds only what is
 # missing. The Makefile puts .venv/bin first on PATH.
 venv=.venv
-if ! "$venv/bin/python3" -c "import numpy, pytest, gdstk" 2>/dev/null; then
+if ! "$venv/bin/python3" -c "import numpy, pytest, gdstk, klayout.db" 2>/dev/null; then
   rm -rf "$venv"
   python3 -m venv --system-site-packages "$venv" 2>/dev/null || { rm -rf "$venv"; apt_install python3-venv; python3 -m venv --system-site-packages "$venv"; }
   "$venv/bin/python3" -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 fi
-"$venv/bin/python3" -c "import numpy, pytest, gdstk" || { echo "setup: numpy, pytest or gdstk is still missing" >&2; exit 1; }
+"$venv/bin/python3" -c "import numpy, pytest, gdstk, klayout.db" || { echo "setup: numpy, pytest, gdstk or klayout is still missing" >&2; exit 1; }

@@ -208,7 +208,7 @@ is read with a 1 ns step limit, which overstates it (design notes, "Phase edges 
 ## Getting started
 
 Each command below first runs `scripts/setup.sh` on a fresh clone, which installs what is
-missing as Debian packages and puts the Python packages of `requirements.txt` (numpy, pytest, gdstk) into
+missing as Debian packages and puts the Python packages of `requirements.txt` (numpy, pytest, gdstk, klayout) into
 `.venv`, a virtual environment over the first `python3` on PATH, with pip filling only what that
 interpreter lacks. The Makefile puts `.venv/bin` first on PATH, so the bench commands use it too.
 

@@ -39,6 +39,13 @@ p-tap ring and each n-well has its own n-tap ring.
 netgen against `cells/integ2.spice` with the ota, cmfb and tg cells), the extraction, and the
 project's rows on the extracted core.
 
+That KLayout deck (sky130A_mr.drc) leaves out the kit's rule licon.15, under which npc must reach
+0.1 um past every licon on poly. `python3 -m invox.layout_rules build/gds/integ2.gds` measures it on
+the built GDS and fails on any poly licon that npc encloses by less. pytest runs it on every build
+(266 poly licons, smallest enclosure 0.100 um at the commit of this page), and integ2's sign-off run
+plants `tests/faults/integ2_npc_short.patch`, which draws the npc 0.025 um short on the gate's side,
+and requires the check to fail on it.
+
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Cu/CI2 against 1/6.0456 (extracted) | within 0.5% | -0.081% | -0.111% | -0.086% |

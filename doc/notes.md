@@ -399,6 +399,17 @@ inside vcm, the top buses are reordered so that rst_b, which holds still while t
 beside them, and a project row (coupling_cmfb) bounds their coupling to any switching phase line at
 0.5 fF. The drawn core now gives 0.31 fF (cmfb to p1) and 0.45 fF (vbcm to p1e_b).
 
+**Gate contacts short of npc.** The kit's older KLayout deck (sky130A.lydrc) with its front-end rules
+switched on found 262 of integ2's 266 poly licons under licon.15, which asks npc to reach 0.1 um
+past every licon on poly. The transistor function started the npc at the end of the poly neck, and
+the licon row sits 0.075 um beyond it, so every gate contact was 0.025 um short on the gate's side.
+The deck of the drc check (sky130A_mr.drc) has no licon.15, and Magic's full rules and LVS passed the
+layout too. The npc now starts 0.1 um short of the licons, 0.275 um from the diffusion, well clear
+of the 0.09 um that npc.4 asks from a gate. The extracted netlist is the same line for line.
+`invox/layout_rules.py` measures licon.15 on the built GDS (0.100 um at the smallest, 266 licons),
+pytest runs it on `build/gds/integ2.gds`, and the planted fault
+`tests/faults/integ2_npc_short.patch`, the old npc, must fail it in integ2's sign-off run.
+
 
 **Transient tolerance.** The whole-filter transients ran at 73 to 80 CPU s per simulated ms. The
 truncation-error tolerance trtol was raised from ngspice's 7 to 14 in the shared fixture. At tt, one
