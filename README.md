@@ -36,11 +36,11 @@ whole-filter bench simulates its extraction.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit c49ab74 on 2026-12-24 (`.ci/run` with an
+The figures below come from the clean-clone CI run of commit 0aa5aa7 on 2026-12-26 (`.ci/run` with an
 empty HOME, reports in `build/signoff/ladder/` and `build/signoff/integ2/`). ladder_ctrl runs as its
 synthesised netlist cosimulated in Icarus in the whole-filter transients, and as the kit's transistor
 cells in the start-up and power benches. The datasheet (`doc/datasheet.md`) gives the main figures
-with their curves. In every whole-filter row (passband, stopband, supply rejection, start-up, common
+with their curves. In every whole-filter row (the passband record, supply rejection, start-up, common
 mode, trim and the first noise row) integ2 is its extraction from the drawn layout and every other cell
 is its schematic, which the table marks "extracted core". The block rows (OTA, stability, switches,
 phase generator, trim DAC and trim path) simulate schematics alone. signoff prints "met on the
@@ -48,15 +48,17 @@ schematic" for every row of the ladder configuration, the extracted-core rows to
 `cells.spice` holds integ2 as "extracted by Magic". Supply rejection at code 16 and the trimmed and
 untrimmed offsets take the worst of four mismatch samples (seeds 1 to 4) at each corner; the other
 rows are nominal. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
-capacitors high) and ff_hot (ff, 1.98 V, 85 C, low).
+capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The passband record drives 1 kHz at 1 Vpp and
+12 kHz at 0.5 Vpp differential together, and one transient a corner gives the gain, THD, the 12 kHz
+attenuation and the model's error.
 
 | Row | Source | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|---|
-| Passband gain at 1 kHz (function_tt, gain_1k) | extracted core | -0.3 to 0.3 dB | -0.007 | 0.001 | -0.011 | met |
-| THD at 1 kHz, 1 Vpp (stretch) | extracted core | at most -60 dB | -82.3 | -72.2 | -76.6 | met |
-| Attenuation at 12 kHz | extracted core | at least 28 dB | 30.99 | 30.98 | 31.00 | met |
-| Supply rejection at 1 kHz, code 16, worst of 4 samples | extracted core | at least 50 dB | 73.5 | 73.6 | 72.4 | met |
-| Supply rejection at 1 kHz, codes 0 and 31 (project) | extracted core | at least 50 dB | 67.0, 75.1 | 70.1, 77.2 | 65.9, 83.9 | met |
+| Passband gain at 1 kHz (function_tt, gain_1k) | extracted core | -0.3 to 0.3 dB | -0.006 | 0.001 | -0.011 | met |
+| THD at 1 kHz, 1 Vpp, harmonics 2 to 5 (stretch) | extracted core | at most -60 dB | -82.2 | -73.0 | -80.6 | met |
+| Attenuation at 12 kHz, beside the 1 kHz tone | extracted core | at least 28 dB | 30.97 | 31.00 | 30.99 | met |
+| Supply rejection at 1 kHz, code 16, worst of 4 samples | extracted core | at least 50 dB | 73.5 | 73.6 | 72.3 | met |
+| Supply rejection at 1 kHz, codes 0 and 31 (project) | extracted core | at least 50 dB | 67.0, 75.2 | 70.1, 79.9 | 65.7, 80.8 | met |
 | Supply rejection at 20 kHz, worst of 4 samples (stretch) | extracted core | at least 40 dB | 74.6 | not run | not run | met |
 | Output offset after trim, worst of 4 samples | extracted core | at most 5 mV | 0.78 | 0.55 | 0.86 | met |
 | Output offset before trim (no limit) | extracted core | | 0.85 to 2.65 | 0.95 to 2.58 | 0.74 to 2.73 | printed |
@@ -91,19 +93,22 @@ capacitors high) and ff_hot (ff, 1.98 V, 85 C, low).
 | Summing node to own less opposite output (integ2) | extraction | at most 6 fF | 4.28 | | | met |
 | Difference between the two sides of any node (integ2) | extraction | at most 2 fF | 0.91 | | | met |
 | Passband ripple, 0.3 to 3.4 kHz | model | at most 0.3 dB | 0.174 | 0.175 | 0.174 | met |
-| Model minus transistors, gain at 1 kHz | model and extracted core | -0.1 to 0.1 dB | 0.008 | 0.003 | 0.007 | met |
+| Model minus transistors, gain at 1 kHz, in the passband record | model and extracted core | -0.1 to 0.1 dB | 0.007 | 0.004 | 0.007 | met |
 | Trim step at the output through ladder_ctrl's register (project) | schematic | 0.75 to 2.25 mV | 1.45 to 1.53 | 1.12 to 1.17 | 1.80 to 1.92 | met |
 | Output shift for 50 mV on vdd at codes 0 and 31 through ladder_ctrl (project) | schematic | at most 25 uV | 16.5 | 15.8 | 18.4 | met |
 | Logic bench failures, unknown outputs after reset | RTL and synthesised netlist in Icarus | 0 | 0, 0 | | | met |
 | Routing and DRC violations after the flow | routed ladder_ctrl | 0 | 0 | | | met |
 | Worst setup and hold slack, slow and fast, 5% derate | routed ladder_ctrl, extracted | at least 0 ns | 3904.2, 0.187 | | | met |
 
-The clean-clone CI runs of 834aa32, fcb2fd7 and 26c3336 gave every figure of this table to its
-digits, as c49ab74 did. The run of 7c3be7b, before the whole-filter fixture was split into supply,
-input and logic files for the variant, gave the same figures except a few that carry the trapezoidal
-rule's scatter: THD at ss_cold -73.2 dB, supply rejection at code 31 79.1 and 79.5 dB at ss_cold and
-ff_hot and 75.2 dB at tt, at code 0 70.2 dB at ss_cold, the worst code-16 rejection 73.4, 73.8 and
-72.3 dB, and the model minus transistors 0.004 dB at ss_cold. Every row was met in each.
+Against the CI run of c49ab74, the passband, stopband and model check became one record a corner, so
+the gain, THD, 12 kHz and model rows read a new transient, and every other whole-filter deck gained a
+second input tone held at zero (two more voltage sources). The rows that carry the trapezoidal
+rule's scatter moved: THD by up to 4 dB, supply rejection at the code ends by up to 3.1 dB and at
+code 16 by 0.1 dB, the 12 kHz attenuation by under 0.03 dB, and the 1 kHz gain and the model's
+error by 0.001 dB. Every other figure of the table, integ2's rows included, read as at c49ab74 to its
+digits, as the runs of 834aa32, fcb2fd7 and 26c3336 had. The integ2 layout of this run draws its npc
+to the kit's rule licon.15 (design notes, "Gate contacts short of npc"), and its extracted netlist is
+that of c49ab74 line for line. Every row was met in each run.
 
 Against the CI run of 2a1d3ba, the trim path changed (38 MOSFETs in place of 120, see below) and
 nothing else in the circuit did. Its rows moved by under 0.05 mV at the output and 0.1 nA in the DAC.
@@ -120,8 +125,11 @@ circuit fault `tests/faults/integ1_v2_crossed.patch` is caught by function_tt, t
 `tests/faults/integ2_phase_under_sp.patch` by coupling_inputs, the model fault
 `tests/faults/integ1_zero_small.patch` (integ1's zero-forming capacitor sized from Cu instead of CI1)
 by the model's ripple row, and the logic fault `tests/faults/ctrl_early_release.patch` (the release
-one period early) by the logic bench. Both configurations end in SIGNOFF PASS. What is still open, with
-its reason, is in `signoff/pending`, which CI prints after the verdict.
+one period early) by the logic bench. The second layout fault, `tests/faults/integ2_npc_short.patch`
+(npc 0.075 um past the gate contacts), passes the sign-off run's KLayout deck, Magic's rules and LVS,
+and the project's own check of licon.15 (`invox/layout_rules.py`) fails on it. All three
+configurations end in SIGNOFF PASS. What is still open, with its reason, is in `signoff/pending`,
+which CI prints after the verdict.
 
 ### The trim path
 
@@ -178,7 +186,7 @@ its schematic and the integrators' wire loads from integ2's extraction. Its slow
 
 The figures below come from the clean-clone CI run of commit c49ab74 (`build/signoff/cheb5/`),
 which ended in SIGNOFF PASS for the variant and read every figure of the runs of fcb2fd7 and 26c3336
-again, except the two rows marked with their make target,
+again, as the run of 0aa5aa7 did, except the two rows marked with their make target,
 which the variant's CI budget cannot carry (`signoff/pending`). ladder_ctrl is cosimulated in every
 transient, and the power bench adds the logic alone as kit transistors.
 
@@ -214,13 +222,14 @@ interpreter lacks. The Makefile puts `.venv/bin` first on PATH, so the bench com
 
 | Command | What it does |
 |---|---|
-| `make response` | builds the gm/ID and delay tables, prints the sampled-data response from the charge equations, then runs the transistor passband and stopband benches at tt |
+| `make response` | builds the gm/ID and delay tables, prints the sampled-data response from the charge equations, then runs the transistor record of 1 and 12 kHz (the passband bench, with the model check) at tt |
 | `make gds` | draws the core, integ2, into `build/gds/integ2.gds` (`make picture` redraws `doc/integ2.png` from it) |
+| `python3 -m invox.layout_rules build/gds/integ2.gds` | the kit's rule licon.15 (npc 0.1 um past every poly licon) on the built core, which the KLayout deck of the sign-off run leaves out; pytest runs it too |
 | `make test` | pytest, builds the core's GDS, then `signoff run` on every configuration in `signoff/`, side by side, then prints `signoff/pending` |
 | `make crossings` | outside CI: the block benches at the crossings of `sweeps/crossings.toml`, then `doc/crossings.md` |
 | `make mismatch` | outside CI: supply rejection and the trim over 30 mismatch samples at ss_cold, then `doc/mismatch.md` |
-| `make swing` | outside CI: the 1 kHz passband deck from 1 Vpp differential upward in 0.25 Vpp steps at each corner until THD passes 1%, then `doc/swing.md` |
-| `make rate` | the whole-filter transient at tt, timed side by side with the same bench of `BASE` (782473d, the trim path before it was made lean) in a worktree |
+| `make swing` | outside CI: the 1 kHz tone alone (`benches/swing.sp`) from 1 Vpp differential upward in 0.25 Vpp steps at each corner until THD passes 1%, then `doc/swing.md` |
+| `make rate` | the whole-filter transient at tt, timed side by side with the same bench of `BASE` (782473d, the trim path before it was made lean) in a worktree; with `LOAD=1 BASE=f2a0911`, that commit's passband once on every core at once, the loaded reading that scales CI's CPU to the budget's machine |
 | `make trim-transfer` | outside CI: the trim path on tt devices at -40, 27 and 85 C, into `doc/data/trim_transfer.csv` |
 | `make lot` | outside CI: the model bench at tt, then the production trim of 1,000 model parts (`scripts/lot.py`), into `doc/data/lot.csv` |
 | `make cheb5-psrr` | outside CI: the variant's supply rejection over its 4 mismatch samples at ss_cold, then `doc/cheb5_psrr.md` |
@@ -239,40 +248,47 @@ list. One bench at one corner runs with `signoff sim signoff/ladder.toml BENCH -
 
 ## Performance
 
+CI's CPU is budgeted in seconds scaled to the machine that set the budget (architecture, "Where the
+CPU stands"): `make rate LOAD=1 BASE=f2a0911` runs f2a0911's passband at tt once on every core at
+once, and the CI run's CPU is scaled by 46.7 over the mean CPU s per simulated ms that it reads. On
+the machine of the CI run of 0aa5aa7 it read 78.0 (69 to 89 over the eight copies), a scale of
+0.599, run alone on that machine just before CI.
+
 | Figure | Budget | Measured | Command |
 |---|---|---|---|
-| CPU time of every sign-off run together | 10,000 s with the variant | 9,552 s for commit fcb2fd7 (ladder 7,848, cheb5 1,560, integ2 144) and 9,930 s for 834aa32, each run on its share of the cores; 20,765 s for c49ab74 (ladder 17,506, cheb5 3,039, integ2 220) and 21,474 s for 26c3336 (ladder 17,700, cheb5 3,499, integ2 275) on a machine whose cores run the same transient 1.73 times as slowly alone (`make rate`, design notes, "A slower machine"), not met there and in `signoff/pending`; 12,344 s for 582303f, the same simulations with every run at -j 8 (24 simulations on 8 cores); 6,668 and 7,261 s for ladder and integ2 alone at 7c3be7b and 9f21cc9 | `.ci/run` prints it beside the wall time, with each configuration's share |
-| CPU time of the variant's sign-off run | 2,500 s | 1,560 s for commit fcb2fd7, 1,643 s for 834aa32; 3,039 s for c49ab74 and 3,499 s for 26c3336 on the slower machine (not met there, in `signoff/pending`) | the same lines of `.ci/run` |
-| Wall time of the whole CI run, 8 cores | 30 min | 1,927 s (32.1 min) for commit fcb2fd7 and 2,001 s for 834aa32, of which 1,733 and 1,805 s for the three sign-off runs, the ladder's on 5 cores the last (not met, in `signoff/pending`); 3,662 s (61.0 min) for c49ab74 and 3,619 s (60.3 min) for 26c3336 on the slower machine, of which 3,280 and 3,203 s for the sign-off runs with the ladder's on 6 cores; 1,925 s for 582303f; 1077 and 1171 s for ladder and integ2 alone at 7c3be7b and 9f21cc9 | `.ci/run` on a clean clone |
-| CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 49 s per simulated ms (101 s for the 2.08 ms passband) at commit 7c3be7b with nothing else running; 58 s at 2c1b927 beside four other decks; on the slower machine of the CI run of 26c3336, 85 s for 7c3be7b and 92 s for 26c3336, side by side with nothing else running | `make rate` |
+| CPU time of every sign-off run together, scaled | 7,500 s | 6,739 s for commit 0aa5aa7: 11,256 CPU s (ladder 9,067, cheb5 2,026, integ2 163) at a loaded `make rate` of 78.0. Before the scale was read under load, against 10,000 s unscaled: 9,552 s for fcb2fd7 and 20,765 s for c49ab74, on two other machines | `.ci/run` prints the CPU beside the wall time, with each configuration's share; `make rate LOAD=1 BASE=f2a0911` the scale |
+| CPU time of the variant's sign-off run, scaled | 2,500 s | 1,213 s for commit 0aa5aa7: 2,026 CPU s at a loaded `make rate` of 78.0. Before, unscaled: 1,560 s for fcb2fd7 and 3,039 s for c49ab74 | the same |
+| Wall time of the whole CI run, 8 cores | 30 min | 2,000 s (33.3 min) for commit 0aa5aa7, of which 1,753 s for the three sign-off runs with the ladder's on 6 cores, on the machine of the loaded reading above (not met, in `signoff/pending`); 1,927 s for fcb2fd7 and 3,662 s for c49ab74 on two other machines | `.ci/run` on a clean clone |
+| CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 49 s per simulated ms (101 s for the 2.08 ms passband) at commit 7c3be7b with nothing else running; 58 s at 2c1b927 beside four other decks; on the machine of the CI run of 26c3336, 85 s for 7c3be7b and 92 s for 26c3336, side by side with nothing else running | `make rate` |
 | The same, against the circuit of 782473d side by side | at most 0.82 | 0.800 at commit 7c3be7b with nothing else running, 0.796 at 2c1b927 beside four other decks, 0.792 before the PMOS switches were widened | `make rate` (`BASE=782473d`) |
-| CPU time of one trim sample (choose run and two hold runs, 3.7 ms simulated) | | 202 to 214 s at every corner in the CI run of 7c3be7b, against 240 to 271 s in that of a89c453 | the trim command's run folders in that run |
+| CPU time of one trim sample (choose run and two hold runs, 3.7 ms simulated) | | 245 to 325 s over the 12 samples in the CI run of 0aa5aa7; 202 to 214 s in that of 7c3be7b on another machine | the trim command's run folders in that run |
 
-The benches of the CI run of 7c3be7b took these seconds, each run on one ngspice thread, read from
-their run folders' file times (`scripts/bench_times.py`, printed by `.ci/run`). They add up to
-6,789 s against the 6,668 CPU s that the shell counted, because a run also waits on the machine.
+The benches of the ladder and integ2 in the CI run of 0aa5aa7 took these seconds, each run on one
+ngspice thread, read from their run folders' file times (`scripts/bench_times.py`, printed by
+`.ci/run`). They add up to 9,499 s against the 9,230 CPU s that the shell counted, because a run also
+waits on the machine.
 
 | Benches | Runs | Seconds |
 |---|---|---|
-| trim (production procedure, 4 samples at each corner) | 12 | 2,490 |
-| psrr at code 16 (4 samples at each corner) | 12 | 1,226 |
-| passband, stopband, psrr at the code ends, psrr20k | 16 | 1,466 |
-| startup and power (ladder_ctrl as kit transistors) | 4 | 634 |
-| model_check (its own passband) and common_mode | 6 | 412 |
-| the planted faults | 8 | 130 |
-| block decks (ota, stability, tg, phase_gen, trim_dac, trim_path, trim_path_ctrl) and integ2's ratio | 26 | 322 |
-| commands (noise, noise_schematic, model, logic, flow, coupling) | 14 | 109 |
+| trim (production procedure, 4 samples at each corner) | 12 | 3,295 |
+| psrr at code 16 (4 samples at each corner) | 12 | 2,116 |
+| passband (the two-tone record with the model check), psrr at the code ends, psrr20k | 13 | 1,788 |
+| startup and power (ladder_ctrl as kit transistors) | 4 | 1,198 |
+| common_mode | 3 | 117 |
+| the planted faults | 8 | 233 |
+| block decks (ota, stability, tg, phase_gen, trim_dac, trim_path, trim_path_ctrl) and integ2's ratio | 26 | 532 |
+| commands (noise, noise_schematic, model, logic, flow, coupling) | 14 | 220 |
 
-In the CI run of fcb2fd7 the variant's benches took these seconds (the same file times), 1,560 s
-in all against the 1,560 CPU s that its run's shell counted.
+In the same run the variant's benches took these seconds (the same file times), 2,067 s in all
+against the 2,026 CPU s that its run's shell counted.
 
 | Benches of the variant | Runs | Seconds |
 |---|---|---|
-| passband (one two-tone transient a corner, with the model check) | 3 | 712 |
-| startup | 3 | 413 |
-| power (ladder5 with the logic cosimulated, then the logic alone) | 1 | 245 |
-| phase_gen at ladder5's own loads (the whole filter for one clock period) | 3 | 107 |
-| model, noise and the planted fault | 9 | 84 |
+| passband (one two-tone transient a corner, with the model check) | 3 | 982 |
+| startup | 3 | 548 |
+| power (ladder5 with the logic cosimulated, then the logic alone) | 1 | 308 |
+| phase_gen at ladder5's own loads (the whole filter for one clock period) | 3 | 130 |
+| model, noise and the planted fault | 9 | 99 |
 
 The whole-filter transient now carries about 350 MOSFETs: 84 in the extracted integ2 (the schematic
 has 59, the rest are split fingers and matching dummies), 84 in the phase generator, 67 and 59 in
@@ -290,7 +306,7 @@ kit transistors, whose flops need breakpoints after each clock edge and a damped
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: ota, cmfb, tg, phase_gen, bias, trim_dac (leaf cells), integ1..3 and ladder3; the fifth-order variant's c5i1, c5i24, c5i3, c5i5, bias5 and ladder5 |
 | `benches/` | ngspice decks and the post scripts and command benches that measure them; the variant's decks and fixtures in `benches/cheb5/` |
-| `invox/` | shared Python: charge equations, noise folding, measurements, trim procedure, table reader |
+| `invox/` | shared Python: charge equations, noise folding, measurements, trim procedure, table reader, the licon.15 check of a GDS |
 | `sizing/` | sizing scripts that print each device's size and its reason from the gm/ID and delay tables |
 | `tables/` | the ngspice sweeps behind the tables (built into `build/tables/`) |
 | `layout/` | the floorplan script of the drawn core and the Magic generator call for its resistor |

@@ -72,18 +72,20 @@ settling does not move any figure.
 | Bench | What it does | CPU at one corner |
 |---|---|---|
 | model | reads the capacitors, runs the OTA deck, then the model at every 50 Hz from 300 to 3400 Hz plus 1 and 12 kHz | 7.9 to 8.4 s |
-| model_check | the same model at 1 kHz, and the 2 ms transistor passband of `benches/passband.sp` through the sign-off header and netlist | 194 s at tt |
+| passband (`benches/model_check.py`) | the same model at 1 kHz, and the 2 ms two-tone transistor record of `benches/passband.sp` through the sign-off header and netlist, from which it also reads the gain, THD and 12 kHz attenuation of the transistor rows | 146 s at tt (`signoff sim signoff/ladder.toml passband --corner tt` at 644b6a6, beside integ2's sign-off run) |
 
 Each tone settles for 512 periods from a reset start before a window of whole periods of the tone and
 the clock. The gain is the ratio of the DFTs of the output and input samples, and the ripple is the
-largest minus the smallest gain. model_check instead takes the model's V3 as the circuit gives it,
-held for a whole period, and measures it over the same 1 to 2 ms window as `benches/tone.py` does
-for the transistors.
+largest minus the smallest gain. The model check instead takes the model's V3 as the circuit gives
+it, held for a whole period, and measures it over the same 1 to 2 ms window as `benches/tone.py` does
+for the transistors. The model is linear, so its run leaves out the record's 12 kHz tone, which
+finishes whole periods in the window and does not reach the 1 kHz bin.
 
 ## Results
 
 Figures from `signoff sim signoff/ladder.toml model --corner CORNER` and `... model_check --corner tt`
-at commit c5d80ce. The model's capacitors are integ1 and integ3 from their schematics and integ2
+at commit c5d80ce, when the model check ran a passband record of its own (it now runs inside the
+passband bench). The model's capacitors are integ1 and integ3 from their schematics and integ2
 from its extraction, and the OTA figures come from schematic OTAs.
 
 | Figure | tt | ss_cold | ff_hot |
