@@ -84,40 +84,33 @@ def model_gain5(folder, values, window=WINDOW5):
     return measure.gain_db(AMPLITUDE, measure.tone(time, held, TONE_HZ, *window)[0])
 
 
-def main5():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    values, otas, _ = model5.corner_parameters(folder, header, netlist, TRIM_STEP)
-    modelled = model_gain5(folder, values)
-    # the variant's one transistor passband per corner, so its gain and 8 kHz rows read this run too
-    measured = transistor_figures(folder, header, netlist, PASSBAND5, tone.passband5)
-    figures = {"gain_1k_db": measured["gain_1k_db"], "atten_8k_db": measured["atten_8k_db"],
-               "gain_error_db": modelled - measured["gain_1k_db"], "model_gain_1k_db": modelled}
-    print("model_check: model with OTA gains " + ", ".join(f"{otas[k]['gain_db']:.2f}" for k in model5.INTEGRATORS)
-          + " dB; both outputs measured over 128 periods from 212 periods after their release, the model's V5 held for a period as the circuit holds it")
-    model.print_figures(figures)
+# each filter's model, its gain at 1 kHz as the circuit holds it, its transistor record and its reader
+FILTERS = {
+    "ladder3": (model, model_gain, PASSBAND, tone.passband, (1, 2, 3),
+                "1 to 2 ms, the model's V3"),
+    "cheb5": (model5, model_gain5, PASSBAND5, tone.passband5, model5.INTEGRATORS,
+              "128 periods from 212 periods after their release, the model's V5"),
+}
 
 
-def main():
+def main(variant="ladder3"):
+    module, gain_of, source, reader, integrators, window = FILTERS[variant]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    values, otas, _ = model.corner_parameters(folder, header, netlist, TRIM_STEP)
-    modelled = model_gain(folder, values)
-    # one transistor record a corner, so the gain, THD and 12 kHz rows read this run too
-    measured = transistor_figures(folder, header, netlist)
+    values, otas, _ = module.corner_parameters(folder, header, netlist, TRIM_STEP)
+    modelled = gain_of(folder, values)
+    # one transistor record a corner, so the filter's gain and stopband rows read this run too
+    measured = transistor_figures(folder, header, netlist, source, reader)
     figures = dict(measured, gain_error_db=modelled - measured["gain_1k_db"], model_gain_1k_db=modelled)
-    print("model_check: model with OTA gains " + ", ".join(f"{otas[k]['gain_db']:.2f}" for k in (1, 2, 3))
-          + " dB; both outputs measured over 1 to 2 ms, the model's V3 held for a period as the circuit holds it")
+    print("model_check: model with OTA gains " + ", ".join(f"{otas[k]['gain_db']:.2f}" for k in integrators)
+          + f" dB; both outputs measured over {window} held for a period as the circuit holds it")
     model.print_figures(figures)
 
 
 if __name__ == "__main__":
     try:
-        if sys.argv[1:] == ["cheb5"]:
-            main5()
-        elif sys.argv[1:]:
+        if sys.argv[1:] not in ([], ["cheb5"]):
             sys.exit(f"model_check: unknown variant {' '.join(sys.argv[1:])}")
-        else:
-            main()
+        main(*sys.argv[1:])
     except (model.ModelError, KeyError, ValueError, OSError) as error:
         sys.exit(f"model_check: {error}")

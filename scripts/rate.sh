@@ -27,12 +27,15 @@ timed() {
         > "$root/build/rate/$name.log" 2>&1; } 2> "$root/build/rate/$name.cpu" )
 }
 
+simulated_ms() {
+  awk '/^tran /{print $3}' "$1/benches/passband.sp" | sed 's/m$//'
+}
+
 rate() {
-  local name=$1 tree=$2 cpu simulated_ms
+  local name=$1 tree=$2 cpu
   cpu=$(tail -n 1 "build/rate/$name.cpu")
   grep -q '^passband tt:' "build/rate/$name.log" || { echo "rate: the $name run gave no figures (build/rate/$name.log)" >&2; exit 1; }
-  simulated_ms=$(awk '/^tran /{print $3}' "$tree/benches/passband.sp" | sed 's/m$//')
-  awk -v name="$name" -v cpu="$cpu" -v ms="$simulated_ms" \
+  awk -v name="$name" -v cpu="$cpu" -v ms="$(simulated_ms "$tree")" \
     'BEGIN { printf "rate: %s: %.0f CPU s per simulated ms (%.0f s for %g ms, passband at tt)\n", name, cpu / ms, cpu, ms }'
 }
 
@@ -63,9 +66,8 @@ if $load; then
   done
   for pid in "${pids[@]}"; do wait "$pid" || true; done
   for k in $(seq 1 "$copies"); do rate "load$k" "$tree"; done
-  simulated_ms=$(awk '/^tran /{print $3}' "$tree/benches/passband.sp" | sed 's/m$//')
   for k in $(seq 1 "$copies"); do tail -n 1 "build/rate/load$k.cpu"; done |
-    awk -v ms="$simulated_ms" -v copies="$copies" -v commit="${commit:0:7}" -v budget="$BUDGET_RATE" \
+    awk -v ms="$(simulated_ms "$tree")" -v copies="$copies" -v commit="${commit:0:7}" -v budget="$BUDGET_RATE" \
       '{ sum += $1 } END { mean = sum / copies / ms
          printf "rate: %s under load, %d copies at once: %.1f CPU s per simulated ms; CI CPU scales by %.3f (%s / %.1f)\n",
            commit, copies, mean, budget / mean, budget, mean }'

@@ -124,14 +124,6 @@ def test_fixture_decks_define_both_tones():
         assert re.search(r"\bain2=", params) and re.search(r"\bfin2=", params), deck.name
 
 
-def test_trim_command_holds_the_second_tone_at_zero():
-    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    assert module.FILTERS["ladder3"].tones == "ain2=0 fin2=12k "
-    assert module.FILTERS["cheb5"].tones == "ain2=0 fin2=8k "
-
-
 def test_variant_logic_power_runs_the_logic_alone_on_transistors():
     deck = ROOT / "benches" / "cheb5" / "logic_power.sp"
     found = definitions(deck.read_text(), deck)

@@ -629,9 +629,9 @@ was moved out of CI for it. Whether the ladder's sixth core shortened the wall t
 apart from the machine's change; from the CPU, its run on 6 cores needs about 2,950 s where 5 would
 need about 3,540.
 
-**A missing phase edge that the lead rows passed.** Read again at review, the shared phase_gen
+**A missing phase edge that the phase-lead rows passed.** Read again at review, the shared phase_gen
 measurement let a failed edge measure reach only some rows: a failed gap counted as -1 s, which
-fails the smallest gap but not the largest, and the lead vectors started as ngspice's vector(4),
+fails the smallest gap but not the largest, and the phase-lead vectors started as ngspice's vector(4),
 0 to 3 s, so a failed difference left a value that the smallest lead passed over. With one line
 held (tests/cases/phase_gen_edges.csv, case a without p2_b) the largest gap read 62 ns and the rise
 lead 0 ns, both within their rows. Each edge time now starts at -1 s, a failed measure leaves it
