@@ -62,12 +62,16 @@ def npc_enclosure(path, enclosure_um=ENCLOSURE_UM):
         raise RuleError(f"{path}: no licon on poly, so there is nothing to judge")
 
     uncovered = contacts.interacting(contacts - npc)
-    pairs = npc.enclosing_check(contacts, round(REACH_UM / dbu))
-    distances = [pair.distance() * dbu for pair in pairs.each()]
-    smallest = 0.0 if uncovered.count() else min(distances, default=REACH_UM)
-
-    short_pairs = npc.enclosing_check(contacts, round(enclosure_um / dbu))
-    short = contacts.interacting(short_pairs.second_edges()) + uncovered
+    short_edges = kdb.Edges()
+    smallest = REACH_UM
+    for pair in npc.enclosing_check(contacts, round(REACH_UM / dbu)).each():
+        distance = pair.distance() * dbu
+        smallest = min(smallest, distance)
+        if distance < enclosure_um:
+            short_edges.insert(pair.second)
+    if uncovered.count():
+        smallest = 0.0
+    short = contacts.interacting(short_edges) + uncovered
     short.merge()
     where = [(round(box.center().x * dbu, 3), round(box.center().y * dbu, 3))
              for box in (polygon.bbox() for polygon in short.each())]
