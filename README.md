@@ -36,8 +36,9 @@ whole-filter bench simulates its extraction.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 0aa5aa7 on 2026-12-26 (`.ci/run` with an
-empty HOME, reports in `build/signoff/ladder/` and `build/signoff/integ2/`). ladder_ctrl runs as its
+The figures below come from the clean-clone CI run of commit f993a0d on 2026-12-26 (`.ci/run` with an
+empty HOME, reports in `build/signoff/ladder/` and `build/signoff/integ2/`). The run of 0aa5aa7, the
+same circuits and benches, read every one of them to its digits. ladder_ctrl runs as its
 synthesised netlist cosimulated in Icarus in the whole-filter transients, and as the kit's transistor
 cells in the start-up and power benches. The datasheet (`doc/datasheet.md`) gives the main figures
 with their curves. In every whole-filter row (the passband record, supply rejection, start-up, common
@@ -186,7 +187,7 @@ its schematic and the integrators' wire loads from integ2's extraction. Its slow
 
 The figures below come from the clean-clone CI run of commit c49ab74 (`build/signoff/cheb5/`),
 which ended in SIGNOFF PASS for the variant and read every figure of the runs of fcb2fd7 and 26c3336
-again, as the run of 0aa5aa7 did, except the two rows marked with their make target,
+again, as the runs of 0aa5aa7 and f993a0d did, except the two rows marked with their make target,
 which the variant's CI budget cannot carry (`signoff/pending`). ladder_ctrl is cosimulated in every
 transient, and the power bench adds the logic alone as kit transistors.
 
@@ -251,44 +252,46 @@ list. One bench at one corner runs with `signoff sim signoff/ladder.toml BENCH -
 CI's CPU is budgeted in seconds scaled to the machine that set the budget (architecture, "Where the
 CPU stands"): `make rate LOAD=1 BASE=f2a0911` runs f2a0911's passband at tt once on every core at
 once, and the CI run's CPU is scaled by 46.7 over the mean CPU s per simulated ms that it reads. On
-the machine of the CI run of 0aa5aa7 it read 78.0 (69 to 89 over the eight copies), a scale of
-0.599, run alone on that machine just before CI.
+the machine of the CI runs below it read 69.7 (63 to 76 over the eight copies) just after the run of
+f993a0d, a scale of 0.670, and 78.0 (69 to 89) just before that of 0aa5aa7, a scale of 0.599. The
+two runs' CPU differs by a factor of 1.24 for the same simulations and the two readings by 1.12, so
+the scale takes out only part of the machine's spread.
 
 | Figure | Budget | Measured | Command |
 |---|---|---|---|
-| CPU time of every sign-off run together, scaled | 7,500 s | 6,739 s for commit 0aa5aa7: 11,256 CPU s (ladder 9,067, cheb5 2,026, integ2 163) at a loaded `make rate` of 78.0. Before the scale was read under load, against 10,000 s unscaled: 9,552 s for fcb2fd7 and 20,765 s for c49ab74, on two other machines | `.ci/run` prints the CPU beside the wall time, with each configuration's share; `make rate LOAD=1 BASE=f2a0911` the scale |
-| CPU time of the variant's sign-off run, scaled | 2,500 s | 1,213 s for commit 0aa5aa7: 2,026 CPU s at a loaded `make rate` of 78.0. Before, unscaled: 1,560 s for fcb2fd7 and 3,039 s for c49ab74 | the same |
-| Wall time of the whole CI run, 8 cores | 30 min | 2,000 s (33.3 min) for commit 0aa5aa7, of which 1,753 s for the three sign-off runs with the ladder's on 6 cores, on the machine of the loaded reading above (not met, in `signoff/pending`); 1,927 s for fcb2fd7 and 3,662 s for c49ab74 on two other machines | `.ci/run` on a clean clone |
+| CPU time of every sign-off run together, scaled | 7,500 s | 6,070 s for commit f993a0d: 9,059 CPU s (ladder 7,365, cheb5 1,565, integ2 129) at a loaded `make rate` of 69.7; 6,739 s for 0aa5aa7: 11,256 CPU s (ladder 9,067, cheb5 2,026, integ2 163) at 78.0. Before the scale was read under load, against 10,000 s unscaled: 9,552 s for fcb2fd7 and 20,765 s for c49ab74, on two other machines | `.ci/run` prints the CPU beside the wall time, with each configuration's share; `make rate LOAD=1 BASE=f2a0911` the scale |
+| CPU time of the variant's sign-off run, scaled | 2,500 s | 1,049 s for commit f993a0d (1,565 CPU s at 69.7) and 1,213 s for 0aa5aa7 (2,026 CPU s at 78.0). Before, unscaled: 1,560 s for fcb2fd7 and 3,039 s for c49ab74 | the same |
+| Wall time of the whole CI run, 8 cores | 30 min | 1,601 s (26.7 min) for commit f993a0d, of which 1,380 s for the three sign-off runs with the ladder's on 6 cores; 2,000 s (33.3 min) for 0aa5aa7 on the same machine, not met there (`signoff/pending`); 1,927 s for fcb2fd7 and 3,662 s for c49ab74 on two other machines | `.ci/run` on a clean clone |
 | CPU time of one whole-filter transient, one ngspice thread, tt | 60 s per simulated ms | 49 s per simulated ms (101 s for the 2.08 ms passband) at commit 7c3be7b with nothing else running; 58 s at 2c1b927 beside four other decks; on the machine of the CI run of 26c3336, 85 s for 7c3be7b and 92 s for 26c3336, side by side with nothing else running | `make rate` |
 | The same, against the circuit of 782473d side by side | at most 0.82 | 0.800 at commit 7c3be7b with nothing else running, 0.796 at 2c1b927 beside four other decks, 0.792 before the PMOS switches were widened | `make rate` (`BASE=782473d`) |
-| CPU time of one trim sample (choose run and two hold runs, 3.7 ms simulated) | | 245 to 325 s over the 12 samples in the CI run of 0aa5aa7; 202 to 214 s in that of 7c3be7b on another machine | the trim command's run folders in that run |
+| CPU time of one trim sample (choose run and two hold runs, 3.7 ms simulated) | | 212 to 263 s over the 12 samples in the CI run of f993a0d, 245 to 325 s in that of 0aa5aa7 | the trim command's run folders in that run |
 
-The benches of the ladder and integ2 in the CI run of 0aa5aa7 took these seconds, each run on one
+The benches of the ladder and integ2 in the CI run of f993a0d took these seconds, each run on one
 ngspice thread, read from their run folders' file times (`scripts/bench_times.py`, printed by
-`.ci/run`). They add up to 9,499 s against the 9,230 CPU s that the shell counted, because a run also
+`.ci/run`). They add up to 7,714 s against the 7,494 CPU s that the shell counted, because a run also
 waits on the machine.
 
 | Benches | Runs | Seconds |
 |---|---|---|
-| trim (production procedure, 4 samples at each corner) | 12 | 3,295 |
-| psrr at code 16 (4 samples at each corner) | 12 | 2,116 |
-| passband (the two-tone record with the model check), psrr at the code ends, psrr20k | 13 | 1,788 |
-| startup and power (ladder_ctrl as kit transistors) | 4 | 1,198 |
-| common_mode | 3 | 117 |
-| the planted faults | 8 | 233 |
-| block decks (ota, stability, tg, phase_gen, trim_dac, trim_path, trim_path_ctrl) and integ2's ratio | 26 | 532 |
-| commands (noise, noise_schematic, model, logic, flow, coupling) | 14 | 220 |
+| trim (production procedure, 4 samples at each corner) | 12 | 2,854 |
+| psrr at code 16 (4 samples at each corner) | 12 | 1,539 |
+| passband (the two-tone record with the model check), psrr at the code ends, psrr20k | 13 | 1,434 |
+| startup and power (ladder_ctrl as kit transistors) | 4 | 940 |
+| common_mode | 3 | 101 |
+| the planted faults | 8 | 168 |
+| block decks (ota, stability, tg, phase_gen, trim_dac, trim_path, trim_path_ctrl) and integ2's ratio | 26 | 491 |
+| commands (noise, noise_schematic, model, logic, flow, coupling) | 14 | 187 |
 
-In the same run the variant's benches took these seconds (the same file times), 2,067 s in all
-against the 2,026 CPU s that its run's shell counted.
+In the same run the variant's benches took these seconds (the same file times), 1,599 s in all
+against the 1,565 CPU s that its run's shell counted.
 
 | Benches of the variant | Runs | Seconds |
 |---|---|---|
-| passband (one two-tone transient a corner, with the model check) | 3 | 982 |
-| startup | 3 | 548 |
-| power (ladder5 with the logic cosimulated, then the logic alone) | 1 | 308 |
-| phase_gen at ladder5's own loads (the whole filter for one clock period) | 3 | 130 |
-| model, noise and the planted fault | 9 | 99 |
+| passband (one two-tone transient a corner, with the model check) | 3 | 737 |
+| startup | 3 | 422 |
+| power (ladder5 with the logic cosimulated, then the logic alone) | 1 | 248 |
+| phase_gen at ladder5's own loads (the whole filter for one clock period) | 3 | 101 |
+| model, noise and the planted fault | 9 | 91 |
 
 The whole-filter transient now carries about 350 MOSFETs: 84 in the extracted integ2 (the schematic
 has 59, the rest are split fingers and matching dummies), 84 in the phase generator, 67 and 59 in

@@ -42,7 +42,7 @@ project's rows on the extracted core.
 That KLayout deck (sky130A_mr.drc) leaves out the kit's rule licon.15, under which npc must reach
 0.1 um past every licon on poly. `python3 -m invox.layout_rules build/gds/integ2.gds` measures it on
 the built GDS and fails on any poly licon that npc encloses by less. pytest runs it on every build
-(266 poly licons, smallest enclosure 0.100 um on the layout of 0aa5aa7), and integ2's sign-off run
+(266 poly licons, smallest enclosure 0.100 um on the layout of f993a0d), and integ2's sign-off run
 plants `tests/faults/integ2_npc_short.patch`, which draws the npc 0.025 um short on the gate's side,
 and requires the check to fail on it.
 
@@ -63,5 +63,5 @@ are read from the extraction by `benches/couplings.py`, once for all corners.
 The planted fault `tests/faults/integ2_phase_under_sp.patch` runs 20 um of the p2e_b line under sp.
 It passes both DRC decks and LVS and takes the summing node to phase coupling to 1.88 fF.
 
-The figures above are from integ2's sign-off run in the clean-clone CI run of 0aa5aa7
-(`build/signoff/integ2/`), which read every one of them as the CI run of c49ab74 did.
+The figures above are from integ2's sign-off run in the clean-clone CI run of f993a0d
+(`build/signoff/integ2/`), which read every one of them as the CI runs of 0aa5aa7 and c49ab74 did.
